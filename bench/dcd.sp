@@ -1,0 +1,38 @@
+* dcd bench: duty-cycle distortion of a 1010 pattern into 2 pF
+* ============================================================================
+* dcd.sp  1010 pattern at the bit time bit_ns
+* ============================================================================
+.include ../spice/gpio_out.sp
+
+.param vdd=1.2 vddio=3.3 bit_ns=5
+.csparam vdd_level={vdd}
+.csparam vddio_level={vddio}
+.csparam bit_level={bit_ns}
+.csparam t_stop={(2 + 16*bit_ns) * 1n}
+
+* ----------------------------------------------------------------------------
+* Supplies and source
+* ----------------------------------------------------------------------------
+* A pulse width of one bit less one edge gives a 50 % width of exactly one bit.
+vvdd    vdd   0 {vdd}
+vvddio  vddio 0 {vddio}
+vsrc    src   0 pulse(0 {vdd} 1n 100p 100p {bit_ns*1n - 100p} {2*bit_ns*1n})
+rsrc    src   a 50
+ven     ring_en 0 0
+
+* ----------------------------------------------------------------------------
+* Device and pin load
+* ----------------------------------------------------------------------------
+xdut    a ring_en pad ret vdd vddio 0 gpio_out
+cpin    pad 0 2p
+
+.control
+tran 2p $&t_stop
+set wr_singlescale
+set wr_vecnames
+wrdata dcd.dat a pad
+echo "vdd $&vdd_level" > dcd.par
+echo "vddio $&vddio_level" >> dcd.par
+echo "bit_ns $&bit_level" >> dcd.par
+.endc
+.end

@@ -1,0 +1,44 @@
+* power bench: both supplies at a 100 MHz toggle into 2 pF
+* ============================================================================
+* power.sp  100 MHz square wave, ten periods averaged
+* ============================================================================
+.include ../spice/gpio_out.sp
+.include ../spice/count_header.sp
+
+.param vdd=1.2 vddio=3.3
+.csparam vdd_level={vdd}
+.csparam vddio_level={vddio}
+
+* ----------------------------------------------------------------------------
+* Supplies and source
+* ----------------------------------------------------------------------------
+vvdd    vdd   0 {vdd}
+vvddio  vddio 0 {vddio}
+vsrc    src   0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+rsrc    src   a 50
+ven     ring_en 0 0
+
+* ----------------------------------------------------------------------------
+* Device, pin load and counter input
+* ----------------------------------------------------------------------------
+* Outside test the counter's supply is switched off. Of the counter only the
+* prescaler flip-flop that ret clocks is kept, on that switched supply. The
+* other 142 cells see no ret edge, and with them the run took over 12 minutes.
+xdut    a ring_en pad ret vdd vddio 0 gpio_out
+cpin    pad 0 2p
+xhdr    ring_en vdd vcount 0 count_header
+xring   half ret 0 0 vcount 0 sg13g2_dfrbpq_1
+
+.control
+tran 5p 131n
+let ivdd   = i(vvdd)
+let ivddio = i(vvddio)
+set wr_singlescale
+set wr_vecnames
+wrdata power.dat ivdd ivddio
+echo "vdd $&vdd_level" > power.par
+echo "vddio $&vddio_level" >> power.par
+echo "from_ns 31" >> power.par
+echo "to_ns 131" >> power.par
+.endc
+.end

@@ -1,0 +1,53 @@
+* static bench: quiescent current of both supplies, input low and high
+* ============================================================================
+* static.sp  200 ns hold, counter on the kit's cells, switched off
+* ============================================================================
+.include ../spice/gpio_out.sp
+.include ../spice/count_header.sp
+.include ../build/ring_counter_cells.sp
+
+.param vdd=1.2 vddio=3.3
+.csparam vdd_level={vdd}
+.csparam vddio_level={vddio}
+
+* ----------------------------------------------------------------------------
+* Input low
+* ----------------------------------------------------------------------------
+vvdd_low    vdd_low   0 {vdd}
+vvddio_low  vddio_low 0 {vddio}
+rsrc_low    a_low 0 50
+xdut_low    a_low 0 pad_low ret_low vdd_low vddio_low 0 gpio_out
+cpin_low    pad_low 0 2p
+xhdr_low    0 vdd_low vcount_low 0 count_header
+xcount_low  0 0 0 ret_low
++           lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo8 lo9 lo10 lo11
++           done_low vcount_low 0 ring_counter_cells
+
+* ----------------------------------------------------------------------------
+* Input high
+* ----------------------------------------------------------------------------
+vvdd_high   vdd_high   0 {vdd}
+vvddio_high vddio_high 0 {vddio}
+rsrc_high   a_high vdd_high 50
+xdut_high   a_high 0 pad_high ret_high vdd_high vddio_high 0 gpio_out
+cpin_high   pad_high 0 2p
+xhdr_high   0 vdd_high vcount_high 0 count_header
+xcount_high 0 0 0 ret_high
++           hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hi8 hi9 hi10 hi11
++           done_high vcount_high 0 ring_counter_cells
+
+.control
+tran 100p 201n
+let ivdd_low    = i(vvdd_low)
+let ivddio_low  = i(vvddio_low)
+let ivdd_high   = i(vvdd_high)
+let ivddio_high = i(vvddio_high)
+set wr_singlescale
+set wr_vecnames
+wrdata static.dat ivdd_low ivddio_low ivdd_high ivddio_high
+echo "vdd $&vdd_level" > static.par
+echo "vddio $&vddio_level" >> static.par
+echo "from_ns 180" >> static.par
+echo "to_ns 200" >> static.par
+.endc
+.end

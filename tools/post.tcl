@@ -1,0 +1,286 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# post.tcl  bench figures from ngspice waveforms
+# ============================================================================
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval post {
+    variable benches {delay dcd func startup static power}
+}
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+proc post::integer {params name} {
+    set value [measure::param $params $name]
+    if {[string is entier -strict $value]} {
+        return $value
+    }
+    if {$value != floor($value)} {
+        error "[dict get $params file]: parameter '$name' is $value, not an integer"
+    }
+    return [expr {entier($value)}]
+}
+
+proc post::rails {params} {
+    return [list [measure::param $params vdd] [measure::param $params vddio]]
+}
+
+# ----------------------------------------------------------------------------
+# Delay, edges, dead time and assist overlap
+# ----------------------------------------------------------------------------
+
+proc post::delay {wave params} {
+    lassign [rails $params] vdd vddio
+    set mid  [expr {$vdd / 2.0}]
+    set half [expr {$vddio / 2.0}]
+    set low  [expr {0.2 * $vddio}]
+    set high [expr {0.8 * $vddio}]
+
+    # pin rising
+    set inRise  [measure::cross $wave a   $mid rise]
+    set padRise [measure::cross $wave pad $half rise $inRise]
+    set start   [lindex [measure::crossings $wave pad $low rise $inRise $padRise] end]
+    if {$start eq ""} {
+        error "pad: no rise through $low between the input and pin rise"
+    }
+    set end [measure::cross $wave pad $high rise $padRise]
+    set tRise [expr {$end - $start}]
+    set ngOff [measure::cross $wave ng $low  fall $inRise]
+    set pgOn  [measure::cross $wave pg $high fall $inRise]
+    set deadRise [expr {$pgOn - $ngOff}]
+
+    # pin falling
+    set inFall  [measure::cross $wave a   $mid fall $inRise]
+    set padFall [measure::cross $wave pad $half fall $inFall]
+    set start   [lindex [measure::crossings $wave pad $high fall $inFall $padFall] end]
+    if {$start eq ""} {
+        error "pad: no fall through $high between the input and pin fall"
+    }
+    set end [measure::cross $wave pad $low fall $padFall]
+    set tFall [expr {$end - $start}]
+    set pgOff [measure::cross $wave pg $high rise $inFall]
+    set ngOn  [measure::cross $wave ng $low  rise $inFall]
+    set deadFall [expr {$ngOn - $pgOff}]
+
+    # assist conducting against its own pull-down
+    # An armed assist draws nothing while the opposite node holds its gate
+    # high, so each term also needs that node low.
+    set overlap [expr {
+        [measure::overlap $wave [list dp above $mid] [list arm_b below $half] [list sb below $half]]
+        + [measure::overlap $wave [list dn above $mid] [list arm below $half] [list sa below $half]]
+    }]
+
+    return [list \
+        tpd_rise       [expr {($padRise - $inRise) * 1e9}] \
+        tpd_fall       [expr {($padFall - $inFall) * 1e9}] \
+        t_rise         [expr {$tRise * 1e9}] \
+        t_fall         [expr {$tFall * 1e9}] \
+        dead_rise      [expr {$deadRise * 1e12}] \
+        dead_fall      [expr {$deadFall * 1e12}] \
+        assist_overlap [expr {$overlap * 1e12}]]
+}
+
+# ----------------------------------------------------------------------------
+# Duty-cycle distortion
+# ----------------------------------------------------------------------------
+
+proc post::dcd {wave params} {
+    set vddio [measure::param $params vddio]
+    set half [expr {$vddio / 2.0}]
+    set bit  [expr {[measure::param $params bit_ns] * 1e-9}]
+
+    # Pairs start at the first pin rise from 3.5 bits on, so the rise that
+    # opens bit 4 is kept even when it comes a little early.
+    set first [measure::cross $wave pad $half rise 0]
+    set after [expr {$first + 3.5 * $bit}]
+
+    set rises [measure::crossings $wave pad $half rise $after]
+    set falls [measure::crossings $wave pad $half fall $after]
+    set pairs [expr {max([llength $rises] - 1, 0)}]
+    if {$pairs < 2} {
+        error "pad: $pairs complete high and low pairs after the first four bits, need 2"
+    }
+    set worst 0.0
+    foreach rise [lrange $rises 0 end-1] next [lrange $rises 1 end] {
+        set fall [lindex $falls [lsearch -bisect -real $falls $rise]+1]
+        if {$fall eq "" || $fall > $next} {
+            error "pad: no fall between the rises at $rise and $next s"
+        }
+        set value [expr {(($fall - $rise) - ($next - $fall)) / (2.0 * $bit) * 100.0}]
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return [list dcd_pct $worst]
+}
+
+# ----------------------------------------------------------------------------
+# Pattern and ring test
+# ----------------------------------------------------------------------------
+
+proc post::func {wave params} {
+    lassign [rails $params] vdd vddio
+    set mid     [expr {$vdd / 2.0}]
+    set bit     [expr {[measure::param $params bit_ns] * 1e-9}]
+    set t0      [expr {[measure::param $params t0_ns] * 1e-9}]
+    set nbits   [integer $params nbits]
+    set pattern [integer $params pattern]
+    set from    [expr {[measure::param $params ring_from_ns] * 1e-9}]
+    set to      [expr {[measure::param $params ring_to_ns] * 1e-9}]
+    set window  [measure::param $params window_ns]
+    set read    [expr {[measure::param $params read_ns] * 1e-9}]
+    if {$nbits < 1 || $pattern < 0} {
+        error "[dict get $params file]: nbits must be positive and pattern unsigned"
+    }
+
+    # pattern on input and pin
+    set errors 0
+    for {set k 0} {$k < $nbits} {incr k} {
+        set want [expr {($pattern >> $k) & 1}]
+        set in  [measure::value_at $wave a   [expr {$t0 + ($k + 0.5) * $bit}]]
+        set pin [measure::value_at $wave pad [expr {$t0 + ($k + 0.9) * $bit}]]
+        if {$want ? !($in > $mid) : !($in < $mid)} {
+            incr errors
+        }
+        if {$want ? !($pin > 0.8 * $vddio) : !($pin < 0.2 * $vddio)} {
+            incr errors
+        }
+    }
+
+    # counter code
+    set code 0
+    for {set k 0} {$k < 12} {incr k} {
+        if {[measure::value_at $wave code$k $read] > $mid} {
+            incr code [expr {1 << $k}]
+        }
+    }
+
+    # ring period
+    set rises [measure::crossings $wave ret $mid rise $from $to]
+    set count [llength $rises]
+    set figures {}
+    if {$count >= 2} {
+        set period [expr {([lindex $rises end] - [lindex $rises 0]) / ($count - 1)}]
+        lappend figures t_ret [expr {$period * 1e9}]
+    }
+    if {$count < 3} {
+        incr errors
+    } elseif {abs($code - $window / (2.0 * $period * 1e9)) > 1.0} {
+        incr errors
+    }
+
+    # done flag
+    if {!([measure::value_at $wave done $read] > $mid)} {
+        incr errors
+    }
+
+    return [list errors $errors {*}$figures code $code]
+}
+
+# ----------------------------------------------------------------------------
+# Pin state after power-up
+# ----------------------------------------------------------------------------
+
+proc post::startup {wave params} {
+    set vddio [measure::param $params vddio]
+    set count [integer $params n]
+    if {$count < 1} {
+        error "[dict get $params file]: n is $count, need at least 1"
+    }
+    set errors 0
+    for {set k 1} {$k <= $count} {incr k} {
+        set want [integer $params expect_$k]
+        if {$want ni {0 1}} {
+            error "[dict get $params file]: expect_$k is $want, not 0 or 1"
+        }
+        set time  [expr {[measure::param $params at_${k}_ns] * 1e-9}]
+        set value [measure::value_at $wave pad$k $time]
+        if {$want ? !($value > 0.9 * $vddio) : !($value < 0.1 * $vddio)} {
+            incr errors
+        }
+    }
+    return [list errors $errors]
+}
+
+# ----------------------------------------------------------------------------
+# Supply current and power
+# ----------------------------------------------------------------------------
+
+proc post::static {wave params} {
+    set from [expr {[measure::param $params from_ns] * 1e-9}]
+    set to   [expr {[measure::param $params to_ns] * 1e-9}]
+    set low  [measure::average $wave {-1 ivdd_low  -1 ivddio_low}  $from $to]
+    set high [measure::average $wave {-1 ivdd_high -1 ivddio_high} $from $to]
+    return [list iq_low [expr {$low * 1e6}] iq_high [expr {$high * 1e6}]]
+}
+
+proc post::power {wave params} {
+    lassign [rails $params] vdd vddio
+    set from [expr {[measure::param $params from_ns] * 1e-9}]
+    set to   [expr {[measure::param $params to_ns] * 1e-9}]
+    set mean [measure::average $wave [list [expr {-$vdd}] ivdd [expr {-$vddio}] ivddio] $from $to]
+    return [list power_mw [expr {$mean * 1e3}]]
+}
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+# Figures of one bench as name and printed value pairs.
+proc post::run {bench folder} {
+    variable benches
+    if {$bench ni $benches} {
+        error "unknown bench '$bench', expected one of: [join $benches {, }]"
+    }
+    set wave   [measure::read_waves  [file join $folder $bench.dat]]
+    set params [measure::read_params [file join $folder $bench.par]]
+    rails $params
+    set result {}
+    foreach {name value} [$bench $wave $params] {
+        if {[string is entier -strict $value]} {
+            set text $value
+        } else {
+            set text [format %.6g $value]
+        }
+        if {![measure::is_number $text]} {
+            error "$bench.$name is $text, not a finite number"
+        }
+        lappend result $name $text
+    }
+    return $result
+}
+
+proc post::main {arguments} {
+    global env
+    if {[catch {
+        switch -- [llength $arguments] {
+            1 {
+                if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
+                    error "no folder given and SIGNOFF_DIR is not set"
+                }
+                set folder $env(SIGNOFF_DIR)
+            }
+            2 {
+                set folder [lindex $arguments 1]
+            }
+            default {
+                error "usage: tclsh tools/post.tcl BENCH ?FOLDER?"
+            }
+        }
+        set figures [run [lindex $arguments 0] $folder]
+    } message]} {
+        puts "error: [string map {\n { }} $message]"
+        return 1
+    }
+    foreach {name value} $figures {
+        puts "$name = $value"
+    }
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [post::main $argv]
+}

@@ -1,0 +1,584 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# test_measure.tcl  tests of the waveform measurements and post.tcl
+# ============================================================================
+
+package require fileutil
+
+set here [file dirname [file normalize [info script]]]
+set post [file join $here post.tcl]
+source $post
+
+set scratch [fileutil::maketempdir -prefix measure_test_]
+set passed 0
+set failed 0
+
+# ----------------------------------------------------------------------------
+# Test helpers
+# ----------------------------------------------------------------------------
+
+proc pass {} {
+    incr ::passed
+}
+
+proc fail {name detail} {
+    incr ::failed
+    puts "FAIL $name: $detail"
+}
+
+# Script must return true.
+proc check {name script} {
+    if {[catch {uplevel #0 $script} result]} {
+        fail $name "error: $result"
+    } elseif {[string is true -strict $result]} {
+        pass
+    } else {
+        fail $name "false: $script"
+    }
+}
+
+# Script must return a number within tolerance of expected.
+proc near {name script expected tolerance} {
+    if {[catch {uplevel #0 $script} result]} {
+        fail $name "error: $result"
+    } elseif {![string is double -strict $result]} {
+        fail $name "got '$result', not a number"
+    } elseif {abs($result - $expected) > $tolerance} {
+        fail $name "got $result, expected $expected +- $tolerance"
+    } else {
+        pass
+    }
+}
+
+# Script must raise an error matching pattern.
+proc fails {name script {pattern *}} {
+    if {![catch {uplevel #0 $script} result]} {
+        fail $name "no error, returned '$result'"
+    } elseif {![string match -nocase $pattern $result]} {
+        fail $name "error '$result' does not match '$pattern'"
+    } else {
+        pass
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Synthetic files
+# ----------------------------------------------------------------------------
+
+proc pwl {points times} {
+    set count [expr {[llength $points] / 2}]
+    set i 0
+    set values {}
+    foreach time $times {
+        while {$i < $count - 1 && $time >= [lindex $points [expr {2 * $i + 2}]]} {
+            incr i
+        }
+        lassign [lrange $points [expr {2 * $i}] [expr {2 * $i + 3}]] t0 v0 t1 v1
+        if {$time <= $t0 || $i == $count - 1} {
+            lappend values $v0
+        } else {
+            lappend values [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return $values
+}
+
+# Columns as name and breakpoint list {t v t v ...}, written in the layout
+# of ngspice wrdata on a grid of step plus every breakpoint.
+proc write_waves {path columns {step 50e-12}} {
+    set stamps {}
+    set end 0.0
+    foreach {name points} $columns {
+        foreach {time value} $points {
+            lappend stamps $time
+            set end [expr {max($end, $time)}]
+        }
+    }
+    for {set k 0} {$k * $step <= $end} {incr k} {
+        lappend stamps [expr {$k * $step}]
+    }
+    set times [lsort -real -unique [lmap time $stamps {format %.8e $time}]]
+
+    set header [format " %-15s" time]
+    set data [list $times]
+    foreach {name points} $columns {
+        append header [format " %-15s" $name]
+        lappend data [pwl $points $times]
+    }
+    set channel [open $path w]
+    puts $channel $header
+    for {set row 0} {$row < [llength $times]} {incr row} {
+        set line ""
+        foreach column $data {
+            append line [format "% .8e " [lindex $column $row]]
+        }
+        puts $channel $line
+    }
+    close $channel
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc write_params {path params} {
+    set text ""
+    foreach {name value} $params {
+        append text "$name $value\n"
+    }
+    write_text $path $text
+}
+
+proc folder {name} {
+    set path [file join $::scratch $name]
+    file mkdir $path
+    return $path
+}
+
+proc figure {figures name} {
+    if {![dict exists $figures $name]} {
+        error "no figure '$name' in '$figures'"
+    }
+    return [dict get $figures $name]
+}
+
+# Exit status and output lines of post.tcl run as its own process.
+proc run_post {arguments {signoff ""}} {
+    set saved [array get ::env SIGNOFF_DIR]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    if {$signoff ne ""} {
+        set ::env(SIGNOFF_DIR) $signoff
+    }
+    set capture [file join $::scratch post.out]
+    set status 0
+    if {[catch {exec [info nameofexecutable] $::post {*}$arguments >$capture 2>@1} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    set channel [open $capture r]
+    set output [string trimright [read $channel] "\n"]
+    close $channel
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    return [list $status [split $output "\n"]]
+}
+
+# A run that must fail with one error line and no figure.
+proc post_fails {name arguments {pattern *}} {
+    lassign [run_post $arguments] status lines
+    if {$status != 1} {
+        fail $name "exit status $status, output '[join $lines |]'"
+    } elseif {[llength $lines] != 1 || ![string match "error: *" [lindex $lines 0]]} {
+        fail $name "output '[join $lines |]' is not one error line"
+    } elseif {![string match -nocase "error: $pattern" [lindex $lines 0]]} {
+        fail $name "'[lindex $lines 0]' does not match '$pattern'"
+    } else {
+        pass
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Reader
+# ----------------------------------------------------------------------------
+
+set base [folder reader]
+set good [file join $base good.dat]
+write_text $good [join {
+    " time            v(A)            V(PAD)          Arm_B           i(vdd)          "
+    " 0.00000000e+00  0.00000000e+00  1.00000000e+00  0.00000000e+00 -1.00000000e-03 "
+    " 1.00000000e-09  1.00000000e+00  0.00000000e+00  2.00000000e+00 -3.00000000e-03 "
+    " 2.00000000e-09  1.00000000e+00  1.00000000e+00  0.00000000e+00 -1.00000000e-03 "
+    ""
+} "\n"]
+set wave [measure::read_waves $good]
+
+check "column names normalised" {
+    expr {[dict keys [dict get $wave columns]] eq {time a pad arm_b i(vdd)}}
+}
+check "time column" {
+    expr {[dict get $wave time] eq {0.00000000e+00 1.00000000e-09 2.00000000e-09}}
+}
+
+proc bad_waves {name text pattern} {
+    set path [file join $::base $name.dat]
+    write_text $path $text
+    fails "reader rejects $name" [list measure::read_waves $path] $pattern
+}
+set header " time            v(a)\n"
+bad_waves empty       "\n\n"                                        "*empty*"
+bad_waves no_header   " 0.0e+00 1.0e+00\n 1.0e-09 2.0e+00\n"        "*no header*"
+bad_waves header_only $header                                       "*0 data rows*"
+bad_waves one_row     "$header 0.0e+00 1.0e+00\n"                   "*1 data rows*"
+bad_waves word        "$header 0.0e+00 1.0e+00\n 1.0e-09 abc\n"     "*:3: 'abc' is not a number"
+bad_waves nan         "$header 0.0e+00 1.0e+00\n 1.0e-09 nan\n"     "*:3: 'nan' is not a number"
+bad_waves octal       "$header 0.0e+00 1.0e+00\n 1.0e-09 010\n"     "*:3: '010' is not a number"
+bad_waves two_points  "$header 0.0e+00 1.0e+00\n 1.0e-09 1.2.3\n"   "*:3: '1.2.3' is not a number"
+bad_waves short_row   "$header 0.0e+00 1.0e+00\n 1.0e-09\n"         "*:3: 1 fields, header has 2"
+bad_waves long_row    "$header 0.0e+00 1.0e+00 2.0e+00\n"           "*:2: 3 fields, header has 2"
+bad_waves same_time   "$header 1.0e-09 1.0e+00\n 1.0e-09 2.0e+00\n" "*:3: time * does not increase"
+bad_waves time_back   "$header 2.0e-09 1.0e+00\n 1.0e-09 2.0e+00\n" "*:3: time * does not increase"
+bad_waves no_time     " v(a) v(b)\n 0.0e+00 1.0e+00\n 1.0e-09 2.0e+00\n" "*not time"
+bad_waves twice       " time v(a) A\n 0 1 2\n 1e-9 1 2\n"           "*column 'a' appears twice"
+
+fails "reader rejects a missing file" {
+    measure::read_waves [file join $base absent.dat]
+} "*no such file"
+fails "missing column" {
+    measure::column $wave arm
+} "*no column 'arm'"
+
+set good [file join $base good.par]
+write_text $good "vdd 1.2\n\nvddio 3.3e+00\nNBits 16\n"
+set params [measure::read_params $good]
+check "parameters" {
+    expr {[measure::param $params vdd] == 1.2 && [measure::param $params vddio] == 3.3
+          && [measure::param $params nbits] == 16}
+}
+fails "missing parameter" {
+    measure::param $params bit_ns
+} "*no parameter 'bit_ns'"
+
+proc bad_params {name text pattern} {
+    set path [file join $::base $name.par]
+    write_text $path $text
+    fails "parameters reject $name" [list measure::read_params $path] $pattern
+}
+bad_params empty      ""                        "*empty*"
+bad_params word_value "vdd 1.2\nvddio high\n"   "*:2: expected 'name value'*"
+bad_params three      "vdd 1.2 V\n"             "*:1: expected 'name value'*"
+bad_params comment    "# rails\nvdd 1.2\n"      "*:1: expected 'name value'*"
+bad_params twice      "vdd 1.2\nvdd 1.3\n"      "*:2: parameter 'vdd' given twice"
+
+# ----------------------------------------------------------------------------
+# Primitives
+# ----------------------------------------------------------------------------
+
+set path [file join $base ramp.dat]
+write_waves $path {
+    x {0 0 1e-9 0 2e-9 1 4e-9 1 5e-9 0 6e-9 0 7e-9 1}
+    y {0 1 3e-9 1 3.5e-9 0}
+} 100e-12
+set wave [measure::read_waves $path]
+
+near "cross rise"          {measure::cross $wave x 0.25 rise}          1.25e-9 1e-15
+near "cross fall"          {measure::cross $wave x 0.25 fall}          4.75e-9 1e-15
+near "cross after a time"  {measure::cross $wave x 0.5 rise 2e-9}      6.5e-9  1e-15
+near "cross after a time within a step" {
+    measure::cross $wave x 0.25 rise 1.27e-9
+} 6.25e-9 1e-15
+fails "cross with none"    {measure::cross $wave x 0.5 fall 5e-9}      "x: no fall through 0.5*"
+fails "cross direction"    {measure::cross $wave x 0.5 up}             "*not rise or fall"
+check "crossings" {
+    set found [measure::crossings $wave x 0.5 rise]
+    expr {[llength $found] == 2 && abs([lindex $found 1] - 6.5e-9) < 1e-15}
+}
+check "crossings in a span" {
+    expr {[llength [measure::crossings $wave x 0.5 rise 0 5e-9]] == 1}
+}
+check "crossings end within a step" {
+    expr {[llength [measure::crossings $wave x 0.45 rise 0 1.43e-9]] == 0}
+}
+near "value between points" {measure::value_at $wave x 1.234e-9}      0.234   1e-9
+fails "value outside data"  {measure::value_at $wave x 8e-9}          "*outside the data*"
+near "average of a ramp"    {measure::average $wave x 1e-9 2e-9}      0.5     1e-12
+near "average across edges" {measure::average $wave x 1.5e-9 4.5e-9} [expr {2.75 / 3}]  1e-12
+near "average combination"  {measure::average $wave {2 x -1 y} 0 3e-9} [expr {2 * 1.5 / 3 - 1}] 1e-12
+fails "average empty span"  {measure::average $wave x 2e-9 2e-9}      "*empty span"
+near "overlap" {
+    measure::overlap $wave {x above 0.5} {y above 0.5}
+} 1.75e-9 1e-15
+near "overlap below" {
+    measure::overlap $wave {x below 0.5} {y below 0.5}
+} 2e-9 1e-15
+check "overlap of disjoint conditions is zero" {
+    expr {[measure::overlap $wave {x above 0.5} {x below 0.25}] == 0.0}
+}
+fails "overlap condition" {measure::overlap $wave {x over 0.5} {y above 0.5}} "*above|below*"
+fails "overlap of one condition" {measure::overlap $wave {x above 0.5}} "*two conditions*"
+check "overlap of three conditions within two" {
+    set two   [measure::overlap $wave {x above 0.5} {y above 0.5}]
+    set three [measure::overlap $wave {x above 0.5} {y above 0.5} {x below 0.75}]
+    expr {$three > 0 && $three < $two}
+}
+
+# ----------------------------------------------------------------------------
+# Delay bench
+# ----------------------------------------------------------------------------
+
+# Input edges cross vdd/2 at 1.05 and 6.05 ns. The pin crosses vddio/2
+# 1.234 ns and 0.987 ns later, with 20 to 80 percent times of 0.3 and
+# 0.25 ns. Dead time is +45 ps rising and -30 ps falling. The assists
+# overlap their pull-downs for 12 and 8 ps while both shifter nodes are low.
+proc delay_columns {armb arm {sa {0 0 9e-9 0}} {sb {0 0 9e-9 0}}} {
+    set r 0.5e-9
+    set f [expr {0.25e-9 / 0.6}]
+    return [list \
+        a      {0 0 1.0e-9 0 1.1e-9 1.2 6.0e-9 1.2 6.1e-9 0} \
+        pad    [list 0 0 [expr {2.284e-9 - $r / 2}] 0 [expr {2.284e-9 + $r / 2}] 3.3 \
+                     [expr {7.037e-9 - $f / 2}] 3.3 [expr {7.037e-9 + $f / 2}] 0] \
+        pg     {0 3.3 1.405e-9 3.3 1.505e-9 0 6.3e-9 0 6.4e-9 3.3} \
+        ng     {0 3.3 1.3e-9 3.3 1.4e-9 0 6.33e-9 0 6.43e-9 3.3} \
+        dp     {0 0 2.0e-9 0 2.1e-9 1.2 2.5e-9 1.2 2.6e-9 0} \
+        dn     {0 0 7.0e-9 0 7.1e-9 1.2} \
+        arm    $arm \
+        arm_b  $armb \
+        sa     $sa \
+        sb     $sb \
+        filler {0 0 9e-9 0}]
+}
+set armb {0 3.3 2.488e-9 3.3 2.588e-9 0 5.0e-9 0 5.1e-9 3.3}
+set arm  {0 3.3 6.9e-9 3.3 7.0e-9 0 7.008e-9 0 7.108e-9 3.3}
+set delay [folder delay]
+write_waves [file join $delay delay.dat] [delay_columns $armb $arm]
+write_params [file join $delay delay.par] {vdd 1.2 vddio 3.3}
+set figures [post::run delay $delay]
+
+near "tpd_rise"       {figure $figures tpd_rise}       1.234  1e-3
+near "tpd_fall"       {figure $figures tpd_fall}       0.987  1e-3
+near "t_rise"         {figure $figures t_rise}         0.3    1e-3
+near "t_fall"         {figure $figures t_fall}         0.25   1e-3
+near "dead_rise"      {figure $figures dead_rise}      45.0   0.1
+near "dead_fall"      {figure $figures dead_fall}      -30.0  0.1
+near "assist_overlap" {figure $figures assist_overlap} 20.0   0.1
+
+# Armed as before, but each assist gate held high by the opposite node.
+set gated [folder delay_gated]
+write_waves [file join $gated delay.dat] [delay_columns $armb $arm {0 3.3 9e-9 3.3} {0 3.3 9e-9 3.3}]
+write_params [file join $gated delay.par] {vdd 1.2 vddio 3.3}
+check "assist_overlap zero with assist gates high" {
+    expr {[figure [post::run delay $gated] assist_overlap] eq "0"}
+}
+
+# Assists disarmed well clear of their pull-downs.
+set armb {0 3.3 2.7e-9 3.3 2.8e-9 0 5.0e-9 0 5.1e-9 3.3}
+set arm  {0 3.3 6.7e-9 3.3 6.8e-9 0 6.85e-9 0 6.95e-9 3.3}
+set clear [folder delay_clear]
+write_waves [file join $clear delay.dat] [delay_columns $armb $arm]
+write_params [file join $clear delay.par] {vdd 1.2 vddio 3.3}
+check "assist_overlap exactly zero" {
+    expr {[figure [post::run delay $clear] assist_overlap] eq "0"}
+}
+
+# ----------------------------------------------------------------------------
+# Duty-cycle distortion bench
+# ----------------------------------------------------------------------------
+
+# Pin with one high and low width pair per list entry, at 5 ns bits. The
+# two pairs in the first four bits are far off and must be skipped.
+proc dcd_folder {name shifts} {
+    set bit 5e-9
+    set edge 0.1e-9
+    set time 2e-9
+    set points [list 0 0 $time 0]
+    foreach shift [list 1e-9 -1e-9 {*}$shifts] {
+        set high [expr {$bit + $shift}]
+        lappend points [expr {$time + $edge}] 3.3
+        set time [expr {$time + $high}]
+        lappend points $time 3.3 [expr {$time + $edge}] 0
+        set time [expr {$time + 2 * $bit - $high}]
+        lappend points $time 0
+    }
+    lappend points [expr {$time + $edge}] 3.3 [expr {$time + $bit}] 3.3
+    set path [folder $name]
+    write_waves [file join $path dcd.dat] [list a {0 0 1e-9 0} pad $points]
+    write_params [file join $path dcd.par] {vdd 1.2 vddio 3.3 bit_ns 5}
+    return $path
+}
+near "dcd_pct worst pair first" {
+    figure [post::run dcd [dcd_folder dcd_first {0.3e-9 -0.1e-9 0.05e-9 0.1e-9}]] dcd_pct
+} 6.0 1e-3
+near "dcd_pct worst pair last" {
+    figure [post::run dcd [dcd_folder dcd_last {0.05e-9 -0.1e-9 0.1e-9 -0.4e-9}]] dcd_pct
+} -8.0 1e-3
+fails "dcd_pct needs two pairs" {
+    post::run dcd [dcd_folder dcd_short {0.1e-9}]
+} "*1 complete high and low pairs*"
+
+# ----------------------------------------------------------------------------
+# Pattern and ring bench
+# ----------------------------------------------------------------------------
+
+# Bits of 10 ns from 5 ns, pin 6 ns behind the input. The ring runs at
+# 1 ns before the span and 2 ns inside it.
+proc bit_points {pattern count level delay} {
+    set points [list 0 0]
+    set previous 0
+    for {set k 0} {$k < $count} {incr k} {
+        set bit [expr {($pattern >> $k) & 1}]
+        if {$bit != $previous} {
+            set time [expr {5e-9 + $k * 10e-9 + $delay}]
+            lappend points $time [expr {$previous * $level}] \
+                [expr {$time + 0.1e-9}] [expr {$bit * $level}]
+            set previous $bit
+        }
+    }
+    return $points
+}
+
+proc func_folder {name args} {
+    set options [dict merge {
+        input 178 pin 178 pattern 178 code 100 done 1.2 ring_end 200e-9
+    } $args]
+    dict with options {}
+    set ret {0 0}
+    for {set time 60e-9} {$time < 99e-9} {set time [expr {$time + 1e-9}]} {
+        lappend ret [expr {$time + 0.5e-9}] 0 [expr {$time + 0.6e-9}] 1.2 \
+            [expr {$time + 1.0e-9}] 1.2 [expr {$time + 1.1e-9}] 0
+    }
+    for {set time 100e-9} {$time < $ring_end - 1e-12} {set time [expr {$time + 2e-9}]} {
+        lappend ret [expr {$time + 0.5e-9}] 0 [expr {$time + 0.6e-9}] 1.2 \
+            [expr {$time + 1.5e-9}] 1.2 [expr {$time + 1.6e-9}] 0
+    }
+    set columns [list \
+        a    [bit_points $input 8 1.2 0] \
+        pad  [bit_points $pin 8 3.3 6e-9] \
+        ret  $ret \
+        done [list 0 0 240e-9 0 241e-9 $done 260e-9 $done]]
+    for {set k 0} {$k < 12} {incr k} {
+        lappend columns code$k [list 0 [expr {(($code >> $k) & 1) * 1.2}]]
+    }
+    set path [folder $name]
+    write_waves [file join $path func.dat] $columns 1e-9
+    write_params [file join $path func.par] [list vdd 1.2 vddio 3.3 bit_ns 10 t0_ns 5 \
+        nbits 8 pattern $pattern ring_from_ns 100 ring_to_ns 200 window_ns 401 read_ns 250]
+    return $path
+}
+
+set figures [post::run func [func_folder func_good]]
+check "func passes a good run"     {expr {[figure $figures errors] == 0}}
+check "func reads the code"        {expr {[figure $figures code] == 100}}
+near  "func ring period"           {figure $figures t_ret} 2.0 1e-6
+check "func code 0.75 off passes"  {
+    expr {[figure [post::run func [func_folder func_near code 101]] errors] == 0}
+}
+check "func code 1.25 off fails"   {
+    expr {[figure [post::run func [func_folder func_far code 99]] errors] == 1}
+}
+check "func counts a broken input" {
+    expr {[figure [post::run func [func_folder func_input input 186]] errors] == 1}
+}
+check "func counts a wrong pin bit" {
+    expr {[figure [post::run func [func_folder func_pin pin 146]] errors] == 1}
+}
+check "func counts input and pin"  {
+    expr {[figure [post::run func [func_folder func_pattern pattern 179]] errors] == 2}
+}
+check "func counts a stopped ring" {
+    expr {[figure [post::run func [func_folder func_ring ring_end 104e-9]] errors] == 1}
+}
+check "func counts done low"       {
+    expr {[figure [post::run func [func_folder func_done done 0.3]] errors] == 1}
+}
+
+# ----------------------------------------------------------------------------
+# Startup bench
+# ----------------------------------------------------------------------------
+
+# Pin 2 sits at 0.4 V and pin 3 at 2.9 V, outside 10 percent of their
+# rails but inside 20 percent.
+set path [folder startup]
+write_waves [file join $path startup.dat] {
+    pad1 {0 0 10e-9 3.3}
+    pad2 {0 0 10e-9 0.4}
+    pad3 {0 0 10e-9 2.9}
+    pad4 {0 0 10e-9 0.2 30e-9 0.2}
+} 1e-9
+write_params [file join $path startup.par] {
+    vdd 1.2 vddio 3.3 n 4
+    expect_1 1 at_1_ns 20 expect_2 0 at_2_ns 20
+    expect_3 1 at_3_ns 20 expect_4 0 at_4_ns 20
+}
+check "startup errors" {expr {[figure [post::run startup $path] errors] == 2}}
+write_params [file join $path startup.par] {
+    vdd 1.2 vddio 3.3 n 2
+    expect_1 1 at_1_ns 20 expect_2 0 at_2_ns 2
+}
+check "startup passes" {expr {[figure [post::run startup $path] errors] == 0}}
+
+# ----------------------------------------------------------------------------
+# Static current and power benches
+# ----------------------------------------------------------------------------
+
+# The spike at 90 ns lies outside the span and must not count.
+set path [folder static]
+write_waves [file join $path static.dat] {
+    ivdd_low    {0 -1e-6 89e-9 -1e-6 90e-9 -1e-3 91e-9 -1e-6}
+    ivddio_low  {0 -0.2e-6 100e-9 -0.6e-6}
+    ivdd_high   {0 -0.3e-6}
+    ivddio_high {0 -0.2e-6 100e-9 -0.2e-6}
+} 1e-9
+write_params [file join $path static.par] {vdd 1.32 vddio 3.6 from_ns 20 to_ns 80}
+set figures [post::run static $path]
+near "iq_low"  {figure $figures iq_low}  1.4 1e-6
+near "iq_high" {figure $figures iq_high} 0.5 1e-6
+
+set path [folder power]
+write_waves [file join $path power.dat] {
+    ivdd   {0 -1e-3 100e-9 -1e-3}
+    ivddio {0 0 10e-9 0 50e-9 -4e-3 90e-9 0}
+} 1e-9
+write_params [file join $path power.par] {vdd 1.2 vddio 3.3 from_ns 10 to_ns 90}
+near "power_mw" {figure [post::run power $path] power_mw} 7.8 1e-6
+
+# ----------------------------------------------------------------------------
+# post.tcl as a command
+# ----------------------------------------------------------------------------
+
+check "post.tcl prints the delay figures" {
+    lassign [run_post [list delay $delay]] status lines
+    set names {}
+    set ok [expr {$status == 0}]
+    foreach line $lines {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![measure::is_number $value]} {
+            set ok 0
+            continue
+        }
+        lappend names $name
+        dict set printed $name $value
+    }
+    expr {$ok && $names eq {tpd_rise tpd_fall t_rise t_fall dead_rise dead_fall assist_overlap}
+          && abs([dict get $printed tpd_rise] - 1.234) < 1e-3
+          && abs([dict get $printed dead_fall] + 30.0) < 0.1}
+}
+check "post.tcl takes the folder from SIGNOFF_DIR" {
+    lassign [run_post {power} [file join $scratch power]] status lines
+    expr {$status == 0 && $lines eq {{power_mw = 7.8}}}
+}
+post_fails "post.tcl without a folder" {power} "*SIGNOFF_DIR*"
+post_fails "post.tcl with an unknown bench" [list ring $delay] "unknown bench 'ring'*"
+
+set broken [folder broken]
+proc broken_case {name columns params pattern} {
+    set path [folder [file join broken $name]]
+    write_waves [file join $path power.dat] $columns 1e-9
+    if {$params ne ""} {
+        write_params [file join $path power.par] $params
+    }
+    post_fails "post.tcl fails on $name" [list power $path] $pattern
+}
+set currents {ivdd {0 -1e-3 100e-9 -1e-3} ivddio {0 -1e-3 100e-9 -1e-3}}
+set rails    {vdd 1.2 vddio 3.3 from_ns 10 to_ns 90}
+broken_case "a missing file"      $currents {}                              "*power.par: no such file"
+broken_case "a missing column"    {ivdd {0 -1e-3 100e-9 -1e-3}} $rails      "*no column 'ivddio'"
+broken_case "a missing parameter" $currents {vdd 1.2 vddio 3.3 from_ns 10}  "*no parameter 'to_ns'"
+broken_case "a span past the end" $currents {vdd 1.2 vddio 3.3 from_ns 10 to_ns 200} "*outside the data*"
+
+set path [folder [file join broken garbled]]
+write_text [file join $path power.dat] " time v(ivdd) ivddio\n 0 -1e-3 -1e-3\n 1e-9 -1e-3 x\n"
+write_params [file join $path power.par] $rails
+post_fails "post.tcl fails on a garbled field" [list power $path] "*:3: 'x' is not a number"
+
+set path [folder [file join broken flat]]
+write_waves [file join $path delay.dat] [dict replace [delay_columns $armb $arm] pad {0 0 9e-9 0}]
+write_params [file join $path delay.par] {vdd 1.2 vddio 3.3}
+post_fails "post.tcl fails with no crossing" [list delay $path] "pad: no rise through 1.65*"
+
+# ----------------------------------------------------------------------------
+# Summary
+# ----------------------------------------------------------------------------
+
+file delete -force $scratch
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
