@@ -7,6 +7,7 @@ export PDK_ROOT
 export TMPDIR ?= /tmp
 
 CONFIG      := signoff/gpio_out.toml
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES     := func startup delay dcd static power
 CELL_SPICE  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -49,7 +50,9 @@ test: build
 	tclsh tests/run.tcl
 
 signoff: build
-	signoff run $(CONFIG)
+	@for config in $(CONFIGS); do \
+	    signoff run $$config || exit 1; \
+	done
 
 check: test signoff
 	@echo "Open items (signoff/pending):"
