@@ -2,6 +2,8 @@
 * ============================================================================
 * power.sp  100 MHz square wave, ten periods averaged
 * ============================================================================
+* The run starts from zero with the supplies ramping over 10 ns, because the
+* operating point of the switched-off counter supply fails at -40 C.
 .include ../spice/gpio_out.sp
 .include ../spice/count_header.sp
 
@@ -12,9 +14,9 @@
 * ----------------------------------------------------------------------------
 * Supplies and source
 * ----------------------------------------------------------------------------
-vvdd    vdd   0 {vdd}
-vvddio  vddio 0 {vddio}
-vsrc    src   0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+vvdd    vdd   0 pwl(0 0 10n {vdd})
+vvddio  vddio 0 pwl(0 0 10n {vddio})
+vsrc    src   0 pulse(0 {vdd} 11n 100p 100p 4.9n 10n)
 rsrc    src   a 50
 ven     ring_en 0 0
 
@@ -30,7 +32,7 @@ xhdr    ring_en vdd vcount 0 count_header
 xring   half ret 0 0 vcount 0 sg13g2_dfrbpq_1
 
 .control
-tran 5p 131n
+tran 5p 131n uic
 let ivdd   = i(vvdd)
 let ivddio = i(vvddio)
 set wr_singlescale

@@ -2,6 +2,9 @@
 * ============================================================================
 * static.sp  200 ns hold, counter on the kit's cells, switched off
 * ============================================================================
+* The run starts from zero with the supplies ramping over 10 ns. With the
+* counter switched off its nodes float on leakage alone, and at -40 C the
+* operating point failed and fell back to a transient one.
 .include ../spice/gpio_out.sp
 .include ../spice/count_header.sp
 .include ../build/ring_counter_cells.sp
@@ -13,8 +16,8 @@
 * ----------------------------------------------------------------------------
 * Input low
 * ----------------------------------------------------------------------------
-vvdd_low    vdd_low   0 {vdd}
-vvddio_low  vddio_low 0 {vddio}
+vvdd_low    vdd_low   0 pwl(0 0 10n {vdd})
+vvddio_low  vddio_low 0 pwl(0 0 10n {vddio})
 rsrc_low    a_low 0 50
 xdut_low    a_low 0 pad_low ret_low vdd_low vddio_low 0 gpio_out
 cpin_low    pad_low 0 2p
@@ -26,8 +29,8 @@ xcount_low  0 0 0 ret_low
 * ----------------------------------------------------------------------------
 * Input high
 * ----------------------------------------------------------------------------
-vvdd_high   vdd_high   0 {vdd}
-vvddio_high vddio_high 0 {vddio}
+vvdd_high   vdd_high   0 pwl(0 0 10n {vdd})
+vvddio_high vddio_high 0 pwl(0 0 10n {vddio})
 rsrc_high   a_high vdd_high 50
 xdut_high   a_high 0 pad_high ret_high vdd_high vddio_high 0 gpio_out
 cpin_high   pad_high 0 2p
@@ -37,7 +40,7 @@ xcount_high 0 0 0 ret_high
 +           done_high vcount_high 0 ring_counter_cells
 
 .control
-tran 100p 201n
+tran 100p 211n uic
 let ivdd_low    = i(vvdd_low)
 let ivddio_low  = i(vvddio_low)
 let ivdd_high   = i(vvdd_high)
@@ -47,7 +50,7 @@ set wr_vecnames
 wrdata static.dat ivdd_low ivddio_low ivdd_high ivddio_high
 echo "vdd $&vdd_level" > static.par
 echo "vddio $&vddio_level" >> static.par
-echo "from_ns 180" >> static.par
-echo "to_ns 200" >> static.par
+echo "from_ns 190" >> static.par
+echo "to_ns 210" >> static.par
 .endc
 .end
