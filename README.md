@@ -60,7 +60,41 @@ then, and the counter must be reset after `ring_en` rises.
 
 ## 3 Results
 
-RESULTS
+Every figure below comes from one run of `.ci/run` (`signoff run
+signoff/gpio_out.toml`) on a clean clone of commit 42c46fe. All are from the
+schematic with estimated wire loads and junction areas. No layout is drawn
+yet, so nothing here is from an extracted layout, and the timed model does
+not exist yet. Limits are the specification's. Rows marked with an asterisk
+are stated by the specification at one corner only, and are printed at the
+other corners for information.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Function, pattern and ring errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| Start-up errors, five supply sequences | 0 | 0 | 0 | 0 | 0 | 0 |
+| Propagation delay, pin rising (ns) | 2.0 (1.5 at tt) | 1.146 | 1.494 | 1.788 | 0.797 | 1.017 |
+| Propagation delay, pin falling (ns) | 2.0 (1.5 at tt) | 1.086 | 1.388 | 1.674 | 0.764 | 0.972 |
+| Pin rise time, 20 to 80 % (ns) | 1.0 | 0.310 | 0.372 | 0.468 | 0.212 | 0.276 |
+| Pin fall time, 80 to 20 % (ns) | 1.0 | 0.305 | 0.327 | 0.427 | 0.235 | 0.304 |
+| Dead time before the PMOS turns on (ps) * | 40 min at ff_cold | 185 | 216 | 281 | 128 | 175 |
+| Dead time before the NMOS turns on (ps) * | 40 min at ff_cold | 85 | 90 | 130 | 62 | 90 |
+| Duty-cycle distortion, 200 Mb/s (%) | +-10 | -1.25 | -2.06 | -2.38 | -0.68 | -0.97 |
+| The same, mean -3 sigma of 20 mismatch samples (%) | +-10 | -1.60 | -2.66 | -3.01 | -0.89 | -1.28 |
+| Static current, input low (uA) * | 2.0 at ff_hot | 0.002 | 0.0005 | 0.005 | 0.003 | 0.199 |
+| Static current, input high (uA) * | 2.0 at ff_hot | 0.003 | 0.001 | 0.007 | 0.004 | 0.224 |
+| Power, 100 MHz into 2 pF (mW) * | 7.0 at tt | 3.23 | 2.64 | 2.64 | 3.90 | 3.91 |
+| Stretch: duty-cycle distortion, 400 Mb/s (%) | +-10 | -2.49 | -4.08 | -4.85 | -1.36 | -1.93 |
+
+The stretch target of 1.5 ns at every corner is missed at ss_hot (1.788 ns
+rising, 1.674 ns falling) and met at the other corners. The same run printed
+the ring period `t_ret` of 3.36 ns at tt, 5.04 ns at ss_cold, 5.30 ns at
+ss_hot, 2.27 ns at ff_cold and 2.83 ns at ff_hot, with codes of 48, 31, 31,
+70 and 57, and an assist overlap of 0 ps at every corner.
+
+The rows of the timed model (model_error_rise and model_error_fall), the
+logic bench and the flow have no bench yet and stand in signoff/pending, as
+does the planted fault bbm_feedback_early, which the dead_time_rise row does
+not catch. The last line of that run was `SIGNOFF OPEN`.
 
 ## 4 Tools and use
 
