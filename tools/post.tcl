@@ -28,6 +28,18 @@ proc post::rails {params} {
     return [list [measure::param $params vdd] [measure::param $params vddio]]
 }
 
+# Pin crossing of vddio/2 after the input edge, and the edge time from the
+# last crossing of the first level before it to the next of the last level.
+proc post::PinEdge {wave direction after half first last} {
+    set middle [measure::cross $wave pad $half $direction $after]
+    set start  [lindex [measure::crossings $wave pad $first $direction $after $middle] end]
+    if {$start eq ""} {
+        error "pad: no $direction through $first between the input and pin $direction"
+    }
+    set end [measure::cross $wave pad $last $direction $middle]
+    return [list $middle [expr {$end - $start}]]
+}
+
 # ----------------------------------------------------------------------------
 # Delay, edges, dead time and assist overlap
 # ----------------------------------------------------------------------------
@@ -40,27 +52,15 @@ proc post::delay {wave params} {
     set high [expr {0.8 * $vddio}]
 
     # pin rising
-    set inRise  [measure::cross $wave a   $mid rise]
-    set padRise [measure::cross $wave pad $half rise $inRise]
-    set start   [lindex [measure::crossings $wave pad $low rise $inRise $padRise] end]
-    if {$start eq ""} {
-        error "pad: no rise through $low between the input and pin rise"
-    }
-    set end [measure::cross $wave pad $high rise $padRise]
-    set tRise [expr {$end - $start}]
+    set inRise [measure::cross $wave a $mid rise]
+    lassign [PinEdge $wave rise $inRise $half $low $high] padRise tRise
     set ngOff [measure::cross $wave ng $low  fall $inRise]
     set pgOn  [measure::cross $wave pg $high fall $inRise]
     set deadRise [expr {$pgOn - $ngOff}]
 
     # pin falling
-    set inFall  [measure::cross $wave a   $mid fall $inRise]
-    set padFall [measure::cross $wave pad $half fall $inFall]
-    set start   [lindex [measure::crossings $wave pad $high fall $inFall $padFall] end]
-    if {$start eq ""} {
-        error "pad: no fall through $high between the input and pin fall"
-    }
-    set end [measure::cross $wave pad $low fall $padFall]
-    set tFall [expr {$end - $start}]
+    set inFall [measure::cross $wave a $mid fall $inRise]
+    lassign [PinEdge $wave fall $inFall $half $high $low] padFall tFall
     set pgOff [measure::cross $wave pg $high rise $inFall]
     set ngOn  [measure::cross $wave ng $low  rise $inFall]
     set deadFall [expr {$ngOn - $pgOff}]
