@@ -61,7 +61,7 @@ then, and the counter must be reset after `ring_en` rises.
 ## 3 Results
 
 Every figure below comes from one run of `.ci/run` (`signoff run
-signoff/gpio_out.toml`) on a clean clone of commit 42c46fe. All are from the
+signoff/gpio_out.toml`) on a clean clone of this version. All are from the
 schematic with estimated wire loads and junction areas. No layout is drawn
 yet, so nothing here is from an extracted layout, and the timed model does
 not exist yet. Limits are the specification's. Rows marked with an asterisk
