@@ -40,7 +40,7 @@ table says so and the item stands in signoff/pending.
    * - 4
      - serious
      - Static current left out the ring counter, which runs in d_cosim and draws nothing in a bench. Its cells leak a large part of the 2 uA limit at ff_hot.
-     - The static bench includes the counter synthesised onto the kit's cells. Those 143 cells alone leak 2.07 uA at ff, 105 C, 1.32 V, so the counter supply is switched by count_header and conducts only while `ring_en` is high.
+     - The static bench includes the counter synthesised onto the kit's cells. Those 143 cells alone leaked 2.07 uA at ff, 105 C, 1.32 V in an ngspice transient of the cell netlist, so the counter supply is switched by count_header and conducts only while `ring_en` is high.
      - static bench at ff_hot (rows iq_in_low and iq_in_high), with the counter's cell netlist behind count_header.
    * - 5
      - moderate
@@ -69,7 +69,7 @@ table says so and the item stands in signoff/pending.
      - startup bench at every corner counts the case of vdd held at 0 for 1 us.
    * - 10
      - moderate
-     - After layout, benches that use the schematic core without its wire loads would judge delay, dead time, distortion and power with no wiring on `sa`, `sb` and the pre-driver nets, where 5 fF on `sa` adds about 0.06 ns at ss_hot.
+     - After layout, benches that use the schematic core without its wire loads would judge delay, dead time, distortion and power with no wiring on `sa`, `sb` and the pre-driver nets, where by the review's estimate 5 fF on `sa` adds about 0.06 ns at ss_hot.
      - Every schematic carries the estimated wire loads (in the block files, ls_core.sp and gpio_out.sp). Once ls_core is drawn, every transistor row is rerun at all its corners with the extracted core in the top netlist.
      - The wire loads are in every schematic run. The extracted core does not exist yet (pending `ls_core_layout`).
    * - 11

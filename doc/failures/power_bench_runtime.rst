@@ -8,4 +8,5 @@ budget of 30 s.
 
 Only the prescaler flip-flop is clocked by `ret`, so the bench now keeps that
 one kit cell on the switched supply as the load of `ret` and leaves the other
-142 cells out. The run takes 27 s at typical.
+142 cells out. The run at typical took 27 s in
+`signoff sim signoff/gpio_out.toml power --corner tt` on the schematic.
