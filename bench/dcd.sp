@@ -3,6 +3,7 @@
 * dcd.sp  1010 pattern at the bit time bit_ns
 * ============================================================================
 .include ../spice/gpio_out.sp
+.include ../spice/count_header.sp
 
 .param vdd=1.2 vddio=3.3 bit_ns=5
 .csparam vdd_level={vdd}
@@ -21,10 +22,14 @@ rsrc    src   a 50
 ven     ring_en 0 0
 
 * ----------------------------------------------------------------------------
-* Device and pin load
+* Device, pin load and counter input
 * ----------------------------------------------------------------------------
 xdut    a ring_en pad ret vdd vddio 0 gpio_out
 cpin    pad 0 2p
+xesd_p  vddio pad 0 diodevdd_2kv
+xesd_n  vddio pad 0 diodevss_2kv
+xhdr    ring_en vdd vcount 0 count_header
+xring   half ret 0 0 vcount 0 sg13g2_dfrbpq_1
 
 .control
 tran 2p $&t_stop

@@ -3,6 +3,7 @@
 * delay.sp  one rising and one falling pin edge into 2 pF
 * ============================================================================
 .include ../spice/gpio_out.sp
+.include ../spice/count_header.sp
 
 .param vdd=1.2 vddio=3.3
 .csparam vdd_level={vdd}
@@ -18,10 +19,16 @@ rsrc    src   a 50
 ven     ring_en 0 0
 
 * ----------------------------------------------------------------------------
-* Device and pin load
+* Device, pin load and counter input
 * ----------------------------------------------------------------------------
+* The pin carries the pad cell's ESD diodes besides the 2 pF load, and ret
+* the counter's first flip-flop on its switched-off supply.
 xdut    a ring_en pad ret vdd vddio 0 gpio_out
 cpin    pad 0 2p
+xesd_p  vddio pad 0 diodevdd_2kv
+xesd_n  vddio pad 0 diodevss_2kv
+xhdr    ring_en vdd vcount 0 count_header
+xring   half ret 0 0 vcount 0 sg13g2_dfrbpq_1
 
 .control
 tran 1p 22n
@@ -29,13 +36,13 @@ let pg    = v(xdut.pg)
 let ng    = v(xdut.ng)
 let dp    = v(xdut.dp)
 let dn    = v(xdut.dn)
-let arm   = v(xdut.xcore.arm)
-let arm_b = v(xdut.xcore.arm_b)
-let sa    = v(xdut.xcore.sa)
-let sb    = v(xdut.xcore.sb)
+let hold_a = v(xdut.xcore.xlvl.hold_a)
+let hold_b = v(xdut.xcore.xlvl.hold_b)
+let sa     = v(xdut.xcore.sa)
+let sb     = v(xdut.xcore.sb)
 set wr_singlescale
 set wr_vecnames
-wrdata delay.dat a pad pg ng dp dn arm arm_b sa sb
+wrdata delay.dat a pad pg ng dp dn hold_a hold_b sa sb
 echo "vdd $&vdd_level" > delay.par
 echo "vddio $&vddio_level" >> delay.par
 .endc

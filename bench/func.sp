@@ -3,6 +3,7 @@
 * func.sp  pattern test and ring-oscillator delay code
 * ============================================================================
 .include ../spice/gpio_out.sp
+.include ../spice/count_header.sp
 
 .param vdd=1.2 vddio=3.3
 .csparam vdd_level={vdd}
@@ -27,22 +28,30 @@ rsrc    src   a 50
 * ----------------------------------------------------------------------------
 * Ring test controls
 * ----------------------------------------------------------------------------
-* The ring closes at 170 ns. start is taken by the clk edge at 195 ns, so
-* the 32-cycle window runs from 205 to 525 ns and done rises at 565 ns.
+* The ring closes at 170 ns, which also powers the counter, and reset is
+* released at 172 ns. The reset synchroniser lets go at the clk edge at
+* 185 ns, start is taken by the edge at 195 ns, so the 32-cycle window runs
+* from 205 to 525 ns and done rises at 565 ns.
 ven     en_src  0 pwl(0 0 170n 0 170.1n {vdd})
 ren     en_src  ring_en 50
 vclk    clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rclk    clk_src clk 50
-vrst    rst_src 0 pwl(0 0 20n 0 20.1n {vdd})
+vrst    rst_src 0 pwl(0 0 172n 0 172.1n {vdd})
 rrst    rst_src rst_n 50
 vstart  st_src  0 pwl(0 0 191n 0 191.1n {vdd} 201n {vdd} 201.1n 0)
 rstart  st_src  start 50
 
 * ----------------------------------------------------------------------------
-* Device and pin load
+* Device, pin load and counter input
 * ----------------------------------------------------------------------------
+* The counter's logic runs in Icarus below, and ret also drives the first
+* flip-flop of the kit's cells behind the counter's supply header as its load.
 xdut    a ring_en pad ret vdd vddio 0 gpio_out
 cpin    pad 0 2p
+xesd_p  vddio pad 0 diodevdd_2kv
+xesd_n  vddio pad 0 diodevss_2kv
+xhdr    ring_en vdd vcount 0 count_header
+xring   half ret 0 0 vcount 0 sg13g2_dfrbpq_1
 
 * ----------------------------------------------------------------------------
 * Ring counter in Icarus

@@ -28,6 +28,8 @@ ven     ring_en 0 0
 * other 142 cells see no ret edge, and with them the run took over 12 minutes.
 xdut    a ring_en pad ret vdd vddio 0 gpio_out
 cpin    pad 0 2p
+xesd_p  vddio pad 0 diodevdd_2kv
+xesd_n  vddio pad 0 diodevss_2kv
 xhdr    ring_en vdd vcount 0 count_header
 xring   half ret 0 0 vcount 0 sg13g2_dfrbpq_1
 

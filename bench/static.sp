@@ -21,6 +21,8 @@ vvddio_low  vddio_low 0 pwl(0 0 10n {vddio})
 rsrc_low    a_low 0 50
 xdut_low    a_low 0 pad_low ret_low vdd_low vddio_low 0 gpio_out
 cpin_low    pad_low 0 2p
+xesdp_low   vddio_low pad_low 0 diodevdd_2kv
+xesdn_low   vddio_low pad_low 0 diodevss_2kv
 xhdr_low    0 vdd_low vcount_low 0 count_header
 xcount_low  0 0 0 ret_low
 +           lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo8 lo9 lo10 lo11
@@ -34,6 +36,8 @@ vvddio_high vddio_high 0 pwl(0 0 10n {vddio})
 rsrc_high   a_high vdd_high 50
 xdut_high   a_high 0 pad_high ret_high vdd_high vddio_high 0 gpio_out
 cpin_high   pad_high 0 2p
+xesdp_high  vddio_high pad_high 0 diodevdd_2kv
+xesdn_high  vddio_high pad_high 0 diodevss_2kv
 xhdr_high   0 vdd_high vcount_high 0 count_header
 xcount_high 0 0 0 ret_high
 +           hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hi8 hi9 hi10 hi11

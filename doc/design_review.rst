@@ -25,7 +25,7 @@ table says so and the item stands in signoff/pending.
    * - 1
      - serious
      - Arming the `sa` assist when `ng` falls, at the start of a rising pin, lets the pull-down fight latch and assist together while `sb` is still low, about nine times the pull-up it was sized for. The falling pin has the mirror case.
-     - Arming latch in predrv, set by `pg` low and reset by `ng` high. Its outputs gate the cut devices (`arm` for `sb`, `arm_b` for `sa`), so an assist is armed only after the opposite transition has completed.
+     - Arming latch in predrv, set by `pg` low and reset by `ng` high, gating the cut devices so that an assist was armed only after the opposite transition had completed. Finding 12 showed that this strands a node after an aborted transition, and the latch was replaced by cut gates that follow each node's own state.
      - delay bench prints `assist_overlap`, the time an assist conducts (cut and assist device on) while its own pull-down is on, at every corner. func at every corner. The crossing run at sf and ss, -40 C, 1.08 V and 3.6 V has not been run (pending `crossings`).
    * - 2
      - serious
@@ -65,8 +65,8 @@ table says so and the item stands in signoff/pending.
    * - 9
      - moderate
      - With vddio up and vdd at 0 both pull-downs are off, the shifter settles by mismatch, and the pin is driven to a random level for as long as vdd stays off.
-     - A weak thick-oxide NMOS pulls `sb` low once `sa` rises, and a second one biases the arming latch low, so the pin settles low. Neither conducts in a steady state with vdd up.
-     - startup bench at every corner counts the case of vdd held at 0 for 1 us.
+     - A weak thick-oxide NMOS pulled `sb` low once `sa` rose. Finding 13 showed that this bias loses at low vddio, and it was replaced by vdd_sense, which holds the shifter in the pin-low state while vdd is absent.
+     - startup bench at every corner, with vddio alone over 50 ns, 10 us and 1 ms.
    * - 10
      - moderate
      - After layout, benches that use the schematic core without its wire loads would judge delay, dead time, distortion and power with no wiring on `sa`, `sb` and the pre-driver nets, where by the review's estimate 5 fF on `sa` adds about 0.06 ns at ss_hot.
@@ -77,3 +77,121 @@ table says so and the item stands in signoff/pending.
      - A ring that stops after a good measurement returns the old code, because the count and its enable are clocked only by the divided ring and nothing in the clk domain clears them.
      - A start asynchronously clears the ring-domain count and its enable synchroniser, and the clear is released one clk cycle before the window opens.
      - tb/ring_counter_tb.sv stops the ring after a good window, starts again and requires code 0. The logic bench around the model is not built (pending `logic_bench`).
+
+2. Review of the first circuit
+==============================
+
+The first circuit was read by one reviewer with the specification and the
+plan, and run outside CI on cases that its benches did not drive: short input
+pulses, slow supply ramps, a PRBS pattern at 400 Mb/s and the crossing
+corners. Five findings remained, numbered after the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 25 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 12
+     - serious
+     - A 0.5 ns high pulse from low left `pg` at vddio and `ng` at 0 for about 2.5 ns at typical, with the pin floating at 2.25 V, because the arming latch moved only on a completed pin transition and `sa` returned on its latch pmos alone. A 0.4 ns low pulse from high left both output devices off for about 3 ns.
+     - The arming latch is removed. Each cut device follows its own shifter node through two inverters, so a node that has fallen gets its strong restore path whether or not the pin transition completed (failure note "An aborted transition stranded a shifter node").
+     - glitch bench at every corner, rows glitch_errors, glitch_undriven (1000 ps) and glitch_settle (5 ns), on the extracted core. The crossing run of glitch is recorded in the crossings note, section 1.
+   * - 13
+     - serious
+     - A 10 us vddio ramp with vdd at 0 and the input low lifted the pin to 1.16 V at typical and about 1.7 V at ss, -40 C, 3.6 V, because the one-sided bias lost at low vddio.
+     - vdd_sense in the vddio domain forces `sa` high and `sb` low while vdd is absent, with no latch and about 0.3 uA of static current at ff_hot (failure note "The pin rose during a slow vddio ramp without vdd").
+     - startup bench at every corner, with ten supply sequences including 10 us and 1 ms vddio ramps with vdd at 0 and a vdd loss, counting a pin above 0.8 V at any time while its input is low. The crossing run of startup is recorded in the crossings note, section 1.
+   * - 14
+     - moderate
+     - assist_overlap counted a pmos as on only below vddio/2 and so said nothing about finding 12.
+     - The threshold is 80 % of vddio, as in the dead time, and the glitch bench prints the figure too.
+     - delay and glitch benches, and tools/test_measure.tcl, which holds a cut gate resting between the two thresholds.
+   * - 15
+     - moderate
+     - The `ret_stage` gate sat on the pad with no series resistor or secondary clamp, and no document named the ESD that the pin expects.
+     - A kit rppd of about 0.5 kohm, 2 um wide for the ESD pulse current, and grounded-gate clamps to vddio and vss in front of the gate, with no clamp to vdd. Every bench puts the kit's diodevdd_2kv and diodevss_2kv at the pin, and the README states that assumption.
+     - every bench at every corner, with the diodes and the clamp in place.
+   * - 16
+     - moderate
+     - The planted fault bbm_feedback_early moves dead_rise at ff_cold from 128 to 63 ps, inside the limit, so no row sees it.
+     - A second planted fault, bbm_feedback_from_sb_b, feeds the NAND from `sb_b` instead of `pg`. The slip named in the review, the NOR fed from `sa`, gave 140 ps and could not be caught (failure note "Planted fault bbm_feedback_early is not caught").
+     - faults check in CI, where dead_time_fall at ff_cold must fail under bbm_feedback_from_sb_b. bbm_feedback_early stays a listed miss.
+
+The review also noted that `ret` was loaded by the counter's first flop only
+in the power bench, and now every bench in which `ret` toggles (delay,
+glitch, dcd, func and power) carries it. The func bench now releases reset
+after `ring_en` has powered the counter. The isolation of the counter's
+outputs and the Verilog-to-SPICE writer are not changed yet.
+
+3. Review of the self-timed restore and the vdd sense
+=====================================================
+
+Before the core was drawn, the changed netlists (lvl_up, vdd_sense, predrv,
+ls_core and ret_stage) were read by one reviewer who had not designed them
+and had only the specification, the plan and those netlists. The reviewer
+worked cases by reading and ran twelve small ngspice decks of its own, at
+ss and sf at -40 C with 1.08 V and 3.6 V and at ff at 105 C. It found no
+serious fault. Its findings and what was done with each are below, numbered
+after the tables above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 25 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Action
+     - Covered by
+   * - 17
+     - moderate
+     - The vdd_sense load draws 0.27 uA at ff, 105 C, 1.32 V and 3.6 V, where its comment said 0.15 uA, and 0.45 uA at ss, -40 C, 3.6 V (reviewer's run).
+     - Comment corrected. The load is kept as one device, because the static rows hold with it at about a quarter of the limit.
+     - static bench at every corner (rows iq_in_low and iq_in_high).
+   * - 18
+     - moderate
+     - The `ret_stage` series resistor was 0.5 um wide. In a 2 kV human-body-model pulse the pad can rise about 10 V above vddio, which drives an estimated 30 to 40 mA per um through the poly (estimate by reading).
+     - rppd widened to 2 um at 4 um length, about the same resistance, and both clamps widened to 5 um.
+     - Included in every bench. No ESD pulse has been simulated, so the current density in the resistor is an estimate only.
+   * - 19
+     - low
+     - The vdd_sense inverter draws a 55 to 59 uA crowbar current while a failing vdd sits at its trip point of 0.47 to 0.71 V (reviewer's run).
+     - Inverter devices made 0.3 um wide and 2 um long. They drive only the two forcing gates.
+     - startup bench, vdd loss over 10 us. The crowbar current itself is not printed by any bench.
+   * - 20
+     - low
+     - On a normal edge the cut gate falls while the opposite node is only at 1.4 to 1.8 V, so for about 75 ps the assist pushes 0.31 mA (ss) to 0.40 mA (sf) into a node whose pull-down is still on. The edge completed in every run (reviewer's run at ss and sf, -40 C, 3.6 V).
+     - Not changed. Delaying the cut would leave a runt's node longer on its latch pmos, which is the trade against finding 12.
+     - delay bench prints `assist_overlap` at every corner. Mismatch rows on dead time at ff_cold and tpd at ss_hot, and the crossing run at sf, -40 C.
+   * - 21
+     - low
+     - A runt of 220 to 400 ps leaves a node at 1.5 to 2.6 V without opening its cut device, so only the latch pmos restores it, in 1.3 to 2.8 ns, while the opposite assist draws 120 to 340 uA. The pin did not move.
+     - Not changed. The pin stays driven, and the restore time is bounded by the glitch rows.
+     - glitch bench at every corner (rows glitch_undriven and glitch_settle) and its crossing run.
+   * - 22
+     - low
+     - A 500 ps pulse at sf, -40 C, 3.6 V gave a 1.76 V runt on the pin with both output devices off for up to 370 ps.
+     - Not changed. The shortest pulse that passes cleanly is about 0.6 ns, against a 2.5 ns bit at the highest rate. The datasheet states it.
+     - glitch bench at the crossing sf, -40 C, 1.08 V and 3.6 V.
+   * - 23
+     - low
+     - On each edge at -40 C and 3.6 V the falling shifter node undershoots to about -0.48 V through the assist channel, forward-biasing the drains on it.
+     - Not changed. The injected current at 105 C has not been checked.
+     - Not covered by a bench.
+   * - 24
+     - low
+     - The reviewer's supply-sequence runs stopped on a timestep too small at a vdd loss and during a vdd ramp at ff, 105 C, and the project's start-up bench did the same at ff_hot.
+     - The start-up bench caps its step at 100 ns. A run of the bench at ff_hot on the schematic then completed with no error.
+     - startup at every corner.
+
+The reviewer found these to hold: vddio ramps of 10 ns to 100 us with vdd at
+0 kept the pin under 25 mV, vdd rising after vddio releases the forcing
+devices, a vdd loss takes the pin low in 60 to 73 ns when abrupt, both
+forcing devices are off with vdd up, break-before-make holds for every
+half-discharged node, the forced state and the runts, no thick-oxide gate
+sees more than vddio, `ret` never exceeds vdd, and a clamp to vdd is
+correctly absent.

@@ -2,17 +2,15 @@
 * gpio_out.sp  output level shifter, pre-driver and return path
 * ============================================================================
 .include in_buf.sp
-.include lvl_up.sp
-.include predrv.sp
 .include ls_core.sp
 .include out_stage.sp
 .include ret_stage.sp
 
 .subckt gpio_out a ring_en pad ret vdd vddio vss
 xin   a ring_en ret dn dp vdd vss in_buf
-xcore dn dp pg ng vddio vss ls_core
+xcore dn dp vdd pg ng vddio vss ls_core
 xout  pg ng pad vddio vss out_stage
-xret  pad ret vdd vss ret_stage
+xret  pad ret vdd vddio vss ret_stage
 
 * Estimated wire loads
 cw_a    a   vss 2f

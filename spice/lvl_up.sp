@@ -2,7 +2,7 @@
 * lvl_up.sp  cross-coupled shifter with self-timed restore assist
 * ============================================================================
 
-.subckt lvl_up dp dn arm arm_b sa sb vddio vss
+.subckt lvl_up dp dn vdd_low vdd_low_b sa sb vddio vss
 
 * ----------------------------------------------------------------------------
 * Pull-downs
@@ -21,22 +21,32 @@ xlat_b  sb sa vddio vddio sg13_hv_pmos w=0.30u l=1.00u ng=1
 * ----------------------------------------------------------------------------
 * Restore assists, each through its cut device
 * ----------------------------------------------------------------------------
-* arm_b low arms the sa assist, arm low arms the sb assist. The arming latch
-* keeps each one off while its own node is being pulled down, so the assists
-* can be strong without loading the contention.
-xcut_a  ca arm_b vddio vddio sg13_hv_pmos w=4.00u l=0.40u ng=1
-xas_a   sa sb    ca    vddio sg13_hv_pmos w=4.00u l=0.40u ng=1
-xcut_b  cb arm   vddio vddio sg13_hv_pmos w=4.00u l=0.40u ng=1
-xas_b   sb sa    cb    vddio sg13_hv_pmos w=4.00u l=0.40u ng=1
-cw_ca   ca vss 1f
-cw_cb   cb vss 1f
+* A node's cut device follows that node through two inverters. It is off
+* while the node has been high, so a pull-down starts against the latch pmos
+* alone, and it turns on once the node has been low for the two inverter
+* delays. A node that fell is then restored strongly as soon as the opposite
+* node falls, whether or not the pin transition completed.
+xcut_a  ca hold_a vddio vddio sg13_hv_pmos w=4.00u l=0.40u ng=1
+xas_a   sa sb     ca    vddio sg13_hv_pmos w=4.00u l=0.40u ng=1
+xcut_b  cb hold_b vddio vddio sg13_hv_pmos w=4.00u l=0.40u ng=1
+xas_b   sb sa     cb    vddio sg13_hv_pmos w=4.00u l=0.40u ng=1
+
+xda_p   sa_n sa     vddio vddio sg13_hv_pmos w=0.60u l=0.40u ng=1   $ light load on sa
+xda_n   sa_n sa     vss   vss   sg13_hv_nmos w=0.30u l=0.45u ng=1
+xha_p   hold_a sa_n vddio vddio sg13_hv_pmos w=1.00u l=0.40u ng=1   $ drives one cut gate
+xha_n   hold_a sa_n vss   vss   sg13_hv_nmos w=0.50u l=0.45u ng=1
+xdb_p   sb_n sb     vddio vddio sg13_hv_pmos w=0.60u l=0.40u ng=1
+xdb_n   sb_n sb     vss   vss   sg13_hv_nmos w=0.30u l=0.45u ng=1
+xhb_p   hold_b sb_n vddio vddio sg13_hv_pmos w=1.00u l=0.40u ng=1
+xhb_n   hold_b sb_n vss   vss   sg13_hv_nmos w=0.50u l=0.45u ng=1
+
 
 * ----------------------------------------------------------------------------
-* Bias for vdd absent
+* State while vdd is absent
 * ----------------------------------------------------------------------------
-* With both pull-downs off the latch would settle by mismatch. This pulls sb
-* low once sa rises, so the pin settles low. It never conducts in a steady
-* state with vdd up, because sb is already low whenever sa is high.
-xbias   sb sa vss vss sg13_hv_nmos w=0.50u l=0.45u ng=1
+* Both pull-downs are off then. sa is held high and sb low, the state of a
+* low pin, and neither device conducts while vdd is up.
+xfix_a  sa vdd_low_b vddio vddio sg13_hv_pmos w=1.00u l=0.40u ng=1
+xfix_b  sb vdd_low   vss   vss   sg13_hv_nmos w=1.00u l=0.45u ng=1
 
 .ends lvl_up

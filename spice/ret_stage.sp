@@ -1,9 +1,27 @@
 * ============================================================================
 * ret_stage.sp  pin return inverter on the core supply
 * ============================================================================
-* Thick oxide, because its gate sees the full pin swing.
+* Thick oxide, because its gate sees the full pin swing. The gate sits behind
+* a series resistor and a secondary clamp, to vddio and to vss only, since a
+* clamp to vdd would conduct whenever the pin is high.
 
-.subckt ret_stage pad ret vdd vss
-xret_p  ret pad vdd vdd sg13_hv_pmos w=2.00u l=0.40u ng=1   $ 1.08 V of drive at most
-xret_n  ret pad vss vss sg13_hv_nmos w=1.00u l=0.45u ng=1
+.subckt ret_stage pad ret vdd vddio vss
+
+* ----------------------------------------------------------------------------
+* Gate protection
+* ----------------------------------------------------------------------------
+xr_in     pad gate vss rppd w=2.00u l=4.00u    $ about 0.5 kohm, wide for the ESD pulse current
+
+* Grounded-gate clamps, whose drain junctions take the residue past the
+* resistor. The kit's antenna diodes were tried first. Their models are for
+* reverse bias only and stalled the transient solver.
+xclamp_n  gate vss   vss   vss   sg13_hv_nmos w=5.00u l=0.45u ng=1
+xclamp_p  gate vddio vddio vddio sg13_hv_pmos w=5.00u l=0.40u ng=1
+
+* ----------------------------------------------------------------------------
+* Inverter
+* ----------------------------------------------------------------------------
+xret_p  ret gate vdd vdd sg13_hv_pmos w=2.00u l=0.40u ng=1   $ 1.08 V of drive at most
+xret_n  ret gate vss vss sg13_hv_nmos w=1.00u l=0.45u ng=1
+cw_gate gate vss 1f
 .ends ret_stage

@@ -333,12 +333,13 @@ proc measure::Condition {wave condition} {
     return [list $values [expr {$sign * $level}]]
 }
 
-# Total time in which every condition holds, each 'column above level' or
-# 'column below level'. A level below is handled as the negated column
-# above the negated level.
-proc measure::overlap {wave args} {
+# Intervals in which every condition holds, each 'column above level' or
+# 'column below level', as a list of start and end pairs. A level below is
+# handled as the negated column above the negated level. Intervals that meet
+# at a sample are joined.
+proc measure::intervals {wave args} {
     if {[llength $args] < 2} {
-        error "overlap needs at least two conditions"
+        error "intervals need at least two conditions"
     }
     set columns {}
     set levels {}
@@ -348,7 +349,7 @@ proc measure::overlap {wave args} {
         lappend levels $level
     }
     set times [dict get $wave time]
-    set total 0.0
+    set result {}
     for {set i 1} {$i < [llength $times]} {incr i} {
         set t0 [lindex $times [expr {$i - 1}]]
         set t1 [lindex $times $i]
@@ -359,9 +360,34 @@ proc measure::overlap {wave args} {
             set start [expr {max($start, $from)}]
             set end   [expr {min($end, $to)}]
         }
-        if {$end > $start} {
-            set total [expr {$total + ($end - $start)}]
+        if {$end <= $start} {
+            continue
+        }
+        if {[llength $result] && [lindex $result end 1] == $start} {
+            lset result end 1 $end
+        } else {
+            lappend result [list $start $end]
         }
     }
+    return $result
+}
+
+# Total time in which every condition holds.
+proc measure::overlap {wave args} {
+    set total 0.0
+    foreach interval [intervals $wave {*}$args] {
+        lassign $interval start end
+        set total [expr {$total + ($end - $start)}]
+    }
     return $total
+}
+
+# Longest single interval in which every condition holds.
+proc measure::longest {wave args} {
+    set best 0.0
+    foreach interval [intervals $wave {*}$args] {
+        lassign $interval start end
+        set best [expr {max($best, $end - $start)}]
+    }
+    return $best
 }

@@ -6,7 +6,7 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval post {
-    variable benches {delay dcd func startup static power}
+    variable benches {delay glitch dcd func startup static power}
 }
 
 # ----------------------------------------------------------------------------
@@ -40,6 +40,17 @@ proc post::PinEdge {wave direction after half first last} {
     return [list $middle [expr {$end - $start}]]
 }
 
+# Time an assist conducts against its own pull-down. A pmos counts as on
+# below 80 % of vddio, as in the dead time, and an assist needs its cut
+# device and its own device on together.
+proc post::AssistOverlap {wave mid on} {
+    set seconds [expr {
+        [measure::overlap $wave [list dp above $mid] [list hold_a below $on] [list sb below $on]]
+        + [measure::overlap $wave [list dn above $mid] [list hold_b below $on] [list sa below $on]]
+    }]
+    return [expr {$seconds * 1e12}]
+}
+
 # ----------------------------------------------------------------------------
 # Delay, edges, dead time and assist overlap
 # ----------------------------------------------------------------------------
@@ -65,13 +76,7 @@ proc post::delay {wave params} {
     set ngOn  [measure::cross $wave ng $low  rise $inFall]
     set deadFall [expr {$ngOn - $pgOff}]
 
-    # assist conducting against its own pull-down
-    # An armed assist draws nothing while the opposite node holds its gate
-    # high, so each term also needs that node low.
-    set overlap [expr {
-        [measure::overlap $wave [list dp above $mid] [list arm_b below $half] [list sb below $half]]
-        + [measure::overlap $wave [list dn above $mid] [list arm below $half] [list sa below $half]]
-    }]
+    set overlap [AssistOverlap $wave $mid $high]
 
     return [list \
         tpd_rise       [expr {($padRise - $inRise) * 1e9}] \
@@ -80,7 +85,94 @@ proc post::delay {wave params} {
         t_fall         [expr {$tFall * 1e9}] \
         dead_rise      [expr {$deadRise * 1e12}] \
         dead_fall      [expr {$deadFall * 1e12}] \
-        assist_overlap [expr {$overlap * 1e12}]]
+        assist_overlap $overlap]
+}
+
+# ----------------------------------------------------------------------------
+# Short input pulses
+# ----------------------------------------------------------------------------
+
+# Input pulses as start, end and base level. Two input crossings less than
+# 3 ns apart make a pulse, and its base is the level before the first.
+proc post::Pulses {wave mid} {
+    set edges {}
+    foreach time [measure::crossings $wave a $mid rise] {
+        lappend edges [list $time 0]
+    }
+    foreach time [measure::crossings $wave a $mid fall] {
+        lappend edges [list $time 1]
+    }
+    set edges [lsort -real -index 0 $edges]
+    set pulses {}
+    for {set i 0} {$i < [llength $edges] - 1} {incr i} {
+        lassign [lindex $edges $i] start base
+        set end [lindex $edges [expr {$i + 1}] 0]
+        if {$end - $start < 3e-9} {
+            lappend pulses [list $start $end $base]
+            incr i
+        }
+    }
+    return $pulses
+}
+
+# Time from the end of a pulse until both supplies stay under the current
+# limit, searched up to 0.5 ns before the next input edge, where the input
+# buffer starts to draw.
+proc post::Settle {wave from to limit} {
+    set last $from
+    foreach time [dict get $wave time] vdd [measure::column $wave ivdd] vddio [measure::column $wave ivddio] {
+        if {$time < $from} {
+            continue
+        }
+        if {$time > $to} {
+            break
+        }
+        if {abs($vdd) >= $limit || abs($vddio) >= $limit} {
+            set last $time
+        }
+    }
+    return [expr {$last - $from}]
+}
+
+proc post::glitch {wave params} {
+    lassign [rails $params] vdd vddio
+    set mid  [expr {$vdd / 2.0}]
+    set low  [expr {0.2 * $vddio}]
+    set high [expr {0.8 * $vddio}]
+    set want [integer $params pulses]
+
+    set pulses [Pulses $wave $mid]
+    if {[llength $pulses] != $want} {
+        error "a: [llength $pulses] pulses found, the bench drives $want"
+    }
+
+    # pin at its base level 5 ns after each pulse
+    set errors 0
+    set settle 0.0
+    set stop [lindex [dict get $wave time] end]
+    foreach pulse $pulses next [lrange $pulses 1 end] {
+        lassign $pulse start end base
+        set pin [measure::value_at $wave pad [expr {$end + 5e-9}]]
+        if {$base ? !($pin > $high) : !($pin < $low)} {
+            incr errors
+        }
+        set to [expr {$next eq "" ? $stop : [lindex $next 0]}]
+        set crossings [measure::crossings $wave a $mid [expr {$base ? "fall" : "rise"}] $end $to]
+        if {[llength $crossings]} {
+            set to [lindex $crossings 0]
+        }
+        set to [expr {min($to - 0.5e-9, $stop)}]
+        set settle [expr {max($settle, [Settle $wave $end $to 10e-6])}]
+    }
+
+    # both output devices off
+    set undriven [measure::longest $wave [list pg above $high] [list ng below $low]]
+
+    return [list \
+        errors         $errors \
+        undriven_ps    [expr {$undriven * 1e12}] \
+        settle_ns      [expr {$settle * 1e9}] \
+        assist_overlap [AssistOverlap $wave $mid $high]]
 }
 
 # ----------------------------------------------------------------------------
@@ -184,6 +276,8 @@ proc post::func {wave params} {
 # Pin state after power-up
 # ----------------------------------------------------------------------------
 
+# A pin whose input is tied low must stay under the LVTTL input-low level of
+# 0.8 V for the whole run, through every ramp.
 proc post::startup {wave params} {
     set vddio [measure::param $params vddio]
     set count [integer $params n]
@@ -191,18 +285,37 @@ proc post::startup {wave params} {
         error "[dict get $params file]: n is $count, need at least 1"
     }
     set errors 0
+    set highest -Inf
     for {set k 1} {$k <= $count} {incr k} {
         set want [integer $params expect_$k]
         if {$want ni {0 1}} {
             error "[dict get $params file]: expect_$k is $want, not 0 or 1"
         }
+        set low [integer $params low_$k]
+        if {$low ni {0 1}} {
+            error "[dict get $params file]: low_$k is $low, not 0 or 1"
+        }
+
+        # state once both supplies are up
         set time  [expr {[measure::param $params at_${k}_ns] * 1e-9}]
         set value [measure::value_at $wave pad$k $time]
         if {$want ? !($value > 0.9 * $vddio) : !($value < 0.1 * $vddio)} {
             incr errors
         }
+
+        # pin over the whole run
+        if {$low} {
+            set peak [tcl::mathfunc::max {*}[measure::column $wave pad$k]]
+            set highest [expr {max($highest, $peak)}]
+            if {$peak > 0.8} {
+                incr errors
+            }
+        }
     }
-    return [list errors $errors]
+    if {$highest == -Inf} {
+        error "[dict get $params file]: no device has its input tied low"
+    }
+    return [list errors $errors pin_max_low $highest]
 }
 
 # ----------------------------------------------------------------------------

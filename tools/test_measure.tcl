@@ -297,6 +297,18 @@ check "overlap of disjoint conditions is zero" {
 }
 fails "overlap condition" {measure::overlap $wave {x over 0.5} {y above 0.5}} "*above|below*"
 fails "overlap of one condition" {measure::overlap $wave {x above 0.5}} "*two conditions*"
+near "longest of one interval" {
+    measure::longest $wave {x above 0.5} {y above 0.5}
+} 1.75e-9 1e-15
+near "longest of two intervals" {
+    measure::longest $wave {x above 0.5} {y below 2}
+} 3e-9 1e-15
+check "intervals joined across samples" {
+    expr {[llength [measure::intervals $wave {x above 0.5} {y below 2}]] == 2}
+}
+check "longest of disjoint conditions is zero" {
+    expr {[measure::longest $wave {x above 0.5} {x below 0.25}] == 0.0}
+}
 check "overlap of three conditions within two" {
     set two   [measure::overlap $wave {x above 0.5} {y above 0.5}]
     set three [measure::overlap $wave {x above 0.5} {y above 0.5} {x below 0.75}]
@@ -309,9 +321,9 @@ check "overlap of three conditions within two" {
 
 # Input edges cross vdd/2 at 1.05 and 6.05 ns. The pin crosses vddio/2
 # 1.234 ns and 0.987 ns later, with 20 to 80 percent times of 0.3 and
-# 0.25 ns. Dead time is +45 ps rising and -30 ps falling. The assists
-# overlap their pull-downs for 12 and 8 ps while both shifter nodes are low.
-proc delay_columns {armb arm {sa {0 0 9e-9 0}} {sb {0 0 9e-9 0}}} {
+# 0.25 ns. Dead time is +45 ps rising and -30 ps falling. The cut gates fall
+# below 80 % of vddio while their pull-downs still conduct, for 30 and 38 ps.
+proc delay_columns {hold_b hold_a {sa {0 0 9e-9 0}} {sb {0 0 9e-9 0}}} {
     set r 0.5e-9
     set f [expr {0.25e-9 / 0.6}]
     return [list \
@@ -322,16 +334,16 @@ proc delay_columns {armb arm {sa {0 0 9e-9 0}} {sb {0 0 9e-9 0}}} {
         ng     {0 3.3 1.3e-9 3.3 1.4e-9 0 6.33e-9 0 6.43e-9 3.3} \
         dp     {0 0 2.0e-9 0 2.1e-9 1.2 2.5e-9 1.2 2.6e-9 0} \
         dn     {0 0 7.0e-9 0 7.1e-9 1.2} \
-        arm    $arm \
-        arm_b  $armb \
+        hold_a $hold_a \
+        hold_b $hold_b \
         sa     $sa \
         sb     $sb \
         filler {0 0 9e-9 0}]
 }
-set armb {0 3.3 2.488e-9 3.3 2.588e-9 0 5.0e-9 0 5.1e-9 3.3}
-set arm  {0 3.3 6.9e-9 3.3 7.0e-9 0 7.008e-9 0 7.108e-9 3.3}
+set hold_a {0 3.3 2.5e-9 3.3 2.6e-9 0 5.0e-9 0 5.1e-9 3.3}
+set hold_b {0 3.3 6.9e-9 3.3 7.0e-9 0 7.008e-9 0 7.108e-9 3.3}
 set delay [folder delay]
-write_waves [file join $delay delay.dat] [delay_columns $armb $arm]
+write_waves [file join $delay delay.dat] [delay_columns $hold_b $hold_a]
 write_params [file join $delay delay.par] {vdd 1.2 vddio 3.3}
 set figures [post::run delay $delay]
 
@@ -341,25 +353,83 @@ near "t_rise"         {figure $figures t_rise}         0.3    1e-3
 near "t_fall"         {figure $figures t_fall}         0.25   1e-3
 near "dead_rise"      {figure $figures dead_rise}      45.0   0.1
 near "dead_fall"      {figure $figures dead_fall}      -30.0  0.1
-near "assist_overlap" {figure $figures assist_overlap} 20.0   0.1
+near "assist_overlap" {figure $figures assist_overlap} 68.0   0.1
 
-# Armed as before, but each assist gate held high by the opposite node.
+# Cut gates as before, but each assist gate held high by the opposite node.
 set gated [folder delay_gated]
-write_waves [file join $gated delay.dat] [delay_columns $armb $arm {0 3.3 9e-9 3.3} {0 3.3 9e-9 3.3}]
+write_waves [file join $gated delay.dat] [delay_columns $hold_b $hold_a {0 3.3 9e-9 3.3} {0 3.3 9e-9 3.3}]
 write_params [file join $gated delay.par] {vdd 1.2 vddio 3.3}
 check "assist_overlap zero with assist gates high" {
     expr {[figure [post::run delay $gated] assist_overlap] eq "0"}
 }
 
-# Assists disarmed well clear of their pull-downs.
-set armb {0 3.3 2.7e-9 3.3 2.8e-9 0 5.0e-9 0 5.1e-9 3.3}
-set arm  {0 3.3 6.7e-9 3.3 6.8e-9 0 6.85e-9 0 6.95e-9 3.3}
+# A cut gate resting at 2.0 V, above half of vddio but below 80 %, conducts
+# for the whole 0.5 ns of its pull-down.
+set partial [folder delay_partial]
+write_waves [file join $partial delay.dat] [delay_columns {0 3.3 9e-9 3.3} {0 2.0 9e-9 2.0}]
+write_params [file join $partial delay.par] {vdd 1.2 vddio 3.3}
+near "assist_overlap counts a gate below 80 percent" {
+    figure [post::run delay $partial] assist_overlap
+} 500.0 0.1
+
+# Cut gates falling well clear of their pull-downs.
+set hold_a {0 3.3 2.7e-9 3.3 2.8e-9 0 5.0e-9 0 5.1e-9 3.3}
+set hold_b {0 3.3 6.7e-9 3.3 6.8e-9 0 6.85e-9 0 6.95e-9 3.3}
 set clear [folder delay_clear]
-write_waves [file join $clear delay.dat] [delay_columns $armb $arm]
+write_waves [file join $clear delay.dat] [delay_columns $hold_b $hold_a]
 write_params [file join $clear delay.par] {vdd 1.2 vddio 3.3}
 check "assist_overlap exactly zero" {
     expr {[figure [post::run delay $clear] assist_overlap] eq "0"}
 }
+
+# ----------------------------------------------------------------------------
+# Glitch bench
+# ----------------------------------------------------------------------------
+
+# A 0.3 ns high pulse from low at 1 ns, a step high at 10 ns and a 0.5 ns
+# low pulse at 14 ns. The NMOS gate dips for 170 ps in the first pulse, and
+# the step leaves both output devices off for 270 ps. vddio draws 1 mA until
+# 1.15 ns after the first pulse and vdd 20 uA until 1.45 ns after the second.
+proc glitch_columns {pad} {
+    return [list \
+        a      {0 0 1.0e-9 0 1.1e-9 1.2 1.3e-9 1.2 1.4e-9 0 10e-9 0 10.1e-9 1.2
+                14e-9 1.2 14.1e-9 0 14.5e-9 0 14.6e-9 1.2} \
+        pad    $pad \
+        pg     {0 3.3 10.8e-9 3.3 10.85e-9 0} \
+        ng     {0 3.3 1.3e-9 3.3 1.35e-9 0 1.5e-9 0 1.55e-9 3.3 10.5e-9 3.3 10.55e-9 0} \
+        dp     {0 0} \
+        dn     {0 0} \
+        hold_a {0 3.3} \
+        hold_b {0 3.3} \
+        sa     {0 3.3} \
+        sb     {0 3.3} \
+        ivdd   {0 0 15e-9 0 15.05e-9 20e-6 16e-9 20e-6 16.05e-9 0} \
+        ivddio {0 0 1.3e-9 0 1.35e-9 -1e-3 2.5e-9 -1e-3 2.55e-9 0} \
+        filler {0 0 22e-9 0}]
+}
+set pad_good {0 0 10.9e-9 0 11.3e-9 3.3}
+set glitch [folder glitch]
+write_waves [file join $glitch glitch.dat] [glitch_columns $pad_good]
+write_params [file join $glitch glitch.par] {vdd 1.2 vddio 3.3 pulses 2}
+set figures [post::run glitch $glitch]
+
+check "glitch errors"         {expr {[figure $figures errors] == 0}}
+near  "glitch undriven_ps"    {figure $figures undriven_ps}    270.0 0.1
+near  "glitch settle_ns"      {figure $figures settle_ns}      1.45  1e-3
+check "glitch assist_overlap" {expr {[figure $figures assist_overlap] eq "0"}}
+
+# The pin sags after the low pulse and is still low 5 ns later.
+set sagged [folder glitch_sagged]
+write_waves [file join $sagged glitch.dat] [glitch_columns {0 0 10.9e-9 0 11.3e-9 3.3 14.6e-9 3.3 15e-9 1.0}]
+write_params [file join $sagged glitch.par] {vdd 1.2 vddio 3.3 pulses 2}
+check "glitch counts a pin off its base" {
+    expr {[figure [post::run glitch $sagged] errors] == 1}
+}
+
+set missing [folder glitch_missing]
+write_waves [file join $missing glitch.dat] [glitch_columns $pad_good]
+write_params [file join $missing glitch.par] {vdd 1.2 vddio 3.3 pulses 3}
+fails "glitch pulse count" {post::run glitch $missing} "a: 2 pulses found, the bench drives 3"
 
 # ----------------------------------------------------------------------------
 # Duty-cycle distortion bench
@@ -477,25 +547,40 @@ check "func counts done low"       {
 # ----------------------------------------------------------------------------
 
 # Pin 2 sits at 0.4 V and pin 3 at 2.9 V, outside 10 percent of their
-# rails but inside 20 percent.
+# rails but inside 20 percent. Pin 4 ends low but rises to 1.0 V on the way,
+# with its input tied low.
 set path [folder startup]
 write_waves [file join $path startup.dat] {
     pad1 {0 0 10e-9 3.3}
     pad2 {0 0 10e-9 0.4}
     pad3 {0 0 10e-9 2.9}
-    pad4 {0 0 10e-9 0.2 30e-9 0.2}
+    pad4 {0 0 5e-9 1.0 10e-9 0.2 30e-9 0.2}
 } 1e-9
 write_params [file join $path startup.par] {
     vdd 1.2 vddio 3.3 n 4
-    expect_1 1 at_1_ns 20 expect_2 0 at_2_ns 20
-    expect_3 1 at_3_ns 20 expect_4 0 at_4_ns 20
+    expect_1 1 at_1_ns 20 low_1 0 expect_2 0 at_2_ns 20 low_2 0
+    expect_3 1 at_3_ns 20 low_3 0 expect_4 0 at_4_ns 20 low_4 1
 }
-check "startup errors" {expr {[figure [post::run startup $path] errors] == 2}}
+set figures [post::run startup $path]
+check "startup errors"      {expr {[figure $figures errors] == 3}}
+near  "startup pin_max_low" {figure $figures pin_max_low} 1.0 1e-9
+
 write_params [file join $path startup.par] {
     vdd 1.2 vddio 3.3 n 2
-    expect_1 1 at_1_ns 20 expect_2 0 at_2_ns 2
+    expect_1 1 at_1_ns 20 low_1 0 expect_2 0 at_2_ns 2 low_2 1
 }
-check "startup passes" {expr {[figure [post::run startup $path] errors] == 0}}
+set figures [post::run startup $path]
+check "startup passes"                 {expr {[figure $figures errors] == 0}}
+near  "startup pin_max_low of one pin" {figure $figures pin_max_low} 0.4 1e-9
+
+write_params [file join $path startup.par] {
+    vdd 1.2 vddio 3.3 n 1 expect_1 1 at_1_ns 20
+}
+fails "startup needs low_k" {post::run startup $path} "*no parameter 'low_1'"
+write_params [file join $path startup.par] {
+    vdd 1.2 vddio 3.3 n 1 expect_1 1 at_1_ns 20 low_1 0
+}
+fails "startup needs a pin tied low" {post::run startup $path} "*no device has its input tied low"
 
 # ----------------------------------------------------------------------------
 # Static current and power benches
@@ -571,7 +656,7 @@ write_params [file join $path power.par] $rails
 post_fails "post.tcl fails on a garbled field" [list power $path] "*:3: 'x' is not a number"
 
 set path [folder [file join broken flat]]
-write_waves [file join $path delay.dat] [dict replace [delay_columns $armb $arm] pad {0 0 9e-9 0}]
+write_waves [file join $path delay.dat] [dict replace [delay_columns $hold_b $hold_a] pad {0 0 9e-9 0}]
 write_params [file join $path delay.par] {vdd 1.2 vddio 3.3}
 post_fails "post.tcl fails with no crossing" [list delay $path] "pad: no rise through 1.65*"
 

@@ -9,3 +9,13 @@ above the 40 ps limit of the dead_time_rise row, so the row does not fail.
 
 The design keeps its margin, and the fault stays in the configuration as a
 listed miss in signoff/pending.
+
+A second slip named in the plan, the NOR fed from `sa` instead of `ng`, was
+tried as a planted fault too. In `signoff sim signoff/gpio_out.toml delay
+--corner ff_cold` on the patched schematic, dead_rise was 140 ps, because
+`sb` rises after `sa` falls and `sb_b` then holds the NOR until the shifter
+has flipped. No row can see that slip, so it was not kept. The second
+planted fault is the mirror slip on the NAND, fed from `sb_b` instead of
+`pg`. There `ng` rises as soon as `sa` is restored, without waiting for
+`pg`, and the same run gave a dead_fall of -61 ps, which the dead_time_fall
+row catches.

@@ -4,15 +4,23 @@ gpio_out is a 1.2 V to 3.3 V output level shifter and pad pre-driver for the
 fast GPIO and quad-SPI pins of a microcontroller on IHP SG13G2. A thin-oxide
 AOI22 mux and inverter drive the two pull-downs of a cross-coupled
 thick-oxide level shifter. Each shifter node has a minimum latch pmos and a
-strong restore assist behind a cut device, and a small arming latch in the
-pre-driver arms each assist only after the opposite pin transition has
-completed, so a pull-down fights only the minimum latch pmos. A
-break-before-make pre-driver (`ng = AND(sa, pg)`, `pg = OR(sb_b, ng)`) drives
-the separate gates of a plain thick-oxide output inverter into the pin. For
-production test a thick-oxide inverter on the core supply returns the
-inverted pin level as `ret`, `ring_en` closes the path into a ring
-oscillator, and a SystemVerilog counter reports the ring period as a delay
-code.
+strong restore assist behind a cut device. The cut device follows its own
+node through two inverters, so a pull-down starts against the latch pmos
+alone, and a node that has fallen is restored strongly as soon as the
+opposite node falls, even after an aborted transition. A break-before-make
+pre-driver (`ng = AND(sa, pg)`, `pg = OR(sb_b, ng)`) drives the separate
+gates of a plain thick-oxide output inverter into the pin. A vdd detector in
+the vddio domain holds the shifter in the pin-low state while vdd is absent,
+so the pin stays low through any vddio ramp. For production test a
+thick-oxide inverter on the core supply returns the inverted pin level as
+`ret` through a series resistor and clamps, `ring_en` closes the path into a
+ring oscillator, and a SystemVerilog counter reports the ring period as a
+delay code.
+
+The pin is expected to carry the pad cell's ESD protection, modelled in
+every bench by the kit's diodevdd_2kv and diodevss_2kv between the pin and
+vddio and vss. gpio_out itself contains only the secondary protection of the
+`ret` gate.
 
 ## 1 Block diagram
 
@@ -22,11 +30,11 @@ The signal path is shown below.
               ring_en
                  |
  a --50 ohm--> in_buf --dn,dp--> lvl_up --sa,sb--> predrv --pg,ng--> out_stage --> pad --+-- 2 pF
- (1.2 V)       (vdd)   ^         (vddio)  ^        (vddio)    |       (vddio)             |
-                 ^               |        +---- arm,arm_b ----+                           |
-                 |               |<---------- ls_core ------------>|                      |
-                ret <----------------------- ret_stage (thick oxide, on vdd) <------------+
-                 |
+ (1.2 V)       (vdd)     vdd --> vdd_sense --^       (vddio)          (vddio)    |         +-- ESD diodes
+                 ^               |<------------ ls_core ------------>|           |         |
+                 |                                                               |         |
+                ret <---------------- ret_stage (thick oxide, on vdd) <-- rppd --+---------+
+                 |                         (clamps to vddio, vss)
                  +--> ring_counter (SystemVerilog, supply switched by count_header)
                         --> code[11:0], done        clk, rst_n, start
 ```
