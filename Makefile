@@ -4,18 +4,28 @@
 
 PDK_ROOT    ?= /opt/pdk
 export PDK_ROOT
+PYTHON_EXE  ?= python3
+export PYTHON_EXE
 export TMPDIR ?= /tmp
 
 CONFIG      := signoff/gpio_out.toml
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES     := func startup delay dcd static power
+BENCHES     := func startup brownout delay glitch dcd static power
 CELL_SPICE  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 COSIM       := build/ring_counter_cosim.vvp
 COUNTER_SP  := build/ring_counter_cells.sp
 COUNTER_V   := build/ring_counter_cells.v
+COUNTER32_V := build/ring_counter_cells_w32.v
+COUNTER32_SP:= build/ring_counter_cells_w32.sp
+LOGIC_RTL   := model/gpio_out_model.sv rtl/ring_counter_top.sv rtl/ring_counter.sv rtl/count_iso.sv
+
+CORE_GDS    := build/layout/ls_core.gds
+CORE_SPICE  := spice/ls_core.sp spice/lvl_up.sp spice/predrv.sp spice/vdd_sense.sp
+MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all build typical test check signoff clean
+.PHONY: layout rules layout_png crossings counter_cells sizing logic
 
 # ----------------------------------------------------------------------------
 # Whole circuit at typical
@@ -44,6 +54,26 @@ $(COUNTER_SP): $(COUNTER_V) tools/verilog_spice.tcl
 	tclsh tools/verilog_spice.tcl $(COUNTER_V) $(CELL_SPICE) $@
 
 # ----------------------------------------------------------------------------
+# Layout of the level shifter core
+# ----------------------------------------------------------------------------
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/ls_core.tcl $(CORE_SPICE)
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ls_core.tcl </dev/null
+	@test -f $@
+
+rules: $(CORE_GDS)
+	$(PYTHON_EXE) layout/rules.py $(CORE_GDS) ls_core
+
+layout_png: $(CORE_GDS)
+	$(PYTHON_EXE) layout/plot_layout.py $(CORE_GDS) doc/ls_core_layout.png
+
+# signoff/ls_core.toml judges the built GDS
+signoff: $(CORE_GDS)
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 test: build
@@ -54,9 +84,50 @@ signoff: build
 	    signoff run $$config || exit 1; \
 	done
 
-check: test signoff
+check: test rules signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Logic bench and reset test around the timed model
+# ----------------------------------------------------------------------------
+logic:
+	@mkdir -p build
+	@iverilog -g2012 -o build/gpio_out_tb.vvp tb/gpio_out_tb.sv $(LOGIC_RTL)
+	@iverilog -g2012 -o build/gpio_out_reset_tb.vvp tb/gpio_out_reset_tb.sv $(LOGIC_RTL)
+	@vvp -n build/gpio_out_tb.vvp
+	@vvp -n build/gpio_out_reset_tb.vvp
+
+# ----------------------------------------------------------------------------
+# First-cut sizing, run once outside CI
+# ----------------------------------------------------------------------------
+sizing:
+	tclsh tools/sizing.tcl
+
+# ----------------------------------------------------------------------------
+# Counter on the kit's cells behind its header, run once outside CI
+# ----------------------------------------------------------------------------
+$(COUNTER32_V): rtl/ring_counter.sv flow/synth_cells.tcl
+	@mkdir -p build
+	COUNTER_WINDOW=32 COUNTER_NETLIST=$@ yosys -q -c flow/synth_cells.tcl
+
+$(COUNTER32_SP): $(COUNTER32_V) tools/verilog_spice.tcl
+	tclsh tools/verilog_spice.tcl $(COUNTER32_V) $(CELL_SPICE) $@
+
+counter_cells: build $(COUNTER32_SP)
+	@for corner in ss_cold ff_hot; do \
+	    signoff sim records/counter_cells.toml counter --corner $$corner || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
+# Crossing corners, run once outside CI
+# ----------------------------------------------------------------------------
+CROSSINGS   := records/crossings.toml
+
+crossings: build $(CORE_GDS)
+	@for bench in delay glitch startup brownout; do \
+	    signoff sim $(CROSSINGS) $$bench || exit 1; \
+	done
 
 clean:
 	rm -rf build spec

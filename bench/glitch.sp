@@ -55,14 +55,15 @@ xesd_n  vddio pad 0 diodevss_2kv
 xhdr    ring_en vdd vcount 0 count_header
 xring   half ret 0 0 vcount 0 sg13g2_dfrbpq_1
 
+* The core is drawn, so its inner nets carry their extracted, flattened names.
 .control
 tran 5p 220n
 let pg     = v(xdut.pg)
 let ng     = v(xdut.ng)
 let dp     = v(xdut.dp)
 let dn     = v(xdut.dn)
-let hold_a = v(xdut.xcore.xlvl.hold_a)
-let hold_b = v(xdut.xcore.xlvl.hold_b)
+let hold_a = v(xdut.xcore.xlvl_hold_a)
+let hold_b = v(xdut.xcore.xlvl_hold_b)
 let sa     = v(xdut.xcore.sa)
 let sb     = v(xdut.xcore.sb)
 let ivdd   = i(vvdd)

@@ -1,6 +1,6 @@
-* startup bench: pin state over supply ramps in every order and a vdd loss
+* startup bench: pin state over supply ramps in every order
 * ============================================================================
-* startup.sp  ten supply sequences, one device each
+* startup.sp  eight supply sequences, one device each
 * ============================================================================
 .include ../spice/gpio_out.sp
 
@@ -31,22 +31,15 @@ vvdd6    vdd6   0 0
 vvddio6  vddio6 0 pwl(0 0 1u 0 11u {vddio})
 vvdd7    vdd7   0 0
 vvddio7  vddio7 0 pwl(0 0 1u 0 1001u {vddio})
-vvdd8    vdd8   0 pwl(0 0 20u 0 30u {vdd})
-vvddio8  vddio8 0 pwl(0 0 1u 0 11u {vddio})
-vvdd9    vdd9   0 pwl(0 0 1u 0 11u {vdd})
-vvddio9  vddio9 0 pwl(0 0 20u 0 1020u {vddio})
-
-* ----------------------------------------------------------------------------
-* Loss of vdd, 10 us fall with vddio up
-* ----------------------------------------------------------------------------
-vvdd10   vdd10   0 pwl(0 0 {early} 0 {early+ramp} {vdd} 100u {vdd} 110u 0)
-vvddio10 vddio10 0 pwl(0 0 {early} 0 {early+ramp} {vddio})
+vvdd8    vdd8   0 pwl(0 0 1u 0 11u {vdd})
+vvddio8  vddio8 0 pwl(0 0 20u 0 1020u {vddio})
 
 * ----------------------------------------------------------------------------
 * Devices
 * ----------------------------------------------------------------------------
-* Inputs are tied low through 50 ohm, or high to their own vdd on 2, 4, 8
-* and 10. Every pin carries the pad cell's ESD diodes and 2 pF.
+* Inputs are tied low through 50 ohm, or high to their own vdd on 2 and 4.
+* Every pin carries the pad cell's ESD diodes and 2 pF. A vdd that moves while
+* vddio is up is the brown-out bench's.
 rsrc1   a1 0     50
 rsrc2   a2 vdd2  50
 rsrc3   a3 0     50
@@ -54,9 +47,7 @@ rsrc4   a4 vdd4  50
 rsrc5   a5 0     50
 rsrc6   a6 0     50
 rsrc7   a7 0     50
-rsrc8   a8 vdd8  50
-rsrc9   a9 0     50
-rsrc10  a10 vdd10 50
+rsrc8   a8 0     50
 
 xdut1   a1  0 pad1  ret1  vdd1  vddio1  0 gpio_out
 xdut2   a2  0 pad2  ret2  vdd2  vddio2  0 gpio_out
@@ -66,8 +57,6 @@ xdut5   a5  0 pad5  ret5  vdd5  vddio5  0 gpio_out
 xdut6   a6  0 pad6  ret6  vdd6  vddio6  0 gpio_out
 xdut7   a7  0 pad7  ret7  vdd7  vddio7  0 gpio_out
 xdut8   a8  0 pad8  ret8  vdd8  vddio8  0 gpio_out
-xdut9   a9  0 pad9  ret9  vdd9  vddio9  0 gpio_out
-xdut10  a10 0 pad10 ret10 vdd10 vddio10 0 gpio_out
 
 cpin1   pad1  0 2p
 cpin2   pad2  0 2p
@@ -77,8 +66,6 @@ cpin5   pad5  0 2p
 cpin6   pad6  0 2p
 cpin7   pad7  0 2p
 cpin8   pad8  0 2p
-cpin9   pad9  0 2p
-cpin10  pad10 0 2p
 
 xesdp1  vddio1  pad1  0 diodevdd_2kv
 xesdn1  vddio1  pad1  0 diodevss_2kv
@@ -96,25 +83,26 @@ xesdp7  vddio7  pad7  0 diodevdd_2kv
 xesdn7  vddio7  pad7  0 diodevss_2kv
 xesdp8  vddio8  pad8  0 diodevdd_2kv
 xesdn8  vddio8  pad8  0 diodevss_2kv
-xesdp9  vddio9  pad9  0 diodevdd_2kv
-xesdn9  vddio9  pad9  0 diodevss_2kv
-xesdp10 vddio10 pad10 0 diodevdd_2kv
-xesdn10 vddio10 pad10 0 diodevss_2kv
 
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* The step is capped at 100 ns. With a cap of 1 us, the trip of vdd_sense
-* during the vdd loss arrived inside one long step and the run stopped on a
-* timestep too small at the fast hot corner.
+* With the default tolerances runs stopped on a timestep too small in a pad
+* diode at fs, -40 C. The tolerances are 0.1 nA and 0.1 mV, and every node
+* has 1 Tohm to ground, which carries 3.6 pA at most.
+.option abstol=1e-10 vntol=1e-4 rshunt=1e12
+
+* The step is capped at 100 ns. With a cap of 1 us, events inside the slow
+* ramps arrived within one long step and the run stopped on a timestep too
+* small.
 .control
 tran 1u 1200u 0 100n uic
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat pad1 pad2 pad3 pad4 pad5 pad6 pad7 pad8 pad9 pad10
+wrdata startup.dat pad1 pad2 pad3 pad4 pad5 pad6 pad7 pad8
 echo "vdd $&vdd_level" > startup.par
 echo "vddio $&vddio_level" >> startup.par
-echo "n 10" >> startup.par
+echo "n 8" >> startup.par
 echo "expect_1 0"      >> startup.par
 echo "at_1_ns 260"     >> startup.par
 echo "low_1 1"         >> startup.par
@@ -136,14 +124,8 @@ echo "low_6 1"         >> startup.par
 echo "expect_7 0"      >> startup.par
 echo "at_7_ns 1199000" >> startup.par
 echo "low_7 1"         >> startup.par
-echo "expect_8 1"      >> startup.par
+echo "expect_8 0"      >> startup.par
 echo "at_8_ns 1199000" >> startup.par
-echo "low_8 0"         >> startup.par
-echo "expect_9 0"      >> startup.par
-echo "at_9_ns 1199000" >> startup.par
-echo "low_9 1"         >> startup.par
-echo "expect_10 0"     >> startup.par
-echo "at_10_ns 1199000" >> startup.par
-echo "low_10 0"        >> startup.par
+echo "low_8 1"         >> startup.par
 .endc
 .end

@@ -7,7 +7,27 @@
 * operating point failed and fell back to a transient one.
 .include ../spice/gpio_out.sp
 .include ../spice/count_header.sp
+.include ../spice/count_iso.sp
 .include ../build/ring_counter_cells.sp
+
+* ----------------------------------------------------------------------------
+* Receivers of the counter outputs in the core
+* ----------------------------------------------------------------------------
+.subckt receivers c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 done vdd vss
+xr0   r0  c0   vdd vss sg13g2_inv_1
+xr1   r1  c1   vdd vss sg13g2_inv_1
+xr2   r2  c2   vdd vss sg13g2_inv_1
+xr3   r3  c3   vdd vss sg13g2_inv_1
+xr4   r4  c4   vdd vss sg13g2_inv_1
+xr5   r5  c5   vdd vss sg13g2_inv_1
+xr6   r6  c6   vdd vss sg13g2_inv_1
+xr7   r7  c7   vdd vss sg13g2_inv_1
+xr8   r8  c8   vdd vss sg13g2_inv_1
+xr9   r9  c9   vdd vss sg13g2_inv_1
+xr10  r10 c10  vdd vss sg13g2_inv_1
+xr11  r11 c11  vdd vss sg13g2_inv_1
+xrd   rd  done vdd vss sg13g2_inv_1
+.ends receivers
 
 .param vdd=1.2 vddio=3.3
 .csparam vdd_level={vdd}
@@ -27,6 +47,9 @@ xhdr_low    0 vdd_low vcount_low 0 count_header
 xcount_low  0 0 0 ret_low
 +           lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo8 lo9 lo10 lo11
 +           done_low vcount_low 0 ring_counter_cells
+xiso_low    0 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo8 lo9 lo10 lo11 done_low
++           lc0 lc1 lc2 lc3 lc4 lc5 lc6 lc7 lc8 lc9 lc10 lc11 ldone vdd_low 0 count_iso
+xrcv_low    lc0 lc1 lc2 lc3 lc4 lc5 lc6 lc7 lc8 lc9 lc10 lc11 ldone vdd_low 0 receivers
 
 * ----------------------------------------------------------------------------
 * Input high
@@ -42,6 +65,9 @@ xhdr_high   0 vdd_high vcount_high 0 count_header
 xcount_high 0 0 0 ret_high
 +           hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hi8 hi9 hi10 hi11
 +           done_high vcount_high 0 ring_counter_cells
+xiso_high   0 hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hi8 hi9 hi10 hi11 done_high
++           hc0 hc1 hc2 hc3 hc4 hc5 hc6 hc7 hc8 hc9 hc10 hc11 hdone vdd_high 0 count_iso
+xrcv_high   hc0 hc1 hc2 hc3 hc4 hc5 hc6 hc7 hc8 hc9 hc10 hc11 hdone vdd_high 0 receivers
 
 .control
 tran 100p 211n uic

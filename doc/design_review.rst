@@ -26,7 +26,7 @@ table says so and the item stands in signoff/pending.
      - serious
      - Arming the `sa` assist when `ng` falls, at the start of a rising pin, lets the pull-down fight latch and assist together while `sb` is still low, about nine times the pull-up it was sized for. The falling pin has the mirror case.
      - Arming latch in predrv, set by `pg` low and reset by `ng` high, gating the cut devices so that an assist was armed only after the opposite transition had completed. Finding 12 showed that this strands a node after an aborted transition, and the latch was replaced by cut gates that follow each node's own state.
-     - delay bench prints `assist_overlap`, the time an assist conducts (cut and assist device on) while its own pull-down is on, at every corner. func at every corner. The crossing run at sf and ss, -40 C, 1.08 V and 3.6 V has not been run (pending `crossings`).
+     - delay bench prints `assist_overlap`, the time an assist conducts (cut and assist device on) while its own pull-down is on, at every corner. func at every corner. The crossing run at sf and ss, -40 C, 1.08 V and 3.6 V is recorded in the crossings note.
    * - 2
      - serious
      - The pre-driver budget counted one gate and its taper, but the path held a turn-off chain, a confirmation inverter and a turn-on chain, eight thick-oxide stages and about 2.2 to 2.5 ns at the slow corners.
@@ -71,7 +71,7 @@ table says so and the item stands in signoff/pending.
      - moderate
      - After layout, benches that use the schematic core without its wire loads would judge delay, dead time, distortion and power with no wiring on `sa`, `sb` and the pre-driver nets, where by the review's estimate 5 fF on `sa` adds about 0.06 ns at ss_hot.
      - Every schematic carries the estimated wire loads (in the block files, ls_core.sp and gpio_out.sp). Once ls_core is drawn, every transistor row is rerun at all its corners with the extracted core in the top netlist.
-     - The wire loads are in every schematic run. The extracted core does not exist yet (pending `ls_core_layout`).
+     - Every transistor row of signoff/gpio_out.toml now runs on the extracted core at every corner, and its estimated wire loads were removed from the core's schematic. The first drawing was too slow and was redrawn (failure note "The first drawn core was too slow, and the second lost dead time").
    * - 11
      - moderate
      - A ring that stops after a good measurement returns the old code, because the count and its enable are clocked only by the divided ring and nothing in the clk domain clears them.
@@ -103,7 +103,7 @@ corners. Five findings remained, numbered after the table above.
    * - 13
      - serious
      - A 10 us vddio ramp with vdd at 0 and the input low lifted the pin to 1.16 V at typical and about 1.7 V at ss, -40 C, 3.6 V, because the one-sided bias lost at low vddio.
-     - vdd_sense in the vddio domain forces `sa` high and `sb` low while vdd is absent, with no latch and about 0.3 uA of static current at ff_hot (failure note "The pin rose during a slow vddio ramp without vdd").
+     - vdd_sense in the vddio domain forces `sa` high and `sb` low while vdd is absent, and a pmos holds `pg` at vddio, with no latch and about 0.3 uA of static current at ff_hot (failure note "The pin rose during a slow vddio ramp without vdd").
      - startup bench at every corner, with ten supply sequences including 10 us and 1 ms vddio ramps with vdd at 0 and a vdd loss, counting a pin above 0.8 V at any time while its input is low. The crossing run of startup is recorded in the crossings note, section 1.
    * - 14
      - moderate
@@ -195,3 +195,29 @@ forcing devices are off with vdd up, break-before-make holds for every
 half-discharged node, the forced state and the runts, no thick-oxide gate
 sees more than vddio, `ret` never exceeds vdd, and a clamp to vdd is
 correctly absent.
+
+4. Findings of the crossing and brown-out runs
+==============================================
+
+Two more faults showed up when the changed core was run at the crossing
+corners and through slow vdd ramps. Neither was seen by a reader.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 25 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Action
+     - Covered by
+   * - 25
+     - serious
+     - At sf, -40 C, 1.08 V and 3.6 V a 50 ns vddio ramp with vdd at 0 lifted the pin to 1.86 V, because every node starts at ground, the pin-high state of the pre-driver gates, and the slow nmos forcing took hold only near 1.9 V of vddio.
+     - A pmos from vddio to `pg`, gated by `vdd_low_b`, holds the output PMOS off from its own threshold upwards (failure note "The pin rose during a slow vddio ramp without vdd").
+     - startup bench at every corner and at the crossing corners.
+   * - 26
+     - moderate
+     - During a slow loss of vdd the nmos forcing pulled `sb` down against its own restore assist, which `sa` low still enabled, and the pair oscillated for about 20 ns. The same loop can form on `sa` with `dp` at about 0.6 V during a slow vdd ramp.
+     - An nmos holds `sb_n` low while vdd is absent, so `sb`'s assist stays cut (failure note "The restore assist oscillated against a weak pull-down during a vdd loss"). The loop on `sa` ends as the opposite node rises and is not removed.
+     - brownout bench at every corner and at the crossing corners.

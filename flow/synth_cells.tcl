@@ -2,12 +2,25 @@
 # synth_cells.tcl  ring counter onto sg13g2_stdcell, flat Verilog out
 # ============================================================================
 # Run from the checkout root: TMPDIR=/tmp yosys -c flow/synth_cells.tcl
+# COUNTER_WINDOW sets the window in clk cycles (default 1024, the product's)
+# and COUNTER_NETLIST the Verilog written.
 
 yosys -import
 
 set root     [file normalize [file join [file dirname [info script]] ..]]
 set rtl      [file join $root rtl ring_counter.sv]
 set netlist  [file join $root build ring_counter_cells.v]
+set window   1024
+if {[info exists ::env(COUNTER_NETLIST)]} {
+    set netlist [file normalize $::env(COUNTER_NETLIST)]
+}
+if {[info exists ::env(COUNTER_WINDOW)]} {
+    set window $::env(COUNTER_WINDOW)
+    if {![string is integer -strict $window] || $window < 2} {
+        puts stderr "synth_cells: COUNTER_WINDOW '$window' is not an integer of 2 or more"
+        exit 1
+    }
+}
 
 if {![info exists ::env(PDK_ROOT)]} {
     puts stderr "synth_cells: PDK_ROOT is not set"
@@ -59,7 +72,7 @@ foreach cell $dont_use {
 # Elaborate and synthesise
 # ----------------------------------------------------------------------------
 read_liberty -lib $liberty
-read_slang $rtl
+read_slang $rtl -G WINDOW=$window --top ring_counter
 hierarchy -check -top ring_counter
 
 # The phase register keeps the binary code of the RTL. One-hot recoding

@@ -7,6 +7,6 @@
 
 .subckt ls_core dn dp vdd pg ng vddio vss
 xlvl    dp dn vdd_low vdd_low_b sa sb vddio vss lvl_up
-xpre    sa sb pg ng vddio vss predrv
+xpre    sa sb vdd_low_b pg ng vddio vss predrv
 xsense  vdd vdd_low vdd_low_b vddio vss vdd_sense
 .ends ls_core

@@ -49,4 +49,11 @@ xhb_n   hold_b sb_n vss   vss   sg13_hv_nmos w=0.50u l=0.45u ng=1
 xfix_a  sa vdd_low_b vddio vddio sg13_hv_pmos w=1.00u l=0.40u ng=1
 xfix_b  sb vdd_low   vss   vss   sg13_hv_nmos w=1.00u l=0.45u ng=1
 
+* sb's restore assist is held cut while vdd is absent. Without this, a slow
+* loss of vdd let xfix_b pull sb down against the assist that sa low still
+* enabled, and sb and its cut gate oscillated for about 20 ns. It is five
+* times xfix_b, to beat the sb_n inverter's pmos whenever xfix_b beats the
+* latch pmos.
+xfix_c  sb_n vdd_low vss   vss   sg13_hv_nmos w=5.00u l=0.45u ng=1
+
 .ends lvl_up

@@ -5,7 +5,7 @@
 * to cross its feedback gate's threshold, so the output devices never conduct
 * together.
 
-.subckt predrv sa sb pg ng vddio vss
+.subckt predrv sa sb vdd_low_b pg ng vddio vss
 
 * ----------------------------------------------------------------------------
 * sb inverter
@@ -16,12 +16,15 @@ xsbb_n  sb_b sb vss   vss   sg13_hv_nmos w=3.00u l=0.45u ng=1
 * ----------------------------------------------------------------------------
 * NMOS gate: NAND2 and inverter
 * ----------------------------------------------------------------------------
+* The NAND's pg pmos is wide and the ng pull-up modest, so ng rises well after
+* pg has turned the output PMOS off. With the drawn core's smaller wiring the
+* dead time at the fast cold corner had fallen to 46 ps.
 xnd_pa  nd_out sa    vddio vddio sg13_hv_pmos w=4.00u l=0.40u ng=1
-xnd_pg  nd_out pg    vddio vddio sg13_hv_pmos w=8.00u l=0.40u ng=1
+xnd_pg  nd_out pg    vddio vddio sg13_hv_pmos w=20.00u l=0.40u ng=2   $ holds nd_out until pg is high
 xnd_na  nd_out sa    nd_mid vss sg13_hv_nmos w=4.00u l=0.45u ng=1   $ stack of two
 xnd_ng  nd_mid pg    vss    vss sg13_hv_nmos w=4.00u l=0.45u ng=1
 
-xng_p   ng nd_out vddio vddio sg13_hv_pmos w=10.00u l=0.40u ng=2   $ fan-out near 4 into 0.15 pF
+xng_p   ng nd_out vddio vddio sg13_hv_pmos w=7.00u  l=0.40u ng=2   $ slow rise, for dead time
 xng_n   ng nd_out vss   vss   sg13_hv_nmos w=5.00u  l=0.45u ng=1
 
 * ----------------------------------------------------------------------------
@@ -34,5 +37,14 @@ xnr_nn  nr_out ng   vss    vss   sg13_hv_nmos w=4.00u l=0.45u ng=1
 
 xpg_p   pg nr_out vddio vddio sg13_hv_pmos w=20.00u l=0.40u ng=4   $ fan-out near 4 into 0.32 pF
 xpg_n   pg nr_out vss   vss   sg13_hv_nmos w=10.00u l=0.45u ng=2
+
+* ----------------------------------------------------------------------------
+* PMOS gate held high while vdd is absent
+* ----------------------------------------------------------------------------
+* On a fast vddio ramp every node starts at ground, which is the pin-high
+* state of the gates, and at sf, -40 C the shifter's forcing took hold only
+* near 1.9 V of vddio. vdd_low_b is low from the start of the ramp, so this
+* pmos keeps the output PMOS off from its own threshold upwards.
+xfix_pg pg vdd_low_b vddio vddio sg13_hv_pmos w=4.00u l=0.40u ng=1
 
 .ends predrv

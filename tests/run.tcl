@@ -11,6 +11,7 @@ set tests {
     {verilog_spice  {tclsh tools/test_verilog_spice.tcl}}
     {ring_counter   {sh -c "iverilog -g2012 -o build/ring_counter_tb.vvp tb/ring_counter_tb.sv rtl/ring_counter.sv && vvp -n build/ring_counter_tb.vvp"}}
     {cosim_smoke    {tclsh tests/run_cosim_smoke.tcl}}
+    {rules          {sh -c "$PYTHON_EXE layout/test_rules.py"}}
 }
 
 set passed 0

@@ -6,7 +6,7 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval post {
-    variable benches {delay glitch dcd func startup static power}
+    variable benches {delay glitch dcd func startup brownout static power counter}
 }
 
 # ----------------------------------------------------------------------------
@@ -22,6 +22,17 @@ proc post::integer {params name} {
         error "[dict get $params file]: parameter '$name' is $value, not an integer"
     }
     return [expr {entier($value)}]
+}
+
+# Counter code from twelve bit columns named prefix0 to prefix11.
+proc post::Code {wave prefix mid time} {
+    set code 0
+    for {set k 0} {$k < 12} {incr k} {
+        if {[measure::value_at $wave $prefix$k $time] > $mid} {
+            incr code [expr {1 << $k}]
+        }
+    }
+    return $code
 }
 
 proc post::rails {params} {
@@ -243,12 +254,7 @@ proc post::func {wave params} {
     }
 
     # counter code
-    set code 0
-    for {set k 0} {$k < 12} {incr k} {
-        if {[measure::value_at $wave code$k $read] > $mid} {
-            incr code [expr {1 << $k}]
-        }
-    }
+    set code [Code $wave code $mid $read]
 
     # ring period
     set rises [measure::crossings $wave ret $mid rise $from $to]
@@ -316,6 +322,33 @@ proc post::startup {wave params} {
         error "[dict get $params file]: no device has its input tied low"
     }
     return [list errors $errors pin_max_low $highest]
+}
+
+# ----------------------------------------------------------------------------
+# Counter on cells against the counter in Icarus
+# ----------------------------------------------------------------------------
+
+proc post::counter {wave params} {
+    set mid  [expr {[measure::param $params vdd] / 2.0}]
+    set read [expr {[measure::param $params read_ns] * 1e-9}]
+    set cells [Code $wave c $mid $read]
+    set cosim [Code $wave k $mid $read]
+    set errors 0
+    foreach column {cdone kdone} {
+        if {!([measure::value_at $wave $column $read] > $mid)} {
+            incr errors
+        }
+    }
+    return [list \
+        code_cells $cells \
+        code_cosim $cosim \
+        code_diff  [expr {abs($cells - $cosim)}] \
+        errors     $errors]
+}
+
+# The brown-out bench has the start-up bench's form.
+proc post::brownout {wave params} {
+    return [startup $wave $params]
 }
 
 # ----------------------------------------------------------------------------

@@ -582,6 +582,49 @@ write_params [file join $path startup.par] {
 }
 fails "startup needs a pin tied low" {post::run startup $path} "*no device has its input tied low"
 
+# The brown-out bench is read as the start-up bench is.
+set path [folder brownout]
+write_waves [file join $path brownout.dat] {
+    pad1 {0 0 10e-9 3.3}
+    pad2 {0 0 5e-9 0.9 10e-9 0.0 30e-9 0.0}
+} 1e-9
+write_params [file join $path brownout.par] {
+    vdd 1.2 vddio 3.3 n 2
+    expect_1 1 at_1_ns 20 low_1 0 expect_2 0 at_2_ns 20 low_2 1
+}
+set figures [post::run brownout $path]
+check "brownout counts a pin over 0.8 V" {expr {[figure $figures errors] == 1}}
+near  "brownout pin_max_low" {figure $figures pin_max_low} 0.9 1e-9
+
+# ----------------------------------------------------------------------------
+# Counter bench
+# ----------------------------------------------------------------------------
+
+# Code 1029 (bits 0, 2 and 10) on the cells and 1028 in Icarus, both done.
+proc counter_columns {cells cosim cdone} {
+    set columns [list cdone [list 0 $cdone] kdone {0 1.2}]
+    for {set k 0} {$k < 12} {incr k} {
+        lappend columns c$k [list 0 [expr {($cells >> $k) & 1 ? 1.2 : 0.0}]]
+        lappend columns k$k [list 0 [expr {($cosim >> $k) & 1 ? 1.2 : 0.0}]]
+    }
+    lappend columns filler {0 0 10e-9 0}
+    return $columns
+}
+set path [folder counter]
+write_waves [file join $path counter.dat] [counter_columns 1029 1028 1.2]
+write_params [file join $path counter.par] {vdd 1.2 vddio 3.3 read_ns 5}
+set figures [post::run counter $path]
+check "counter code_cells" {expr {[figure $figures code_cells] == 1029}}
+check "counter code_cosim" {expr {[figure $figures code_cosim] == 1028}}
+check "counter code_diff"  {expr {[figure $figures code_diff] == 1}}
+check "counter errors"     {expr {[figure $figures errors] == 0}}
+
+# The same codes in the other order, with done low on the cells
+write_waves [file join $path counter.dat] [counter_columns 1028 1031 0.0]
+set figures [post::run counter $path]
+check "counter code_diff in the other order" {expr {[figure $figures code_diff] == 3}}
+check "counter counts done low"             {expr {[figure $figures errors] == 1}}
+
 # ----------------------------------------------------------------------------
 # Static current and power benches
 # ----------------------------------------------------------------------------

@@ -23,3 +23,15 @@ a loss of vdd over 10 us with vddio up. It counts an error for any pin whose
 input is tied low that rises above 0.8 V at any time. At typical on the
 schematic (`signoff sim signoff/gpio_out.toml startup --corner tt`) the
 highest such pin was 35 mV, with no error.
+
+The crossing run then found a case that the sign-off corners do not reach. At
+sf, -40 C, with 1.08 V and 3.6 V, a 50 ns vddio ramp with vdd at 0 lifted the
+pin to 1.86 V (`signoff sim records/crossings.toml startup`). Every node
+starts at ground, which is the pin-high state of the pre-driver gates, and
+with slow nmos devices the forcing in lvl_up took hold only near 1.9 V of
+vddio, while the fast output pmos already conducted. A pmos from vddio to
+`pg`, gated by `vdd_low_b`, now holds the output PMOS off from its own
+threshold upwards, since `vdd_low_b` is low from the start of the ramp. The
+same run then gave a highest pin of 38 mV. At fs, -40 C, the same bench had
+stopped on a timestep too small in a pad diode after a slow vdd ramp, and it
+completes with the current tolerance raised to 0.1 nA.

@@ -1,0 +1,231 @@
+// ============================================================================
+// gpio_out_tb.sv  cycle-exact bench of the model and the ring counter
+// ============================================================================
+`timescale 1ns / 1ps
+
+module gpio_out_tb;
+
+    parameter realtime T_RISE     = 1.11;
+    parameter realtime T_FALL     = 1.04;
+    parameter realtime T_RET_RISE = 0.10;
+    parameter realtime T_RET_FALL = 0.10;
+
+    localparam int      WINDOW        = 32;
+    localparam int      SETTLE_CYCLES = 4;
+    localparam realtime CLK_PERIOD    = 10.0;
+    localparam realtime BIT           = 5.0;
+    localparam int      BITS          = 64;
+    localparam realtime RING_PERIOD   = T_RISE + T_RET_FALL + T_FALL + T_RET_RISE;
+    localparam realtime EPSILON       = 0.002;
+
+    // ------------------------------------------------------------------------
+    // Stimulus and instances
+    // ------------------------------------------------------------------------
+    logic        clk     = 1'b0;
+    logic        rst_n   = 1'b0;
+    logic        start   = 1'b0;
+    logic        a       = 1'b0;
+    logic        ring_en = 1'b0;
+    wire         pad, ret;
+    wire  [11:0] code;
+    wire         done;
+
+    gpio_out_model #(
+        .T_RISE     (T_RISE),
+        .T_FALL     (T_FALL),
+        .T_RET_RISE (T_RET_RISE),
+        .T_RET_FALL (T_RET_FALL)
+    ) dut (
+        .a       (a),
+        .ring_en (ring_en),
+        .pad     (pad),
+        .ret     (ret)
+    );
+
+    ring_counter_top #(
+        .WINDOW (WINDOW)
+    ) counter (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .start   (start),
+        .ring    (ret),
+        .ring_en (ring_en),
+        .code    (code),
+        .done    (done)
+    );
+
+    always #(CLK_PERIOD / 2) clk = ~clk;
+
+    // ------------------------------------------------------------------------
+    // Check bookkeeping
+    // ------------------------------------------------------------------------
+    int checks   = 0;
+    int failures = 0;
+
+    function automatic void check(input bit ok, input string what);
+        checks++;
+        if (!ok) begin
+            failures++;
+            $display("FAIL at %0.3f ns: %s", $realtime, what);
+        end
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Reference of the counter
+    // ------------------------------------------------------------------------
+    // Written from the counter's definition: the clk edge that samples start
+    // clears the ring-domain count for one cycle, the window is high for the
+    // next WINDOW cycles, and a divided ring edge counts when the window was
+    // high two divided edges earlier.
+    int      cycles_left = 0;
+    realtime sampled_at  = 0.0;
+    bit      clear_ref   = 1'b0;
+    bit      window_ref  = 1'b0;
+    bit      half_ref    = 1'b0;
+    bit [1:0] history    = 2'b00;
+    int      count_ref   = 0;
+    realtime last_rise   = -1.0;
+
+    always @(posedge clk) begin
+        clear_ref <= start;
+        if (start)
+            sampled_at = $realtime;
+        if (clear_ref) begin
+            window_ref  <= 1'b1;
+            cycles_left <= WINDOW;
+        end else if (cycles_left > 0) begin
+            cycles_left <= cycles_left - 1;
+            if (cycles_left == 1)
+                window_ref <= 1'b0;
+        end
+    end
+
+    always @(posedge ret or negedge rst_n)
+        if (!rst_n) half_ref <= 1'b0;
+        else        half_ref <= ~half_ref;
+
+    always @(posedge half_ref or posedge clear_ref)
+        if (clear_ref) begin
+            history   = 2'b00;
+            count_ref = 0;
+        end else begin
+            if (history[1] && count_ref < 4095)
+                count_ref++;
+            history = {history[0], window_ref};
+        end
+
+    // ------------------------------------------------------------------------
+    // Ring period
+    // ------------------------------------------------------------------------
+    int      period_checks = 0;
+
+    always @(posedge ret)
+        if (ring_en) begin
+            if (last_rise >= 0.0 && period_checks < 8) begin
+                period_checks++;
+                check($realtime - last_rise > RING_PERIOD - EPSILON
+                      && $realtime - last_rise < RING_PERIOD + EPSILON,
+                      $sformatf("ring period %0.4f ns, expected %0.4f ns",
+                                $realtime - last_rise, RING_PERIOD));
+            end
+            last_rise = $realtime;
+        end else begin
+            last_rise = -1.0;
+        end
+
+    // ------------------------------------------------------------------------
+    // Steps
+    // ------------------------------------------------------------------------
+    // An input edge must reach the pin exactly its delay later, and ret
+    // exactly the return delay after that.
+    task automatic data_edge(input logic value);
+        realtime delay     = value ? T_RISE : T_FALL;
+        realtime ret_delay = value ? T_RET_FALL : T_RET_RISE;
+        logic    previous    = pad;
+        a = value;
+        fork
+            begin
+                #(delay - EPSILON);
+                check(pad === previous, $sformatf("pin moved before %0.3f ns", delay));
+                #(2 * EPSILON);
+                check(pad === value, $sformatf("pin not %b %0.3f ns after the input", value, delay));
+                #(ret_delay - 2 * EPSILON);
+                check(ret === ~previous, "ret moved before its delay");
+                #(2 * EPSILON);
+                check(ret === ~value, $sformatf("ret not %b after its delay", ~value));
+            end
+        join_none
+    endtask
+
+    // One window from a start pulse driven on a falling clk edge. code must
+    // equal the reference exactly, and done must rise exactly on its cycle.
+    task automatic measure(input int expected_code, input bit use_reference, input string label);
+        realtime done_at;
+        @(negedge clk);
+        start = 1'b1;
+        @(negedge clk);
+        start = 1'b0;
+        @(posedge done);
+        done_at = $realtime - sampled_at;
+        check(done_at > (1 + WINDOW + SETTLE_CYCLES) * CLK_PERIOD - EPSILON
+              && done_at < (1 + WINDOW + SETTLE_CYCLES) * CLK_PERIOD + EPSILON,
+              $sformatf("%s: done %0.3f ns after start, expected %0.3f ns", label, done_at,
+                        (1 + WINDOW + SETTLE_CYCLES) * CLK_PERIOD));
+        @(negedge clk);
+        if (use_reference)
+            expected_code = count_ref;
+        check(code === 12'(expected_code),
+              $sformatf("%s: code %0d, expected %0d", label, code, expected_code));
+        $display("%s: code %0d, expected %0d", label, code, expected_code);
+    endtask
+
+    initial begin
+        int unsigned seed;
+
+        seed = 7;
+
+        // Data mode with the counter off and in reset
+        repeat (4) @(negedge clk);
+        for (int k = 0; k < BITS; k++) begin
+            data_edge(1'($urandom(seed) % 2));
+            seed = seed + 1;
+            #(BIT);
+        end
+        check(code === 12'd0 && done === 1'b0, "counter outputs not held low while ring_en is low");
+
+        // Ring mode, counter powered, then reset released
+        a = 1'b0;
+        #(BIT);
+        ring_en = 1'b1;
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (4) @(negedge clk);
+        measure(0, 1'b1, "ring");
+        check(count_ref > 0, "reference counted no edge");
+        measure(0, 1'b1, "ring again");
+
+        // A ring stuck at the pin must read 0, not the last code
+        force dut.ret = 1'b0;
+        measure(0, 1'b0, "stopped ring");
+        release dut.ret;
+        repeat (4) @(negedge clk);
+        measure(0, 1'b1, "ring restarted");
+
+        // Counter off again
+        ring_en = 1'b0;
+        #(1.0);
+        check(code === 12'd0 && done === 1'b0, "counter outputs not held low after ring_en falls");
+
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    initial begin
+        #200000;
+        $display("timeout at %0.1f ns", $realtime);
+        $display("failures = %0d", failures + 1);
+        $finish;
+    end
+
+endmodule

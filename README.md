@@ -108,17 +108,22 @@ not catch. The last line of that run was `SIGNOFF OPEN`.
 
 The project needs these tools on the machine: the sign-off command `signoff`,
 ngspice 45 with its d_cosim bridge to Icarus Verilog, Icarus Verilog 13,
-Yosys with `read_slang`, tclsh 8.6 with tcllib, and the IHP SG13G2 kit under
-`PDK_ROOT`. `signoff` is the project's sign-off. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item stands in signoff/pending.
+Yosys with `read_slang`, Magic with the kit's device generators, KLayout's
+Python module (found through `PYTHON_EXE`, default `python3`), tclsh 8.6 with
+tcllib, and the IHP SG13G2 kit under `PDK_ROOT`. `signoff` is the project's
+sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
-Two commands do all the set-up on a fresh machine.
+The make targets are listed below.
 
 | Command | What it does |
 |---|---|
 | `make` | Builds the counter views and runs every bench of the whole circuit at typical, printing its figures |
-| `make check` | Runs the project's own tests, then `signoff run` whole on each configuration in signoff/, and prints signoff/pending |
+| `make layout` | Draws the level shifter and pre-driver core in Magic (build/layout/ls_core.gds) |
+| `make rules` | Measures LU.b and the wide-metal spacing rules on the drawn core |
+| `make layout_png` | Writes the core's layout plot in doc/ |
+| `make check` | Runs the project's own tests and rule measurement, then `signoff run` whole on each configuration in signoff/, and prints signoff/pending |
+| `make crossings` | Runs the delay, glitch and start-up benches once at the crossing corners (records/crossings.toml), outside CI |
 
 CI runs `.ci/run`, which installs the Debian packages it needs and then runs
 `make check`.
@@ -134,7 +139,9 @@ The sources are arranged as below.
 | rtl/ | ring_counter.sv |
 | tb/ | Icarus testbench of the counter |
 | flow/ | Synthesis of the counter onto the kit's cells |
+| layout/ | Magic script of the core, the rule measurement and the layout plot, with their tests |
 | tools/ | Bench measurements and the Verilog-to-SPICE writer, each with its tests |
-| signoff/ | gpio_out.toml, the locked limits and the pending list |
+| signoff/ | gpio_out.toml, ls_core.toml, the locked limits and the pending list |
+| records/ | Configurations of runs made once outside CI |
 | tests/ | cases/ (inputs written here), faults/ (planted patches), the test runner |
-| doc/ | Plan review findings and notes on design failures |
+| doc/ | Review findings, the crossing record, notes on design failures and the layout plot |
