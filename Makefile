@@ -10,7 +10,7 @@ export TMPDIR ?= /tmp
 
 CONFIG      := signoff/gpio_out.toml
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES     := func startup brownout delay glitch dcd static power
+BENCHES     := func startup brownout_ramp brownout_loss delay glitch dcd static power
 CELL_SPICE  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 COSIM       := build/ring_counter_cosim.vvp
@@ -125,9 +125,9 @@ counter_cells: build $(COUNTER32_SP)
 CROSSINGS   := records/crossings.toml
 
 crossings: build $(CORE_GDS)
-	@for bench in delay glitch startup brownout; do \
-	    signoff sim $(CROSSINGS) $$bench || exit 1; \
-	done
+	@status=0; for bench in delay glitch startup brownout_ramp brownout_loss; do \
+	    signoff sim $(CROSSINGS) $$bench || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build spec

@@ -39,7 +39,7 @@ vvddio8  vddio8 0 pwl(0 0 20u 0 1020u {vddio})
 * ----------------------------------------------------------------------------
 * Inputs are tied low through 50 ohm, or high to their own vdd on 2 and 4.
 * Every pin carries the pad cell's ESD diodes and 2 pF. A vdd that moves while
-* vddio is up is the brown-out bench's.
+* vddio is up is in the brownout_ramp and brownout_loss benches.
 rsrc1   a1 0     50
 rsrc2   a2 vdd2  50
 rsrc3   a3 0     50
@@ -89,14 +89,22 @@ xesdn8  vddio8  pad8  0 diodevss_2kv
 * ----------------------------------------------------------------------------
 * With the default tolerances runs stopped on a timestep too small in a pad
 * diode at fs, -40 C. The tolerances are 0.1 nA and 0.1 mV, and every node
-* has 1 Tohm to ground, which carries 3.6 pA at most.
-.option abstol=1e-10 vntol=1e-4 rshunt=1e12
+* has 1 Tohm to ground, which carries 3.6 pA at most. Each time point may
+* take 100 Newton iterations (ngspice's itl4, 10 by default), as in the
+* brown-out benches.
+.option abstol=1e-10 vntol=1e-4 rshunt=1e12 itl4=100
 
 * The step is capped at 100 ns. With a cap of 1 us, events inside the slow
 * ramps arrived within one long step and the run stopped on a timestep too
 * small.
 .control
 tran 1u 1200u 0 100n uic
+
+* vddio current of a pin left without vdd
+meas tran iq_vdd_off find i(vvddio7) at=1199u
+let iq_vdd_off_ua = -iq_vdd_off * 1e6
+print iq_vdd_off_ua
+
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat pad1 pad2 pad3 pad4 pad5 pad6 pad7 pad8

@@ -26,7 +26,7 @@ table says so and the item stands in signoff/pending.
      - serious
      - Arming the `sa` assist when `ng` falls, at the start of a rising pin, lets the pull-down fight latch and assist together while `sb` is still low, about nine times the pull-up it was sized for. The falling pin has the mirror case.
      - Arming latch in predrv, set by `pg` low and reset by `ng` high, gating the cut devices so that an assist was armed only after the opposite transition had completed. Finding 12 showed that this strands a node after an aborted transition, and the latch was replaced by cut gates that follow each node's own state.
-     - delay bench prints `assist_overlap`, the time an assist conducts (cut and assist device on) while its own pull-down is on, at every corner. func at every corner. The crossing run at sf and ss, -40 C, 1.08 V and 3.6 V is recorded in the crossings note.
+     - delay bench prints `assist_overlap`, the time an assist conducts (cut and assist device on) while its own pull-down is on, at every corner. func at every corner. The crossing run at sf and ss, -40 C, 1.08 V and 3.6 V is recorded in "gpio_out crossing runs", section 2.
    * - 2
      - serious
      - The pre-driver budget counted one gate and its taper, but the path held a turn-off chain, a confirmation inverter and a turn-on chain, eight thick-oxide stages and about 2.2 to 2.5 ns at the slow corners.
@@ -99,12 +99,12 @@ corners. Five findings remained, numbered after the table above.
      - serious
      - A 0.5 ns high pulse from low left `pg` at vddio and `ng` at 0 for about 2.5 ns at typical, with the pin floating at 2.25 V, because the arming latch moved only on a completed pin transition and `sa` returned on its latch pmos alone. A 0.4 ns low pulse from high left both output devices off for about 3 ns.
      - The arming latch is removed. Each cut device follows its own shifter node through two inverters, so a node that has fallen gets its strong restore path whether or not the pin transition completed (failure note "An aborted transition stranded a shifter node").
-     - glitch bench at every corner, rows glitch_errors, glitch_undriven (1000 ps) and glitch_settle (5 ns), on the extracted core. The crossing run of glitch is recorded in the crossings note, section 1.
+     - glitch bench at every corner, rows glitch_errors, glitch_undriven (1000 ps) and glitch_settle (5 ns), on the extracted core. The crossing run of glitch is recorded in "gpio_out crossing runs", section 2.
    * - 13
      - serious
      - A 10 us vddio ramp with vdd at 0 and the input low lifted the pin to 1.16 V at typical and about 1.7 V at ss, -40 C, 3.6 V, because the one-sided bias lost at low vddio.
      - vdd_sense in the vddio domain forces `sa` high and `sb` low while vdd is absent, and a pmos holds `pg` at vddio, with no latch and about 0.3 uA of static current at ff_hot (failure note "The pin rose during a slow vddio ramp without vdd").
-     - startup bench at every corner, with ten supply sequences including 10 us and 1 ms vddio ramps with vdd at 0 and a vdd loss, counting a pin above 0.8 V at any time while its input is low. The crossing run of startup is recorded in the crossings note, section 1.
+     - startup bench at every corner, with eight supply sequences including 10 us and 1 ms vddio ramps with vdd at 0, counting a pin above 0.8 V at any time while its input is low, and the brownout_ramp and brownout_loss benches with a 10 us vdd ramp and a 10 us vdd loss under a standing vddio. The crossing runs of both are recorded in "gpio_out crossing runs", section 2.
    * - 14
      - moderate
      - assist_overlap counted a pmos as on only below vddio/2 and so said nothing about finding 12.
@@ -185,8 +185,8 @@ after the tables above.
    * - 24
      - low
      - The reviewer's supply-sequence runs stopped on a timestep too small at a vdd loss and during a vdd ramp at ff, 105 C, and the project's start-up bench did the same at ff_hot.
-     - The start-up bench caps its step at 100 ns. A run of the bench at ff_hot on the schematic then completed with no error.
-     - startup at every corner.
+     - The start-up bench caps its step at 100 ns and the brown-out benches at 2 ns, and all three allow 100 Newton iterations per time point. The vdd ramp and the vdd loss are separate decks, because a deck with both still stopped at sf, -40 C, 1.08 V and 3.6 V.
+     - startup, brownout_ramp and brownout_loss at every corner and at the crossing corners.
 
 The reviewer found these to hold: vddio ramps of 10 ns to 100 us with vdd at
 0 kept the pin under 25 mV, vdd rising after vddio releases the forcing
@@ -220,4 +220,100 @@ corners and through slow vdd ramps. Neither was seen by a reader.
      - moderate
      - During a slow loss of vdd the nmos forcing pulled `sb` down against its own restore assist, which `sa` low still enabled, and the pair oscillated for about 20 ns. The same loop can form on `sa` with `dp` at about 0.6 V during a slow vdd ramp.
      - An nmos holds `sb_n` low while vdd is absent, so `sb`'s assist stays cut (failure note "The restore assist oscillated against a weak pull-down during a vdd loss"). The loop on `sa` ends as the opposite node rises and is not removed.
-     - brownout bench at every corner and at the crossing corners.
+     - brownout_loss and brownout_ramp benches at every corner and at the crossing corners.
+
+5. Review of the forcing devices added after the crossing runs
+==============================================================
+
+The devices of findings 25 and 26 (xfix_pg in predrv and xfix_c in lvl_up)
+were read by one reviewer who had not designed them, with the
+specification, the plan and the netlists. The reviewer ran its own ngspice
+decks of gpio_out on the schematic, with 2 pF and the pad diodes, at seven
+corners in normal operation and at up to nine through supply sequences, and
+compared each case with and without the two devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 25 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Action
+     - Covered by
+   * - 27
+     - serious
+     - With vdd absent, xfix_c fought the pmos of the `sb_n` inverter, whose gate `sb` is held low, and the pin drew 92 uA (ss, 105 C, 3.0 V) to 237 uA (ff, -40 C, 3.6 V) from vddio, against 0.05 uA or less without the device (reviewer's run).
+     - `sb_n` is now a NOR of `sb` and `vdd_low`, with a series pmos gated by `vdd_low` (failure note "The forced state drew up to 0.24 mA while vdd was absent").
+     - row iq_vdd_off (at most 2.0 uA) on the startup bench at every corner, and the planted fault nor_series_missing, which puts the plain inverter back and must fail that row.
+   * - 28
+     - moderate
+     - The 5 um gate of xfix_c on `vdd_low` slows the detector. On a 50 ns vddio ramp at sf, -40 C, 3.6 V, `vdd_low_b` first fell 1 V below vddio at 2.61 V of vddio, against 1.82 V without it, and an abrupt vdd loss was detected in 91 ns against 72 ns. The reviewer's bench did not reproduce the 1.86 V pin of finding 25, with or without xfix_pg.
+     - Not changed. xfix_c keeps its width, because the series pmos of finding 27 still conducts while `vdd_low` rises. The pin stayed under 62 mV on every ramp of the startup bench at every sign-off and crossing corner, where finding 25 was seen with every node starting at ground.
+     - startup bench at every corner and at the crossing corners.
+   * - 29
+     - low
+     - On a 100 us vdd loss at ff, 105 C, 1.32 V and 3.6 V with the input high, `hold_b` crossed vddio/2 five times in 4.4 ns while `vdd_low` was just above threshold. `sb` never reached vddio/2, the pin fell once and the circuit settled within 0.4 us.
+     - Not changed.
+     - brownout_loss bench (10 us loss) at every corner. A 100 us loss is not in any bench.
+   * - 30
+     - low
+     - A vdd collapse within 1 ns at ff, 105 C kicks `vdd_low` to -0.32 V through the gate of the detector's pull-up, and xfix_c then sees 3.91 V from gate to drain for 21 ns. The kick is there without xfix_c too (-0.35 V) and reaches xfix_b as well. The series pmos of finding 27 later saw the same 3.91 V from gate to source, above 3.8 V for 6.6 ns.
+     - Not changed. The stress lasts tens of nanoseconds at a collapse of the core supply.
+     - Not covered by a bench.
+
+The reviewer found these to hold in normal operation: `vdd_low` at 1.0 to
+2.4 mV, both devices leaking under 0.3 nA at ff, 105 C, the static current
+unchanged to within 1 nA, and delay and dead time moved by at most 1.3 ps
+and 0.5 ps. With the input low the pin peaked at 61 mV on vddio ramps of
+50 ns, 10 us and 1 ms at nine corners. A 10 us vdd loss showed one `sb`
+crossing with the change and 15 to 91 without it. No thick-oxide gate saw
+more than 3.64 V gate to source. It did not run the extracted layout,
+mismatch, a loss of vddio with vdd up, a 1 ms vdd loss, `ring_en` high or
+an ESD pulse.
+
+6. Review of the NOR on sb_n
+============================
+
+The fix of finding 27 was read by a second reviewer who had not designed the
+circuit, with the specification, the plan and the netlists. It ran about 90
+transients and 24 DC sweeps of vdd on the schematic at the five process
+corners, with 2 pF and the pad diodes, and compared each case with a copy in
+which the series pmos was removed. That copy reproduced the first form's
+92 to 237 uA exactly. The settled vddio current of the whole pin with vdd at
+0 is now 0.04 nA at typical to 10.8 nA at ff, 105 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 25 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Action
+     - Covered by
+   * - 31
+     - moderate
+     - On a 10 us vdd ramp to 1.32 V at ff, 105 C, 3.6 V with the input high, `sb` and `hold_b` oscillated for about 55 ns near 0.52 V of vdd, with a 2.5 ns period, and `sa` and `hold_a` chattered as well. vddio drew 0.14 to 0.96 mA per pin meanwhile. The same happens on 1 us and 100 us ramps, at ff, 105 C, 1.08 V, 3.0 V, at ff, 60 C, and at fs, 105 C. The pin rose exactly once in every case, and the output devices overlapped by at most 150 uA. The form without the series pmos chatters the same way.
+     - Not changed. The suggested fix, one regenerated copy of `vdd_low` (two inverters or a Schmitt stage) that releases the forcing and the NOR together, is a change of the detector that needs its own review. The item stands in signoff/pending as ramp_chatter.
+     - brownout_ramp bench at every corner and at the crossing corners, which reads the pin only. No bench counts crossings of the inner nodes.
+   * - 32
+     - low
+     - With vdd parked just below the detector's trip point there is still a static path, through the NOR pmos pair into xfix_c and through the `hold_b` inverter with `sb_n` at mid-rail. It peaks at 243 uA per pin at ff, -40 C, 3.6 V, in a band of vdd from 0.54 to 0.60 V, and at 87 uA at ss, 105 C, 3.0 V. A 100 us vdd loss at ff, -40 C spends 1.6 us above 100 uA. The first form drew 110 to 327 uA in the same band.
+     - Not changed. The band is passed only while vdd ramps or fails. A sharpened `vdd_low` as in finding 31 would narrow it.
+     - Not covered by a bench.
+   * - 33
+     - low
+     - The new comment on xfix_c said that it beats the NOR's pmos pair whenever xfix_b beats the latch pmos. On 100 us vdd losses with the input high `hold_b` dipped once, for 64 ns at ff, -40 C and 142 ns at ff, 105 C, with `sa` already high and `sb`'s assist off.
+     - Comment reworded. No circuit change.
+     - Not a circuit fault.
+
+The reviewer found these to hold: pin delay and dead time within 1 ps of
+the copy without the series pmos at five corners, with about 60 ps more from
+`sb` falling to `hold_b` falling; pulses of 0.2 to 1.0 ns of both
+polarities leave both output devices off for at most 700 ps (695 ps
+without), and the pin returned to its base level every time; a slow vdd
+loss of 10 us and 100 us at six corners gave at most one `sb` crossing and
+at most 2.7 uA of shoot-through; and the pin stayed at 0 V with its input
+low through the vdd ramps. It did not run mismatch, the extracted layout,
+vdd losses slower than 100 us, a loss of vddio or vddio ramps with vdd up.

@@ -35,7 +35,8 @@ xda_p   sa_n sa     vddio vddio sg13_hv_pmos w=0.60u l=0.40u ng=1   $ light load
 xda_n   sa_n sa     vss   vss   sg13_hv_nmos w=0.30u l=0.45u ng=1
 xha_p   hold_a sa_n vddio vddio sg13_hv_pmos w=1.00u l=0.40u ng=1   $ drives one cut gate
 xha_n   hold_a sa_n vss   vss   sg13_hv_nmos w=0.50u l=0.45u ng=1
-xdb_p   sb_n sb     vddio vddio sg13_hv_pmos w=0.60u l=0.40u ng=1
+xdb_s   db_s vdd_low vddio vddio sg13_hv_pmos w=1.20u l=0.40u ng=1   $ twice xdb_p, in series
+xdb_p   sb_n sb     db_s  vddio sg13_hv_pmos w=0.60u l=0.40u ng=1
 xdb_n   sb_n sb     vss   vss   sg13_hv_nmos w=0.30u l=0.45u ng=1
 xhb_p   hold_b sb_n vddio vddio sg13_hv_pmos w=1.00u l=0.40u ng=1
 xhb_n   hold_b sb_n vss   vss   sg13_hv_nmos w=0.50u l=0.45u ng=1
@@ -49,11 +50,14 @@ xhb_n   hold_b sb_n vss   vss   sg13_hv_nmos w=0.50u l=0.45u ng=1
 xfix_a  sa vdd_low_b vddio vddio sg13_hv_pmos w=1.00u l=0.40u ng=1
 xfix_b  sb vdd_low   vss   vss   sg13_hv_nmos w=1.00u l=0.45u ng=1
 
-* sb's restore assist is held cut while vdd is absent. Without this, a slow
-* loss of vdd let xfix_b pull sb down against the assist that sa low still
-* enabled, and sb and its cut gate oscillated for about 20 ns. It is five
-* times xfix_b, to beat the sb_n inverter's pmos whenever xfix_b beats the
-* latch pmos.
+* sb's restore assist is held cut while vdd is absent, so sb_n is a NOR of sb
+* and vdd_low (xdb_s above). Without this, a slow loss of vdd let xfix_b pull
+* sb down against the assist that sa low still enabled, and sb and its cut
+* gate oscillated for about 20 ns. xdb_s stays on until vdd_low nears vddio,
+* so xfix_c is five times xfix_b, to hold sb_n low against the pmos pair
+* while xfix_b pulls sb down. On a slow loss at ff hold_b can still dip once,
+* after sa is high and sb's assist is off. With vdd_low at vddio xdb_s is
+* off, so the forced state draws no current through xfix_c.
 xfix_c  sb_n vdd_low vss   vss   sg13_hv_nmos w=5.00u l=0.45u ng=1
 
 .ends lvl_up

@@ -6,7 +6,7 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval post {
-    variable benches {delay glitch dcd func startup brownout static power counter}
+    variable benches {delay glitch dcd func startup brownout_ramp brownout_loss static power counter}
 }
 
 # ----------------------------------------------------------------------------
@@ -347,7 +347,11 @@ proc post::counter {wave params} {
 }
 
 # The brown-out bench has the start-up bench's form.
-proc post::brownout {wave params} {
+proc post::brownout_ramp {wave params} {
+    return [startup $wave $params]
+}
+
+proc post::brownout_loss {wave params} {
     return [startup $wave $params]
 }
 

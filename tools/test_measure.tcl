@@ -582,19 +582,31 @@ write_params [file join $path startup.par] {
 }
 fails "startup needs a pin tied low" {post::run startup $path} "*no device has its input tied low"
 
-# The brown-out bench is read as the start-up bench is.
-set path [folder brownout]
-write_waves [file join $path brownout.dat] {
+# The brown-out benches are read as the start-up bench is.
+set path [folder brownout_ramp]
+write_waves [file join $path brownout_ramp.dat] {
     pad1 {0 0 10e-9 3.3}
     pad2 {0 0 5e-9 0.9 10e-9 0.0 30e-9 0.0}
 } 1e-9
-write_params [file join $path brownout.par] {
+write_params [file join $path brownout_ramp.par] {
     vdd 1.2 vddio 3.3 n 2
     expect_1 1 at_1_ns 20 low_1 0 expect_2 0 at_2_ns 20 low_2 1
 }
-set figures [post::run brownout $path]
-check "brownout counts a pin over 0.8 V" {expr {[figure $figures errors] == 1}}
-near  "brownout pin_max_low" {figure $figures pin_max_low} 0.9 1e-9
+set figures [post::run brownout_ramp $path]
+check "brownout_ramp counts a pin over 0.8 V" {expr {[figure $figures errors] == 1}}
+near  "brownout_ramp pin_max_low" {figure $figures pin_max_low} 0.9 1e-9
+
+set path [folder brownout_loss]
+write_waves [file join $path brownout_loss.dat] {
+    pad1 {0 0 10e-9 3.3 20e-9 0.0}
+    pad2 {0 0 30e-9 0.0}
+} 1e-9
+write_params [file join $path brownout_loss.par] {
+    vdd 1.2 vddio 3.3 n 2
+    expect_1 0 at_1_ns 25 low_1 0 expect_2 0 at_2_ns 25 low_2 1
+}
+set figures [post::run brownout_loss $path]
+check "brownout_loss passes a pin that falls after the loss" {expr {[figure $figures errors] == 0}}
 
 # ----------------------------------------------------------------------------
 # Counter bench

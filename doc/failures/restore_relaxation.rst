@@ -13,12 +13,14 @@ high throughout and then went low as intended.
 
 An nmos of five times the forcing device now holds `sb_n` low while vdd is
 absent, so `hold_b` stays high and `sb`'s assist stays cut. It is gated like
-the forcing nmos, by `vdd_low`, so it acts from the same moment. The brown-out
-bench was split off from the start-up bench because the regenerative flips
-during slow vdd ramps stopped ngspice on a timestep too small at some
-corners, and it runs with a 10 ns step cap and slightly wider tolerances.
+the forcing nmos, by `vdd_low`, so it acts from the same moment. The vdd ramp
+and the vdd loss under a standing vddio became benches of their own,
+brownout_ramp and brownout_loss, apart from the start-up bench, because the
+regenerative flips during slow vdd ramps stopped ngspice on a timestep too
+small at some corners. They run with a 2 ns step cap, 100 Newton iterations
+per time point and tighter tolerances.
 
 A pull-down that is weak for another reason, such as `dp` at a vdd of about
 0.6 V during a slow ramp, meets the same loop on `sa`. It ends as soon as the
-opposite node rises, and the brown-out bench passes through it at every
+opposite node rises, and the brownout_ramp bench passes through it at every
 corner, but it has not been removed.

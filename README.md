@@ -123,7 +123,7 @@ The make targets are listed below.
 | `make rules` | Measures LU.b and the wide-metal spacing rules on the drawn core |
 | `make layout_png` | Writes the core's layout plot in doc/ |
 | `make check` | Runs the project's own tests and rule measurement, then `signoff run` whole on each configuration in signoff/, and prints signoff/pending |
-| `make crossings` | Runs the delay, glitch and start-up benches once at the crossing corners (records/crossings.toml), outside CI |
+| `make crossings` | Runs the delay, glitch, start-up and brown-out benches once at the crossing corners (records/crossings.toml), outside CI; the figures are in doc/crossings.rst |
 
 CI runs `.ci/run`, which installs the Debian packages it needs and then runs
 `make check`.
