@@ -119,7 +119,7 @@ corners. Five findings remained, numbered after the table above.
      - moderate
      - The planted fault bbm_feedback_early moves dead_rise at ff_cold from 128 to 63 ps, inside the limit, so no row sees it.
      - A second planted fault, bbm_feedback_from_sb_b, feeds the NAND from `sb_b` instead of `pg`. The slip named in the review, the NOR fed from `sa`, gave 140 ps and could not be caught (failure note "Planted fault bbm_feedback_early is not caught").
-     - faults check in CI, where dead_time_fall at ff_cold must fail under bbm_feedback_from_sb_b. bbm_feedback_early stays a listed miss.
+     - faults check in CI, where dead_time_fall at ff_cold must fail under bbm_feedback_from_sb_b (it gave -39 ps on the extracted core). bbm_feedback_early stays a listed miss, at 63 ps against 107 ps.
 
 The review also noted that `ret` was loaded by the counter's first flop only
 in the power bench, and now every bench in which `ret` toggles (delay,

@@ -68,41 +68,60 @@ then, and the counter must be reset after `ring_en` rises.
 
 ## 3 Results
 
-Every figure below comes from one run of `.ci/run` (`signoff run
-signoff/gpio_out.toml`) on a clean clone of this version. All are from the
-schematic with estimated wire loads and junction areas. No layout is drawn
-yet, so nothing here is from an extracted layout, and the timed model does
-not exist yet. Limits are the specification's. Rows marked with an asterisk
-are stated by the specification at one corner only, and are printed at the
-other corners for information.
+Every figure below comes from one run of `.ci/run` on a clean clone of this
+version (`signoff run signoff/gpio_out.toml`). The core ls_core is simulated
+from the extraction of its drawn layout (102.5 fF of wiring, 1719 um2), and
+in_buf, out_stage, ret_stage and the counter's cells from their schematics,
+with estimated wire loads between the blocks. Limits are the
+specification's, and rows marked with an asterisk are stated by the
+specification at one corner only and printed at the others for information.
+The glitch, power-up, brown-out and forced-state rows are the project's own.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Function, pattern and ring errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| Start-up errors, five supply sequences | 0 | 0 | 0 | 0 | 0 | 0 |
-| Propagation delay, pin rising (ns) | 2.0 (1.5 at tt) | 1.146 | 1.494 | 1.788 | 0.797 | 1.017 |
-| Propagation delay, pin falling (ns) | 2.0 (1.5 at tt) | 1.086 | 1.388 | 1.674 | 0.764 | 0.972 |
-| Pin rise time, 20 to 80 % (ns) | 1.0 | 0.310 | 0.372 | 0.468 | 0.212 | 0.276 |
-| Pin fall time, 80 to 20 % (ns) | 1.0 | 0.305 | 0.327 | 0.427 | 0.235 | 0.304 |
-| Dead time before the PMOS turns on (ps) * | 40 min at ff_cold | 185 | 216 | 281 | 128 | 175 |
-| Dead time before the NMOS turns on (ps) * | 40 min at ff_cold | 85 | 90 | 130 | 62 | 90 |
-| Duty-cycle distortion, 200 Mb/s (%) | +-10 | -1.25 | -2.06 | -2.38 | -0.68 | -0.97 |
-| The same, mean -3 sigma of 20 mismatch samples (%) | +-10 | -1.60 | -2.66 | -3.01 | -0.89 | -1.28 |
-| Static current, input low (uA) * | 2.0 at ff_hot | 0.002 | 0.0005 | 0.005 | 0.003 | 0.199 |
-| Static current, input high (uA) * | 2.0 at ff_hot | 0.003 | 0.001 | 0.007 | 0.004 | 0.224 |
-| Power, 100 MHz into 2 pF (mW) * | 7.0 at tt | 3.23 | 2.64 | 2.64 | 3.90 | 3.91 |
-| Stretch: duty-cycle distortion, 400 Mb/s (%) | +-10 | -2.49 | -4.08 | -4.85 | -1.36 | -1.93 |
+| Start-up errors, eight supply sequences | 0 | 0 | 0 | 0 | 0 | 0 |
+| Highest pin with its input low during start-up (mV) | 800 | 37 | 41 | 40 | 34 | 56 |
+| vddio current of a pin without vdd (nA) | 2000 | 0.6 | 0.6 | 2.3 | 0.8 | 11.0 |
+| Brown-out errors, vdd ramp / vdd loss | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| Propagation delay, pin rising (ns) | 2.0 (1.5 at tt) | 1.079 | 1.420 | 1.686 | 0.745 | 0.945 |
+| Propagation delay, pin falling (ns) | 2.0 (1.5 at tt) | 1.069 | 1.358 | 1.647 | 0.749 | 0.955 |
+| Pin rise time, 20 to 80 % (ns) | 1.0 | 0.317 | 0.380 | 0.479 | 0.217 | 0.283 |
+| Pin fall time, 80 to 20 % (ns) | 1.0 | 0.319 | 0.344 | 0.449 | 0.244 | 0.317 |
+| Dead time before the PMOS turns on (ps) * | 40 min at ff_cold | 159 | 189 | 237 | 107 | 142 |
+| Dead time before the NMOS turns on (ps) * | 40 min at ff_cold | 90 | 94 | 141 | 65 | 97 |
+| Duty-cycle distortion, 200 Mb/s (%) | +-10 | -0.13 | -1.05 | -0.71 | 0.10 | 0.18 |
+| Static current, input low (uA) * | 2.0 at ff_hot | 0.254 | 0.209 | 0.154 | 0.433 | 0.638 |
+| Static current, input high (uA) * | 2.0 at ff_hot | 0.255 | 0.209 | 0.156 | 0.434 | 0.661 |
+| Power, 100 MHz into 2 pF (mW) * | 7.0 at tt | 3.21 | 2.62 | 2.63 | 3.87 | 3.88 |
+| Glitch: pin errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| Glitch: longest time with both output devices off (ps) | 1000 | 409 | 593 | 783 | 287 | 422 |
+| Glitch: time to settle under 10 uA (ns) | 5 | 2.49 | 2.81 | 3.50 | 1.71 | 3.45 |
+| Stretch: duty-cycle distortion, 400 Mb/s (%) | +-10 | -0.03 | -1.71 | -0.90 | 0.26 | 0.53 |
 
-The stretch target of 1.5 ns at every corner is missed at ss_hot (1.788 ns
-rising, 1.674 ns falling) and met at the other corners. The same run printed
-the ring period `t_ret` of 3.36 ns at tt, 5.04 ns at ss_cold, 5.30 ns at
-ss_hot, 2.27 ns at ff_cold and 2.83 ns at ff_hot, with codes of 48, 31, 31,
-70 and 57, and an assist overlap of 0 ps at every corner.
+The mismatch rows, each of 20 fixed-seed samples, gave the figures below.
 
-The rows of the timed model (model_error_rise and model_error_fall), the
-logic bench and the flow have no bench yet and stand in signoff/pending, as
-does the planted fault bbm_feedback_early, which the dead_time_rise row does
-not catch. The last line of that run was `SIGNOFF OPEN`.
+| Row | Limit | Corner | Worst sample |
+|---|---|---|---|
+| Dead time before the PMOS turns on (ps) | 40 min | ff_cold | 104.6 |
+| Dead time before the NMOS turns on (ps) | 40 min | ff_cold | 63.4 |
+| Propagation delay, pin rising (ns) | 2.0 | ss_hot | 1.708 |
+| Propagation delay, pin falling (ns) | 2.0 | ss_hot | 1.664 |
+| Duty-cycle distortion, 200 Mb/s, 3 sigma (%) | +-10 | every corner | -1.82 at ss_cold |
+
+The stretch target of 1.5 ns at every corner is missed at ss_hot (1.686 ns
+rising, 1.647 ns falling) and met at the other corners. The same run printed
+the ring period `t_ret` of 3.38 ns at tt, 5.13 ns at ss_cold, 5.33 ns at
+ss_hot, 2.27 ns at ff_cold and 2.82 ns at ff_hot, with codes of 48, 32, 30,
+70 and 57 in the bench's 32-cycle window. The crossing corners are recorded
+in doc/crossings.rst, where every row is met.
+
+The rows of the timed model, the logic bench and the flow have no bench yet
+and stand in signoff/pending, as does the planted fault bbm_feedback_early,
+which the dead_time_rise row does not catch (107 ps falls to 63 ps). The
+other two planted circuit faults and the layout fault missing_tie are
+caught. The last line of the gpio_out run was `SIGNOFF OPEN`, and that of
+ls_core `SIGNOFF PASS`. The CI run took 29 min 26 s.
 
 ## 4 Tools and use
 
