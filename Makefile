@@ -25,7 +25,7 @@ CORE_SPICE  := spice/ls_core.sp spice/lvl_up.sp spice/predrv.sp spice/vdd_sense.
 MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all build typical test check signoff clean
-.PHONY: layout rules layout_png crossings counter_cells sizing logic
+.PHONY: layout rules layout_png crossings counter_cells sizing logic plots
 
 # ----------------------------------------------------------------------------
 # Whole circuit at typical
@@ -84,9 +84,21 @@ signoff: build
 	    signoff run $$config || exit 1; \
 	done
 
+# CI draws the plots into build/ to show that the last run can be read.
 check: test rules signoff
+	@$(MAKE) -s plots PLOTS_DIR=build/plots
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Datasheet plots from the last sign-off run
+# ----------------------------------------------------------------------------
+PLOTS_RUN   ?= build/signoff/gpio_out
+PLOTS_DIR   ?= doc/plots
+
+plots:
+	@mkdir -p $(PLOTS_DIR)
+	tclsh tools/plots.tcl $(PLOTS_RUN) $(PLOTS_DIR)
 
 # ----------------------------------------------------------------------------
 # Logic bench and reset test around the timed model

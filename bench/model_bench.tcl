@@ -74,19 +74,60 @@ proc load {index} {
 # ----------------------------------------------------------------------------
 # Block decks
 # ----------------------------------------------------------------------------
-# Each block is driven through 50 ohm with its own input edges and loaded by
-# the stages after it. in_buf drives the core, the core is driven by sources
-# at core levels, the output stage by sources at pin levels that keep its
-# gates break-before-make, and ret_stage by a pin-like 300 ps edge.
-set blocks [subst -nocommands {* model bench blocks at $corner
-.include $header
-.include $netlist
-.include $cells
-vvdd    vdd   0 {$vdd}
-vvddio  vddio 0 {$vddio}
+# Each block is loaded by the stages after it. The core is driven by ramps
+# with the 20 to 80 % times that in_buf gives under the core's load, so the
+# decks run in signal order. With ideal 100 ps edges at every block input
+# the sum of the blocks fell 10 % short of the path at ss, 105 C.
+proc header {title} {
+    return [subst -nocommands {* model bench $title at $::corner
+.include $::header
+.include $::netlist
+.include $::cells
+vvdd    vdd   0 {$::vdd}
+vvddio  vddio 0 {$::vddio}
 ven     ring_en 0 0
+}]
+}
 
-* in_buf into the core
+proc run_deck {name body signals} {
+    set text "[header $name]$body
+.control
+tran 1p 22n
+set wr_singlescale
+set wr_vecnames
+wrdata $name.dat $signals
+.endc
+.end
+"
+    foreach index {1 2 3 4 5} {
+        set text [string map [list "@load$index" [string trim [load $index]]] $text]
+    }
+    write_file [file join $::folder $name.sp] $text
+    return [simulate $::folder $name.sp $name.dat]
+}
+
+# 20 to 80 % time of an edge, in ns
+proc edge_time {wave name full direction after} {
+    if {$direction eq "rise"} {
+        set first [measure::cross $wave $name [expr {0.2 * $full}] rise $after]
+        set last  [measure::cross $wave $name [expr {0.8 * $full}] rise $first]
+    } else {
+        set first [measure::cross $wave $name [expr {0.8 * $full}] fall $after]
+        set last  [measure::cross $wave $name [expr {0.2 * $full}] fall $first]
+    }
+    return [expr {($last - $first) * 1e9}]
+}
+
+# PWL points of a linear edge through 50 % at mid_ns with a 20 to 80 % time
+proc ramp {mid_ns edge_ns from to} {
+    set half [expr {$edge_ns / 0.6 / 2.0}]
+    return [format "%.4fn {%s} %.4fn {%s}" [expr {$mid_ns - $half}] $from [expr {$mid_ns + $half}] $to]
+}
+
+cd $folder
+
+# in_buf into the core, and ret_stage from a pin-like edge as in ring mode
+set wave [run_deck inbuf [subst -nocommands {
 vsrc1   src1 0 pwl(0 0 2n 0 2.1n {$vdd} 12n {$vdd} 12.1n 0)
 rsrc1   src1 a1 50
 xin1    a1 ring_en ret1 dn1 dp1 vdd 0 in_buf
@@ -96,27 +137,7 @@ cwdn1   dn1 0 2f
 cwdp1   dp1 0 2f
 cwpg1   pg1 0 30f
 cwng1   ng1 0 30f
-[load 1]
-* core from core-level sources
-vdp2    sdp2 0 pwl(0 0 2n 0 2.1n {$vdd} 12n {$vdd} 12.1n 0)
-vdn2    sdn2 0 pwl(0 {$vdd} 2n {$vdd} 2.1n 0 12n 0 12.1n {$vdd})
-rdp2    sdp2 dp2 50
-rdn2    sdn2 dn2 50
-xcore2  dn2 dp2 vdd pg2 ng2 vddio 0 ls_core
-xout2   pg2 ng2 pad2 vddio 0 out_stage
-cwpg2   pg2 0 30f
-cwng2   ng2 0 30f
-[load 2]
-* output stage from pin-level gate sources, NMOS off first on a rise
-vpg3    spg3 0 pwl(0 {$vddio} 2.1n {$vddio} 2.25n 0 12n 0 12.15n {$vddio})
-vng3    sng3 0 pwl(0 {$vddio} 2n {$vddio} 2.15n 0 12.1n 0 12.25n {$vddio})
-rpg3    spg3 pg3 50
-rng3    sng3 ng3 50
-xout3   pg3 ng3 pad3 vddio 0 out_stage
-cwpg3   pg3 0 30f
-cwng3   ng3 0 30f
-[load 3]
-* return stage from a pin-like edge, loaded as in ring mode
+@load1
 vpad4   spad4 0 pwl(0 0 2n 0 2.3n {$vddio} 12n {$vddio} 12.3n 0)
 rpad4   spad4 pad4 50
 xret4   pad4 ret4 vdd vddio 0 ret_stage
@@ -125,65 +146,44 @@ xin4    a4 ring_en4 ret4 dn4 dp4 vdd 0 in_buf
 va4     a4 0 0
 xflop4  half4 ret4 0 vdd vdd 0 sg13g2_dfrbpq_1
 cwret4  ret4 0 10f
+}] {a1 dp1 dn1 pad4 ret4}]
 
-.control
-tran 1p 22n
-set wr_singlescale
-set wr_vecnames
-wrdata blocks.dat a1 dp1 dn1 dp2 dn2 pg2 ng2 pg3 ng3 pad3 pad4 ret4
-.endc
-.end
-}]
+set in_rise  [stage $wave a1 $mid rise dp1 $mid rise 0]
+set in_fall  [stage $wave a1 $mid fall dn1 $mid rise 10e-9]
+set ret_fall [stage $wave pad4 $half rise ret4 $mid fall 0]
+set ret_rise [stage $wave pad4 $half fall ret4 $mid rise 10e-9]
+set dp_rise_edge [edge_time $wave dp1 $vdd rise 0]
+set dn_fall_edge [edge_time $wave dn1 $vdd fall 0]
+set dp_fall_edge [edge_time $wave dp1 $vdd fall 10e-9]
+set dn_rise_edge [edge_time $wave dn1 $vdd rise 10e-9]
 
-# ----------------------------------------------------------------------------
-# Whole path, the delay bench's stimulus
-# ----------------------------------------------------------------------------
-set path [subst -nocommands {* model bench whole path at $corner
-.include $header
-.include $netlist
-.include $cells
-vvdd    vdd   0 {$vdd}
-vvddio  vddio 0 {$vddio}
-ven     ring_en 0 0
-vsrc    src 0 pwl(0 0 2n 0 2.1n {$vdd} 12n {$vdd} 12.1n 0)
-rsrc    src a5 50
-cwa5    a5 0 2f
-xin5    a5 ring_en ret5 dn5 dp5 vdd 0 in_buf
-xcore5  dn5 dp5 vdd pg5 ng5 vddio 0 ls_core
-xout5   pg5 ng5 pad5 vddio 0 out_stage
-cwdn5   dn5 0 2f
-cwdp5   dp5 0 2f
-cwpg5   pg5 0 30f
-cwng5   ng5 0 30f
-[load 5]
-.control
-tran 1p 22n
-set wr_singlescale
-set wr_vecnames
-wrdata path.dat a5 pad5
-.endc
-.end
-}]
+# core from ramps at core levels, into the output stage and the pin
+set dp_at_rise [expr {[measure::cross $wave dp1 $mid rise 0] * 1e9}]
+set dn_at_rise [expr {[measure::cross $wave dn1 $mid fall 0] * 1e9}]
+set dp_at_fall [expr {[measure::cross $wave dp1 $mid fall 10e-9] * 1e9}]
+set dn_at_fall [expr {[measure::cross $wave dn1 $mid rise 10e-9] * 1e9}]
+set dp_pwl "0 0 [ramp $dp_at_rise $dp_rise_edge 0 $vdd] [ramp $dp_at_fall $dp_fall_edge $vdd 0]"
+set dn_pwl "0 {$vdd} [ramp $dn_at_rise $dn_fall_edge $vdd 0] [ramp $dn_at_fall $dn_rise_edge 0 $vdd]"
+set wave [run_deck core [subst -nocommands {
+vdp2    dp2 0 pwl($dp_pwl)
+vdn2    dn2 0 pwl($dn_pwl)
+xcore2  dn2 dp2 vdd pg2 ng2 vddio 0 ls_core
+xout2   pg2 ng2 pad2 vddio 0 out_stage
+cwpg2   pg2 0 30f
+cwng2   ng2 0 30f
+@load2
+}] {dp2 dn2 pg2 ng2 pad2}]
 
-write_file [file join $folder blocks.sp] $blocks
-write_file [file join $folder path.sp] $path
-cd $folder
+set core_off_rise [stage $wave dp2 $mid rise ng2 $half fall 0]
+set core_on_rise  [stage $wave dp2 $mid rise pg2 $half fall 0]
+set core_off_fall [stage $wave dn2 $mid rise pg2 $half rise 10e-9]
+set core_on_fall  [stage $wave dn2 $mid rise ng2 $half rise 10e-9]
 
-# ----------------------------------------------------------------------------
-# Block delays
-# ----------------------------------------------------------------------------
-set wave [simulate $folder blocks.sp blocks.dat]
-
-set in_rise       [stage $wave a1  $mid  rise dp1  $mid  rise 0]
-set in_fall       [stage $wave a1  $mid  fall dn1  $mid  rise 10e-9]
-set core_off_rise [stage $wave dp2 $mid  rise ng2  $half fall 0]
-set core_on_rise  [stage $wave dp2 $mid  rise pg2  $half fall 0]
-set core_off_fall [stage $wave dn2 $mid  rise pg2  $half rise 10e-9]
-set core_on_fall  [stage $wave dn2 $mid  rise ng2  $half rise 10e-9]
-set out_rise      [stage $wave pg3 $half fall pad3 $half rise 0]
-set out_fall      [stage $wave ng3 $half rise pad3 $half fall 10e-9]
-set ret_fall      [stage $wave pad4 $half rise ret4 $mid fall 0]
-set ret_rise      [stage $wave pad4 $half fall ret4 $mid rise 10e-9]
+# The output stage is measured here, behind its own pre-driver. Driven by
+# ideal gate ramps it lost the Miller plateau of the slow ng edge and came
+# out 0.1 ns fast at ss, 105 C.
+set out_rise [stage $wave pg2 $half fall pad2 $half rise 0]
+set out_fall [stage $wave ng2 $half rise pad2 $half fall 10e-9]
 
 set t_rise [expr {$in_rise + $core_on_rise + $out_rise}]
 set t_fall [expr {$in_fall + $core_on_fall + $out_fall}]
@@ -208,7 +208,20 @@ if {![regexp -line {^model_tpd_rise = (\S+)$} $output -> model_rise]
 # ----------------------------------------------------------------------------
 # Transistor path
 # ----------------------------------------------------------------------------
-set wave [simulate $folder path.sp path.dat]
+# The delay bench's stimulus through the whole path
+set wave [run_deck path [subst -nocommands {
+vsrc    src 0 pwl(0 0 2n 0 2.1n {$vdd} 12n {$vdd} 12.1n 0)
+rsrc    src a5 50
+cwa5    a5 0 2f
+xin5    a5 ring_en ret5 dn5 dp5 vdd 0 in_buf
+xcore5  dn5 dp5 vdd pg5 ng5 vddio 0 ls_core
+xout5   pg5 ng5 pad5 vddio 0 out_stage
+cwdn5   dn5 0 2f
+cwdp5   dp5 0 2f
+cwpg5   pg5 0 30f
+cwng5   ng5 0 30f
+@load5
+}] {a5 pad5}]
 set path_rise [stage $wave a5 $mid rise pad5 $half rise 0]
 set path_fall [stage $wave a5 $mid fall pad5 $half fall 10e-9]
 

@@ -164,22 +164,22 @@ means the first cut is slower, and the percentage is of the design's delay.
      - +11.1
    * - rise
      - `sb` rises
-     - 0.792
+     - 0.793
      - 0.726
-     - +0.066
+     - +0.067
      - +9.2
    * - fall
      - `sb` falls
      - 0.461
      - 0.391
      - +0.070
-     - +18.0
+     - +17.9
    * - fall
      - `sa` rises
-     - 0.734
-     - 0.651
-     - +0.083
-     - +12.8
+     - 0.733
+     - 0.654
+     - +0.079
+     - +12.1
 
 A shifter counts as flipped when both nodes cross half of vddio and settle,
 the falling node below 10 % and the rising node above 90 % of vddio before
@@ -195,16 +195,16 @@ that of the later node.
      - Design
      - First cut misses by
    * - rise
-     - flips, 0.792 ns
+     - flips, 0.793 ns
      - flips, 0.726 ns
-     - 0.066 ns (9.2 %)
+     - 0.067 ns (9.2 %)
    * - fall
-     - flips, 0.734 ns
-     - flips, 0.651 ns
-     - 0.083 ns (12.8 %)
+     - flips, 0.733 ns
+     - flips, 0.654 ns
+     - 0.079 ns (12.1 %)
 
 The first cut flips in both directions at this corner, with 41 % of the
-design's pull-down width, and is 9 % to 13 % slower. Note that it was
+design's pull-down width, and is 9 % to 12 % slower. Note that it was
 simulated only at vddio 3.0 V. The 3.6 V contention that set the design's
 sizes was not simulated with the first cut.
 

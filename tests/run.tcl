@@ -12,6 +12,8 @@ set tests {
     {ring_counter   {sh -c "iverilog -g2012 -o build/ring_counter_tb.vvp tb/ring_counter_tb.sv rtl/ring_counter.sv && vvp -n build/ring_counter_tb.vvp"}}
     {cosim_smoke    {tclsh tests/run_cosim_smoke.tcl}}
     {rules          {sh -c "$PYTHON_EXE layout/test_rules.py"}}
+    {sizing         {tclsh tools/test_sizing.tcl}}
+    {flow_figures   {tclsh tools/test_flow_figures.tcl}}
 }
 
 set passed 0

@@ -6,7 +6,7 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval post {
-    variable benches {delay glitch dcd func startup brownout_ramp brownout_loss static power counter}
+    variable benches {delay glitch dcd func startup brownout_ramp brownout_loss static power}
 }
 
 # ----------------------------------------------------------------------------
@@ -328,21 +328,22 @@ proc post::startup {wave params} {
 # Counter on cells against the counter in Icarus
 # ----------------------------------------------------------------------------
 
-proc post::counter {wave params} {
-    set mid  [expr {[measure::param $params vdd] / 2.0}]
-    set read [expr {[measure::param $params read_ns] * 1e-9}]
-    set cells [Code $wave c $mid $read]
-    set cosim [Code $wave k $mid $read]
+# The two counters run in separate decks, so each has its own waveform.
+proc post::counter {cells reference vdd read_ns} {
+    set mid  [expr {$vdd / 2.0}]
+    set read [expr {$read_ns * 1e-9}]
+    set code_cells [Code $cells c $mid $read]
+    set code_cosim [Code $reference k $mid $read]
     set errors 0
-    foreach column {cdone kdone} {
+    foreach {wave column} [list $cells cdone $reference kdone] {
         if {!([measure::value_at $wave $column $read] > $mid)} {
             incr errors
         }
     }
     return [list \
-        code_cells $cells \
-        code_cosim $cosim \
-        code_diff  [expr {abs($cells - $cosim)}] \
+        code_cells $code_cells \
+        code_cosim $code_cosim \
+        code_diff  [expr {abs($code_cells - $code_cosim)}] \
         errors     $errors]
 }
 

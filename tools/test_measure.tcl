@@ -624,8 +624,8 @@ proc counter_columns {cells cosim cdone} {
 }
 set path [folder counter]
 write_waves [file join $path counter.dat] [counter_columns 1029 1028 1.2]
-write_params [file join $path counter.par] {vdd 1.2 vddio 3.3 read_ns 5}
-set figures [post::run counter $path]
+set wave [measure::read_waves [file join $path counter.dat]]
+set figures [post::counter $wave $wave 1.2 5]
 check "counter code_cells" {expr {[figure $figures code_cells] == 1029}}
 check "counter code_cosim" {expr {[figure $figures code_cosim] == 1028}}
 check "counter code_diff"  {expr {[figure $figures code_diff] == 1}}
@@ -633,7 +633,8 @@ check "counter errors"     {expr {[figure $figures errors] == 0}}
 
 # The same codes in the other order, with done low on the cells
 write_waves [file join $path counter.dat] [counter_columns 1028 1031 0.0]
-set figures [post::run counter $path]
+set wave [measure::read_waves [file join $path counter.dat]]
+set figures [post::counter $wave $wave 1.2 5]
 check "counter code_diff in the other order" {expr {[figure $figures code_diff] == 3}}
 check "counter counts done low"             {expr {[figure $figures errors] == 1}}
 

@@ -54,8 +54,10 @@ The IP has the ports below, with one ground `vss` for both supplies.
 | vss | ground | | Common ground |
 
 The ring counter has the ports below, all in the vdd domain. Its supply is
-switched on only while `ring_en` is high, so `code` and `done` are valid only
-then, and the counter must be reset after `ring_en` rises.
+switched by count_header and is on only while `ring_en` is high. `code` and
+`done` pass through AND gates on the always-on vdd (count_iso), which hold
+them low while `ring_en` is low. The counter must be reset after `ring_en`
+rises.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -142,6 +144,10 @@ The make targets are listed below.
 | `make rules` | Measures LU.b and the wide-metal spacing rules on the drawn core |
 | `make layout_png` | Writes the core's layout plot in doc/ |
 | `make check` | Runs the project's own tests and rule measurement, then `signoff run` whole on each configuration in signoff/, and prints signoff/pending |
+| `make logic` | Runs the logic bench and the reset test around the timed model in Icarus |
+| `make sizing` | Runs the first-cut sizing script and simulates its shifter sizes (doc/sizing.rst) |
+| `make counter_cells` | Simulates the counter on the kit's cells behind count_header at ss_cold and ff_hot, outside CI (doc/counter_cells.rst) |
+| `make plots` | Writes the datasheet plots from the last sign-off run into doc/plots/ |
 | `make crossings` | Runs the delay, glitch, start-up and brown-out benches once at the crossing corners (records/crossings.toml), outside CI; the figures are in doc/crossings.rst |
 
 CI runs `.ci/run`, which installs the Debian packages it needs and then runs
@@ -154,13 +160,14 @@ The sources are arranged as below.
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit a file and the top netlist gpio_out.sp |
-| bench/ | ngspice decks of the benches and the d_cosim wrapper of the counter |
-| rtl/ | ring_counter.sv |
-| tb/ | Icarus testbench of the counter |
-| flow/ | Synthesis of the counter onto the kit's cells |
+| bench/ | ngspice decks of the benches, the d_cosim wrapper of the counter and the model bench |
+| rtl/ | ring_counter.sv, its isolation gates count_iso.sv and ring_counter_top.sv, which joins them for the flow |
+| model/ | Timed model gpio_out_model.sv |
+| tb/ | Icarus testbenches of the counter, the logic bench and reset test around the model, and the model's delay bench |
+| flow/ | Synthesis of the counter onto the kit's cells, and its OpenROAD flow (run.sh, config.mk, constraint.sdc) |
 | layout/ | Magic script of the core, the rule measurement and the layout plot, with their tests |
-| tools/ | Bench measurements and the Verilog-to-SPICE writer, each with its tests |
+| tools/ | Bench measurements, the Verilog-to-SPICE writer, the flow figures, the sizing script and the datasheet plots, with their tests |
 | signoff/ | gpio_out.toml, ls_core.toml, the locked limits and the pending list |
 | records/ | Configurations of runs made once outside CI |
 | tests/ | cases/ (inputs written here), faults/ (planted patches), the test runner |
-| doc/ | Review findings, the crossing record, notes on design failures and the layout plot |
+| doc/ | Datasheet with its plots, review findings, the crossing, sizing and counter records, and notes on design failures |
