@@ -31,12 +31,12 @@ table says so and the item stands in signoff/pending.
      - serious
      - The pre-driver budget counted one gate and its taper, but the path held a turn-off chain, a confirmation inverter and a turn-on chain, eight thick-oxide stages and about 2.2 to 2.5 ns at the slow corners.
      - `ng = AND(sa, pg)` and `pg = OR(sb_b, ng)`, each a gate and one inverter, with the feedback taken from `pg` and `ng` themselves.
-     - delay bench at ss_cold and ss_hot (rows tpd_rise and tpd_fall). The model bench that splits turn-off from turn-on is not built (pending `model`).
+     - delay bench at ss_cold and ss_hot (rows tpd_rise and tpd_fall). The model bench prints the turn-off and turn-on delays of the core apart at every corner.
    * - 3
      - moderate
      - A NAND2-NAND2 mux with two inverters to `dp` took twice its budget by the kit's cell timing.
      - AOI22 mux gives `dn` directly and `dp` one inverter later.
-     - Included in every delay figure. The model bench that prints the in_buf delay alone is not built (pending `model`).
+     - Included in every delay figure. The model bench prints the in_buf delay alone at every corner.
    * - 4
      - serious
      - Static current left out the ring counter, which runs in d_cosim and draws nothing in a bench. Its cells leak a large part of the 2 uA limit at ff_hot.
@@ -51,17 +51,17 @@ table says so and the item stands in signoff/pending.
      - moderate
      - A planted one-flop synchroniser moves both window ends by one ring edge, so the code does not change and no bench can catch it.
      - The logic bench is cycle-exact against a reference written in the bench, and the logic fault is a window one clk cycle long.
-     - Not covered yet. The logic bench and the fault window_off_by_one are not built (pending `logic_bench`, `fault_window_off_by_one`).
+     - logic bench (rows logic_bench and logic_reset), and the planted fault window_off_by_one, which the logic_bench row must catch.
    * - 7
      - moderate
      - A planted fault that merges gates moves the falling delay by 9 to 13 %, inside the 15 % model row.
      - The circuit fault that must move a figure of the model is an output PMOS with half its fingers, caught by project rows on the model's own delays.
-     - Not covered yet (pending `model`, `fault_weak_pullup`).
+     - Rows model_tpd_rise and model_tpd_fall at every corner. The planted fault weak_pullup (7 of the 15 fingers) is not caught, because the model sums its blocks about 2 % short of the path and gives 1.98 ns at ss_hot, and it stands as a listed miss in signoff/pending.
    * - 8
      - moderate
      - The port table called `ret` the pin level. A model built from it has no inversion in its ring, which never oscillates.
      - `ret` is the inverted pin level in the port table, the circuit and the model.
-     - func ring check on transistors at every corner. The model is not built (pending `model`).
+     - func ring check on transistors at every corner, and the ring mode of the logic bench around the timed model.
    * - 9
      - moderate
      - With vddio up and vdd at 0 both pull-downs are off, the shifter settles by mismatch, and the pin is driven to a random level for as long as vdd stays off.
@@ -76,7 +76,7 @@ table says so and the item stands in signoff/pending.
      - moderate
      - A ring that stops after a good measurement returns the old code, because the count and its enable are clocked only by the divided ring and nothing in the clk domain clears them.
      - A start asynchronously clears the ring-domain count and its enable synchroniser, and the clear is released one clk cycle before the window opens.
-     - tb/ring_counter_tb.sv stops the ring after a good window, starts again and requires code 0. The logic bench around the model is not built (pending `logic_bench`).
+     - tb/ring_counter_tb.sv and the logic bench around the timed model both stop the ring after a good window, start again and require code 0.
 
 2. Review of the first circuit
 ==============================

@@ -100,6 +100,18 @@ The glitch, power-up, brown-out and forced-state rows are the project's own.
 | Glitch: longest time with both output devices off (ps) | 1000 | 409 | 593 | 783 | 287 | 422 |
 | Glitch: time to settle under 10 uA (ns) | 5 | 2.49 | 2.81 | 3.50 | 1.71 | 3.45 |
 | Stretch: duty-cycle distortion, 400 Mb/s (%) | +-10 | -0.03 | -1.71 | -0.90 | 0.26 | 0.53 |
+| Timed model delay, pin rising (ns), model | 2.0 | 1.058 | 1.381 | 1.651 | 0.734 | 0.934 |
+| Timed model delay, pin falling (ns), model | 2.0 | 1.030 | 1.291 | 1.584 | 0.729 | 0.933 |
+| Model against transistors, rising (%) | +-15 | -1.98 | -2.72 | -2.08 | -1.53 | -1.20 |
+| Model against transistors, falling (%) | +-15 | -3.62 | -4.95 | -3.85 | -2.68 | -2.31 |
+
+The logic bench around the timed model and the counter (Icarus) gave 0
+failures in 275 checks and the reset test 0 unknown outputs. The counter
+with its isolation gates went through the stock OpenROAD flow with a worst
+setup slack of 0.156 ns at the slow corner, a worst hold slack of 0.069 ns
+at the fast corner and no violation after routing. The datasheet,
+doc/datasheet.md, gives these results with its plots, the block delays of
+the model and the production-test codes.
 
 The mismatch rows, each of 20 fixed-seed samples, gave the figures below.
 
@@ -118,12 +130,15 @@ ss_hot, 2.27 ns at ff_cold and 2.82 ns at ff_hot, with codes of 48, 32, 30,
 70 and 57 in the bench's 32-cycle window. The crossing corners are recorded
 in doc/crossings.rst, where every row is met.
 
-The rows of the timed model, the logic bench and the flow have no bench yet
-and stand in signoff/pending, as does the planted fault bbm_feedback_early,
-which the dead_time_rise row does not catch (107 ps falls to 63 ps). The
-other two planted circuit faults and the layout fault missing_tie are
-caught. The last line of the gpio_out run was `SIGNOFF OPEN`, and that of
-ls_core `SIGNOFF PASS`. The CI run took 29 min 26 s.
+Two planted faults are listed misses in signoff/pending: bbm_feedback_early,
+which the dead_time_rise row does not catch (107 ps falls to 63 ps), and
+weak_pullup, under which the model's own tpd_rise at ss_hot reaches only
+1.981 ns against 2.0 ns while the transistor path gives 2.016 ns. The other
+faults (bbm_feedback_from_sb_b, nor_series_missing, window_off_by_one and
+the layout fault missing_tie) are caught. The last line of the gpio_out run
+was `SIGNOFF OPEN`, and that of ls_core `SIGNOFF PASS`. The CI run took
+32 min 41 s, and its longest single simulation is the func bench at
+ff_cold.
 
 ## 4 Tools and use
 

@@ -1,0 +1,251 @@
+# gpio_out datasheet
+
+## 1 Design
+
+gpio_out carries a 1.2 V core signal to a 3.3 V pin on IHP SG13G2. A
+thin-oxide AOI22 mux selects the data input `a` or, in test, the ring
+feedback `ret`, and with one more inverter drives the two pull-downs of a
+cross-coupled thick-oxide level shifter. Each shifter node has a minimum
+latch pmos and a strong restore assist behind a cut device. The cut device
+follows its own node through two inverters, so a pull-down starts against
+the latch pmos alone, and a node that has fallen is restored strongly as
+soon as the opposite node falls, even after an aborted transition.
+
+A break-before-make pre-driver (`ng = AND(sa, pg)`, `pg = OR(sb_b, ng)`)
+drives the separate gates of a plain thick-oxide output inverter into the
+pin, so no output device turns on before the other gate has crossed its
+feedback threshold. A vdd detector in the vddio domain holds the shifter and
+the pre-driver in the pin-low state while vdd is absent. A thick-oxide
+inverter on vdd returns the inverted pin level as `ret` through a series
+resistor and clamps. With `ring_en` high the path closes into a ring
+oscillator, and a SystemVerilog counter reports the ring period as a delay
+code.
+
+The shifter, the pre-driver and the vdd detector form the drawn core
+ls_core, shown below (1719 um2, 102.5 fF of extracted wiring).
+
+![ls_core layout](ls_core_layout.png)
+
+## 2 Ports
+
+The IP has the ports below, with one ground `vss` for both supplies.
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| a | input | vdd | Data from the core |
+| ring_en | input | vdd | High closes the ring and powers the counter |
+| pad | output | vddio | Pin, 2 pF load |
+| ret | output | vdd | Inverted pin level at core levels |
+| vdd | supply | | Core supply, 1.08 to 1.32 V |
+| vddio | supply | | Pin supply, 3.0 to 3.6 V |
+| vss | ground | | Common ground |
+
+The ring counter has the ports below, all in the vdd domain. Its supply is
+switched by count_header and is on only while `ring_en` is high. `code` and
+`done` pass through AND gates on the always-on vdd (count_iso), which hold
+them low while `ring_en` is low. The counter must be reset after `ring_en`
+rises.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | Test clock, 100 MHz |
+| rst_n | input | Asynchronous reset, synchronous release |
+| start | input | One-cycle pulse that opens a window of 1024 clk cycles |
+| ring | input | `ret` |
+| code[11:0] | output | Periods of the divided ring clock (ring / 2) in the window, saturating at 4095 |
+| done | output | High from four clk cycles after the window closes until the next start |
+
+## 3 Operating conditions
+
+The figures of this datasheet are given at the five corners below. The
+resistor, capacitor and bipolar corners follow the transistors.
+
+| Corner | Process | vdd (V) | vddio (V) | Temperature (C) | Passives |
+|---|---|---|---|---|---|
+| tt | tt | 1.20 | 3.3 | 25 | typical |
+| ss_cold | ss | 1.08 | 3.0 | -40 | worst |
+| ss_hot | ss | 1.08 | 3.0 | 105 | worst |
+| ff_cold | ff | 1.32 | 3.6 | -40 | best |
+| ff_hot | ff | 1.32 | 3.6 | 105 | best |
+
+Every bench drives `a` from a 1.2 V source through 50 ohm with 100 ps edges
+and loads the pin with 2 pF and the pad cell's ESD diodes (section 8). `ret`
+is loaded by the counter's first flip-flop.
+
+## 4 Results
+
+Every figure in this section comes from the sign-off run of this version
+(`signoff run signoff/gpio_out.toml` inside `.ci/run`). Transistor figures
+are from the extracted layout of ls_core with the schematics of in_buf,
+out_stage, ret_stage and the counter cells and estimated wire loads between
+the blocks. Model figures come from the timed model with delays that the
+model bench measured at the same corner. Limits are the specification's,
+except on the rows marked P, which are the project's own.
+
+| Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| Propagation delay, pin rising (ns) | extracted | 2.0 (1.5 at tt) | 1.079 | 1.420 | 1.686 | 0.745 | 0.945 |
+| Propagation delay, pin falling (ns) | extracted | 2.0 (1.5 at tt) | 1.069 | 1.358 | 1.647 | 0.749 | 0.955 |
+| Pin rise time, 20 to 80 % (ns) | extracted | 1.0 | 0.317 | 0.380 | 0.479 | 0.217 | 0.283 |
+| Pin fall time, 80 to 20 % (ns) | extracted | 1.0 | 0.319 | 0.344 | 0.449 | 0.244 | 0.317 |
+| Dead time before the PMOS turns on (ps) | extracted | 40 min at ff_cold | 159 | 189 | 237 | 107 | 142 |
+| Dead time before the NMOS turns on (ps) | extracted | 40 min at ff_cold | 90 | 94 | 141 | 65 | 97 |
+| Duty-cycle distortion, 200 Mb/s (%) | extracted | +-10 | -0.13 | -1.05 | -0.71 | 0.10 | 0.18 |
+| Duty-cycle distortion, 400 Mb/s (%) | extracted | stretch +-10 | -0.03 | -1.71 | -0.90 | 0.26 | 0.53 |
+| Static current, input low (uA) | extracted | 2.0 at ff_hot | 0.254 | 0.209 | 0.154 | 0.433 | 0.638 |
+| Static current, input high (uA) | extracted | 2.0 at ff_hot | 0.255 | 0.209 | 0.156 | 0.434 | 0.661 |
+| Power, 100 MHz into 2 pF (mW) | extracted | 7.0 at tt | 3.21 | 2.62 | 2.63 | 3.87 | 3.88 |
+| Function, pattern and ring errors | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
+| Model delay, pin rising (ns) | model | P 2.0 | 1.058 | 1.381 | 1.651 | 0.734 | 0.934 |
+| Model delay, pin falling (ns) | model | P 2.0 | 1.030 | 1.291 | 1.584 | 0.729 | 0.933 |
+| Model against transistors, rising (%) | model | +-15 | -1.98 | -2.72 | -2.08 | -1.53 | -1.20 |
+| Model against transistors, falling (%) | model | +-15 | -3.62 | -4.95 | -3.85 | -2.68 | -2.31 |
+
+The timed model (model/gpio_out_model.sv) delays the pin by the sum of the
+in_buf, core turn-on and out_stage delays, and `ret` by the ret_stage delay.
+The model bench measured the block delays below in the same run, each block
+loaded by its next stage, with the core driven by edges of the in_buf's own
+20 to 80 % time and out_stage measured behind its pre-driver.
+
+| Block delay (ns) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| in_buf, rising | 0.142 | 0.202 | 0.210 | 0.107 | 0.118 |
+| in_buf, falling | 0.079 | 0.110 | 0.113 | 0.057 | 0.059 |
+| Core turn-off, pin rising | 0.369 | 0.548 | 0.644 | 0.240 | 0.312 |
+| Core turn-on, pin rising | 0.648 | 0.863 | 1.042 | 0.440 | 0.574 |
+| Core turn-off, pin falling | 0.410 | 0.575 | 0.680 | 0.274 | 0.354 |
+| Core turn-on, pin falling | 0.644 | 0.833 | 1.029 | 0.442 | 0.585 |
+| out_stage into 2 pF, rising | 0.268 | 0.317 | 0.399 | 0.186 | 0.242 |
+| out_stage into 2 pF, falling | 0.307 | 0.348 | 0.442 | 0.229 | 0.289 |
+| ret_stage, ret rising | 0.756 | 1.460 | 1.159 | 0.504 | 0.534 |
+| ret_stage, ret falling | 0.080 | 0.086 | 0.117 | 0.051 | 0.081 |
+
+The pin at each corner is plotted below, from the delay bench of the same
+run.
+
+![Pin waveforms](plots/pin_waveforms.png)
+
+The propagation delay over the corners is plotted below. The stretch target
+of 1.5 ns at every corner is missed at ss_hot only.
+
+![Delay over corners](plots/delay_corners.png)
+
+Duty-cycle distortion against bit rate is plotted below, from the dcd bench
+at bits of 10, 5, 4, 2.5 and 2 ns (100 to 500 Mb/s). Only 200 Mb/s is a
+limit of the specification, and 400 Mb/s is its stretch target.
+
+![Duty-cycle distortion](plots/dcd_bitrate.png)
+
+## 5 Crossing corners and mismatch
+
+The mismatch rows of the sign-off run, each of 20 fixed-seed samples, gave
+the worst samples below, all from the extracted core.
+
+| Figure | Limit | Corner | Worst sample |
+|---|---|---|---|
+| Dead time before the PMOS turns on (ps) | 40 min | ff_cold | 104.6 |
+| Dead time before the NMOS turns on (ps) | 40 min | ff_cold | 63.4 |
+| Propagation delay, pin rising (ns) | 2.0 | ss_hot | 1.708 |
+| Propagation delay, pin falling (ns) | 2.0 | ss_hot | 1.664 |
+| Duty-cycle distortion, 200 Mb/s, 3 sigma (%) | +-10 | every corner | -1.82 at ss_cold |
+
+The delay, glitch, start-up and brown-out benches were also run once at
+eight corners that cross process, temperature and both supplies, and put
+slow passives against fast transistors and the reverse (`make crossings`,
+recorded in "gpio_out crossing runs", section 2). Every row was met there,
+on the extracted core. The extremes are given below.
+
+| Figure | Worst | Corner |
+|---|---|---|
+| Propagation delay (ns) | 1.585 | ss, 105 C, 1.08 V, 3.6 V |
+| Dead time (ps) | 67 | fs, -40 C, 1.32 V, 3.6 V |
+| Both output devices off after a short pulse (ps) | 634 | ss, 105 C, 1.08 V, 3.6 V |
+| Pin with its input low during supply ramps (mV) | 62 | ff, 105 C, 1.08 V, 3.0 V |
+
+## 6 Power-up, brown-out and short pulses
+
+While vdd is absent, the vdd detector holds `sa` high, `sb` low and `pg` at
+vddio. The output PMOS is then held off and the NMOS pulls the pin low,
+whatever the order and speed of the supplies. Once settled in that
+state a pin draws at most 11 nA from vddio. The figures below come from the
+sign-off run, on the extracted core, with the input high and low on each
+sequence. An error is a pin in the wrong state after both supplies are up,
+or a pin above 0.8 V at any time while its input is low.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Start-up errors, eight supply sequences (50 ns ramps in every order, vddio over 10 us and 1 ms with vdd at 0) | P 0 | 0 | 0 | 0 | 0 | 0 |
+| Highest pin with its input low (mV) | P 800 | 37 | 41 | 40 | 34 | 56 |
+| vddio current of a pin without vdd (nA) | P 2000 | 0.6 | 0.6 | 2.3 | 0.8 | 11.0 |
+| Errors, vdd ramp over 10 us under vddio | P 0 | 0 | 0 | 0 | 0 | 0 |
+| Errors, vdd loss over 10 us under vddio | P 0 | 0 | 0 | 0 | 0 | 0 |
+
+The glitch bench drives pulses of 0.1 to 1.5 ns of both polarities from
+both base states through 50 ohm with 100 ps edges. The pin returns to its
+base level after every pulse, and the figures below bound the time with
+both output devices off and the time until both supplies draw under 10 uA.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Pin errors | P 0 | 0 | 0 | 0 | 0 | 0 |
+| Longest time with both output devices off (ps) | P 1000 | 409 | 593 | 783 | 287 | 422 |
+| Time to settle (ns) | P 5 | 2.49 | 2.81 | 3.50 | 1.71 | 3.45 |
+
+A pulse shorter than about 0.6 ns can leave a runt on the pin, 1.76 V for a
+0.5 ns pulse at sf, -40 C, 1.08 V and 3.6 V, with both output devices off
+for up to 370 ps. A single bit at the highest rate is 2.5 ns long. On a
+slow vdd ramp at the fast corners at 105 C the shifter's inner nodes chatter
+for about 55 ns near 0.52 V of vdd and draw up to 0.96 mA from vddio, while
+the pin moves once. This stands as an open item.
+
+## 7 Production test
+
+The delay code is the number of periods of the divided ring clock in a
+window of 1024 clk cycles at 100 MHz (10.24 us), so a ring period T gives a
+code of 10.24 us / (2 T). The table below gives the expected code at each
+corner from the timed model and from the transistors (the ring period of
+the func bench in the sign-off run).
+
+| Corner | Ring period, model (ns) | Code, model | Ring period, transistors (ns) | Code, transistors |
+|---|---|---|---|---|
+| tt | 2.924 | 1751 | 3.377 | 1516 |
+| ss_cold | 4.217 | 1214 | 5.127 | 998 |
+| ss_hot | 4.512 | 1134 | 5.331 | 960 |
+| ff_cold | 2.018 | 2537 | 2.268 | 2257 |
+| ff_hot | 2.483 | 2062 | 2.819 | 1816 |
+
+The model's ring period is the sum of its rise, fall and two return delays,
+and it is 11 % to 18 % shorter than the transistors' ring, because in ring
+mode in_buf is driven by the slow edge of `ret` rather than by a 50 ohm
+source. The model's delay agreement holds for the data path only, so the
+limits are taken from the transistors. A part passes when its code lies
+between 959 and 2258, the slowest and the fastest corner with one count on
+each side for the counter's own uncertainty. Mismatch and the crossing
+corners were not run on the ring, so the band is not yet guarded against
+them. The sign-off run checks the same relation with the bench's 32-cycle
+window, where the codes are 48, 32, 30, 70 and 57 at the five corners.
+
+The counter on the kit's cells behind count_header, at ss_cold and ff_hot
+with the ring at 2.2 ns (`make counter_cells`), has no finished run yet. It
+stands in signoff/pending as counter_header_drop, and the codes above assume
+the counter of the Icarus model.
+
+## 8 ESD
+
+The pin is expected to carry the pad cell's ESD protection, modelled in
+every bench by the kit's diodevdd_2kv and diodevss_2kv between the pin and
+vddio and vss. gpio_out itself contains only the secondary protection of the
+`ret` gate, a kit rppd of about 0.5 kohm (2 um wide) with grounded-gate
+thick-oxide clamps to vddio and vss. There is no clamp to vdd, which the
+3.3 V pin would forward-bias. No ESD pulse has been simulated.
+
+## 9 What was not run
+
+- No ESD pulse, and no human-body-model current through the rppd.
+- The extracted core with wire resistance. Only capacitance is extracted.
+- Layouts of in_buf, out_stage, ret_stage and the counter. These blocks are
+  schematics with estimated wire loads.
+- A vddio loss with vdd up, vdd losses slower than 10 us in a bench, and vdd
+  parked near the detector's trip point.
+- Noise, and slew-rate control.
+- The timed model's agreement on any figure other than the delay.
