@@ -124,8 +124,11 @@ corners. Five findings remained, numbered after the table above.
 The review also noted that `ret` was loaded by the counter's first flop only
 in the power bench, and now every bench in which `ret` toggles (delay,
 glitch, dcd, func and power) carries it. The func bench now releases reset
-after `ring_en` has powered the counter. The isolation of the counter's
-outputs and the Verilog-to-SPICE writer are not changed yet.
+after `ring_en` has powered the counter. The counter's outputs now pass
+through AND gates on the always-on vdd (count_iso), which hold them low
+while `ring_en` is low, and the static bench loads them with receivers. The
+Verilog-to-SPICE writer is kept, with its own tests, and Yosys's write_spice
+was not tried in its place.
 
 3. Review of the self-timed restore and the vdd sense
 =====================================================

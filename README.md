@@ -109,9 +109,11 @@ The logic bench around the timed model and the counter (Icarus) gave 0
 failures in 275 checks and the reset test 0 unknown outputs. The counter
 with its isolation gates went through the stock OpenROAD flow with a worst
 setup slack of 0.156 ns at the slow corner, a worst hold slack of 0.069 ns
-at the fast corner and no violation after routing. The datasheet,
-doc/datasheet.md, gives these results with its plots, the block delays of
-the model and the production-test codes.
+at the fast corner and no violation after routing. Once, outside CI, the
+counter ran as the kit's cells behind count_header at ss_cold and ff_hot
+with a 2.2 ns ring (`make counter_cells`), and returned code 73 at both, as
+its Icarus twin did. The datasheet, doc/datasheet.md, gives these results
+with its plots, the block delays of the model and the production-test codes.
 
 The mismatch rows, each of 20 fixed-seed samples, gave the figures below.
 

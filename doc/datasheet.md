@@ -191,12 +191,14 @@ both output devices off and the time until both supplies draw under 10 uA.
 | Longest time with both output devices off (ps) | P 1000 | 409 | 593 | 783 | 287 | 422 |
 | Time to settle (ns) | P 5 | 2.49 | 2.81 | 3.50 | 1.71 | 3.45 |
 
-A pulse shorter than about 0.6 ns can leave a runt on the pin, 1.76 V for a
-0.5 ns pulse at sf, -40 C, 1.08 V and 3.6 V, with both output devices off
-for up to 370 ps. A single bit at the highest rate is 2.5 ns long. On a
-slow vdd ramp at the fast corners at 105 C the shifter's inner nodes chatter
-for about 55 ns near 0.52 V of vdd and draw up to 0.96 mA from vddio, while
-the pin moves once. This stands as an open item.
+A pulse shorter than about 0.6 ns can leave a runt on the pin. A reviewer's
+run on the schematic gave 1.76 V for a 0.5 ns pulse at sf, -40 C, 1.08 V and
+3.6 V, with both output devices off for up to 370 ps (finding 22 of "gpio_out
+plan review findings"). A single bit at the highest rate is 2.5 ns long. On
+a slow vdd ramp at ff and fs at 105 C the shifter's inner nodes chatter for
+about 55 ns near 0.52 V of vdd and draw up to 0.96 mA from vddio, while the
+pin moves once (reviewer's run on the schematic, finding 31). This stands as
+an open item.
 
 ## 7 Production test
 
@@ -225,10 +227,11 @@ corners were not run on the ring, so the band is not yet guarded against
 them. The sign-off run checks the same relation with the bench's 32-cycle
 window, where the codes are 48, 32, 30, 70 and 57 at the five corners.
 
-The counter on the kit's cells behind count_header, at ss_cold and ff_hot
-with the ring at 2.2 ns (`make counter_cells`), has no finished run yet. It
-stands in signoff/pending as counter_header_drop, and the codes above assume
-the counter of the Icarus model.
+The counter was also simulated once as the kit's cells behind count_header,
+at ss_cold and ff_hot with the ring at 2.2 ns and a 32-cycle window (`make
+counter_cells`, on the cells' schematics). At both corners it returned code
+73, the same as the Icarus counter ("Ring counter on the kit's cells behind
+its header", section 2).
 
 ## 8 ESD
 
