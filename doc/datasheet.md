@@ -120,8 +120,10 @@ loaded by its next stage, with the core driven by edges of the in_buf's own
 | ret_stage, ret rising | 0.756 | 1.460 | 1.159 | 0.504 | 0.534 |
 | ret_stage, ret falling | 0.080 | 0.086 | 0.117 | 0.051 | 0.081 |
 
-The pin at each corner is plotted below, from the delay bench of the same
-run.
+The plots of this section are drawn by `make plots` (tools/plots.tcl) from
+the waveforms and figures of the same run, and the layout plot of section 1
+by `make layout_png` from the drawn core. The pin at each corner is plotted
+below, from the delay bench.
 
 ![Pin waveforms](plots/pin_waveforms.png)
 
