@@ -5,31 +5,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools post.tcl]
-
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc simulate {folder deck data} {
-    file delete -force [file join $folder $data]
-    set log [file join $folder [file rootname $deck].log]
-    if {[catch {exec ngspice -b [file join $folder $deck] >$log 2>@1} message]} {
-        error "ngspice on $deck failed: $message (see $log)"
-    }
-    if {![file exists [file join $folder $data]]} {
-        error "ngspice on $deck wrote no $data (see $log)"
-    }
-    return [measure::read_waves [file join $folder $data]]
-}
+source [file join $root tools command_bench.tcl]
 
 # ----------------------------------------------------------------------------
 # Set-up
