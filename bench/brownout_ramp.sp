@@ -43,9 +43,12 @@ xesdn2  vddio2 pad2 0 diodevss_2kv
 * a nanosecond, and runs stopped there on a timestep too small in a pad
 * diode at some corners. The step is capped at 2 ns, each time point may take
 * 100 Newton iterations (ngspice's itl4, 10 by default), and the voltage
-* tolerance is 0.1 mV. With a 5 ns cap the vdd loss still stopped at fs,
-* -40 C, and with the ramp and the loss in one deck the run stopped at sf,
-* -40 C, 1.08 V and 3.6 V. The levels judged here are hundreds of millivolts.
+* tolerance is 0.1 mV. With the ramp and the loss in one deck the run
+* stopped at sf, -40 C, 1.08 V and 3.6 V. A longer cap saves time but makes
+* the stops unpredictable, because a stop depends on the whole sequence of
+* steps. At fs, 1.32 V, -40 C and 3.6 V the vdd loss stopped with a 5 ns cap
+* and ran with 10 and 20 ns, the ramp stopped with 20 ns, and at ss_cold the
+* ramp stopped with 10 ns. The levels judged here are hundreds of millivolts.
 .option abstol=1e-10 vntol=1e-4 itl4=100
 
 .control

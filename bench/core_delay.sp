@@ -41,8 +41,10 @@ cpin    pad 0 2p
 xesd_p  vddio pad 0 diodevdd_2kv
 xesd_n  vddio pad 0 diodevss_2kv
 
+* The step is capped at 5 ps, since dead time is read from gate crossings
+* interpolated linearly between time points.
 .control
-tran 1p 22n
+tran 5p 22n 0 5p
 let hold_a = v(xcore.xlvl.hold_a)
 let hold_b = v(xcore.xlvl.hold_b)
 let sa     = v(xcore.sa)

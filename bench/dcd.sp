@@ -31,8 +31,10 @@ xesd_n  vddio pad 0 diodevss_2kv
 xhdr    ring_en vdd vcount 0 count_header
 xring   half ret 0 0 vcount 0 sg13g2_dfrbpq_1
 
+* The step is capped at 20 ps, since the pin's mid-level crossings are
+* interpolated linearly between time points.
 .control
-tran 2p $&t_stop
+tran 20p $&t_stop 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata dcd.dat a pad

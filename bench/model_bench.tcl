@@ -65,7 +65,7 @@ ven     ring_en 0 0
 proc run_deck {name body signals} {
     set text "[header $name]$body
 .control
-tran 1p 22n
+tran 5p 22n 0 5p
 set wr_singlescale
 set wr_vecnames
 wrdata $name.dat $signals

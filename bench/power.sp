@@ -34,7 +34,7 @@ xhdr    ring_en vdd vcount 0 count_header
 xring   half ret 0 0 vcount 0 sg13g2_dfrbpq_1
 
 .control
-tran 5p 131n uic
+tran 20p 131n 0 20p uic
 let ivdd   = i(vvdd)
 let ivddio = i(vvddio)
 set wr_singlescale

@@ -96,7 +96,8 @@ xesdn8  vddio8  pad8  0 diodevss_2kv
 
 * The step is capped at 100 ns. With a cap of 1 us, events inside the slow
 * ramps arrived within one long step and the run stopped on a timestep too
-* small.
+* small. Caps of 250 and 500 ns stopped the same way at fs, 1.32 V, -40 C and
+* 3.6 V, inside the 10 us vddio ramp.
 .control
 tran 1u 1200u 0 100n uic
 

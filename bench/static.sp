@@ -70,7 +70,7 @@ xiso_high   0 hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hi8 hi9 hi10 hi11 done_high
 xrcv_high   hc0 hc1 hc2 hc3 hc4 hc5 hc6 hc7 hc8 hc9 hc10 hc11 hdone vdd_high 0 receivers
 
 .control
-tran 100p 211n uic
+tran 1n 211n 0 2n uic
 let ivdd_low    = i(vvdd_low)
 let ivddio_low  = i(vvddio_low)
 let ivdd_high   = i(vvdd_high)
