@@ -218,10 +218,12 @@ minutes before this change, of which the dcd bench took 97 against the
 103 minutes estimated here, and the benches alone are estimated at 197
 minutes. The logic bench, the flow, the core's rule checks and extraction,
 the three layout builds of the faults, the tests and the plots make up the
-rest, which was not measured. With the benches at 77 minutes by the same
-estimate and the rest at 10 to 20 minutes, a whole CI run is expected at
-about 80 CPU minutes, or about 40 minutes on a 2-core machine. The whole
-`.ci/run` was not run after the change.
+rest. Of these, `signoff run signoff/ls_core.toml` took 17 CPU seconds with
+the new core_delay deck and ended in SIGNOFF PASS, and `tclsh tests/run.tcl`
+took 7 s. The flow and the layout builds were not timed. With the benches at
+77 minutes by the same estimate and the rest at 10 to 20 minutes, a whole CI
+run is expected at about 80 CPU minutes, or about 40 minutes on a 2-core
+machine. The whole `.ci/run` was not run after the change.
 
 3. Figures at tt
 ================
@@ -293,7 +295,7 @@ figure as a percentage of that margin.
      - 0
      - 0 max
      - 0
-     - none
+     - same count
    * - glitch.undriven_ps (ps)
      - 408.519
      - 408.034
@@ -482,16 +484,55 @@ own Icarus run, which prints the delays to 1 ps.
      - 11.15
      - 0.04
 
+The pin edges are fastest at the ff corners, where the dcd figure moves
+most. The highest bit rates there are given below, with the figures before
+from ngspice run on a copy of the signoff run folder with the old `tran`
+line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Before
+     - After
+     - Limit
+     - Margin
+     - Move (%)
+   * - dcd.dcd_pct at bit_ns 2 (%)
+     - ff_hot
+     - 0.778215
+     - 0.84557
+     - +-10
+     - 9.222
+     - 0.73
+   * - dcd.dcd_pct at bit_ns 2.5 (%)
+     - ff_hot
+     - 0.529269
+     - 0.57929
+     - +-10
+     - 9.471
+     - 0.53
+   * - dcd.dcd_pct at bit_ns 2 (%)
+     - ff_cold
+     - 0.384277
+     - 0.43464
+     - +-10
+     - 9.616
+     - 0.52
+
 With the weak_pullup patch applied, the model bench at ss_hot still gives
 1.981 ns for the model's tpd_rise and 2.016 ns for the path, as listed in
 signoff/pending. The glitch bench ran at the other four corners with no
 error and no stop. Its settling time is 3.488 ns at ss_hot and 3.456 ns at
-ff_hot.
+ff_hot. The delay, dcd (every bit time), static, power and model benches
+also ran once at each of the other corners with the new settings, and none
+stopped.
 
 5. Not run
 ==========
 
-The mismatch samples, the faults other than weak_pullup (at ss_hot only),
-the power and dcd benches at corners other than tt, and the whole `.ci/run`
-were not run with the new settings. No run with the new settings stopped on
-a timestep too small.
+The mismatch samples, the faults other than weak_pullup (at ss_hot only)
+and the whole `.ci/run` were not run with the new settings. Before and after
+figures were compared at tt and at the corners given in section 4. No run
+with the new settings stopped on a timestep too small.
