@@ -79,6 +79,51 @@ wrdata $name.dat $signals
     return [simulate $::folder $name.sp $name.dat]
 }
 
+# The pulse deck keeps its own step. Against a 5 ps step, 20 ps moved no pin
+# width by more than 6 ps at tt and at ss, 105 C, in under half the time.
+proc run_pulses {body stop} {
+    set text "[header pulses]$body
+.control
+tran 20p ${stop}n 0 20p
+set wr_singlescale
+set wr_vecnames
+wrdata pulses.dat a6 pad6
+.endc
+.end
+"
+    set text [string map [list "@load6" [string trim [load 6]]] $text]
+    write_file [file join $::folder pulses.sp] $text
+    return [simulate $::folder pulses.sp pulses.dat]
+}
+
+# Rejection width and ramp of one polarity from the sweep, in ns. Deficits
+# are taken against the path's own transport width. Those under 5 ps are
+# left out, since a flat tail of a few ps would stretch the ramp.
+proc pulse_law {sweep responses pins level shift} {
+    set reject [measure::threshold $sweep $responses $level]
+    set offsets {}
+    set deficits {}
+    foreach width $sweep pin $pins {
+        set deficit [expr {$width + $shift - $pin}]
+        if {$width > $reject && $deficit > 0.005} {
+            lappend offsets [expr {$width - $reject}]
+            lappend deficits $deficit
+        }
+    }
+    lassign [measure::ramp_fit $offsets $deficits] depth recovery
+    return [list $reject $depth $recovery]
+}
+
+# Model against path pin width in percent of the path's. Where the path
+# drops the pulse, a model that drops it too scores 0 and one that passes
+# it is scored in percent of the input width.
+proc width_error {model path input} {
+    if {$path > 0} {
+        return [expr {($model - $path) / $path * 100.0}]
+    }
+    return [expr {$model / $input * 100.0}]
+}
+
 # 20 to 80 % time of an edge, in ns
 proc edge_time {wave name full direction after} {
     if {$direction eq "rise"} {
@@ -161,23 +206,6 @@ set out_fall [stage $wave ng2 $half rise pad2 $half fall 10e-9]
 set t_rise [expr {$in_rise + $core_on_rise + $out_rise}]
 set t_fall [expr {$in_fall + $core_on_fall + $out_fall}]
 
-write_file [file join $folder gpio_out_delays.txt] [format \
-    "-Pmodel_delay_tb.T_RISE=%.4f\n-Pmodel_delay_tb.T_FALL=%.4f\n-Pmodel_delay_tb.T_RET_RISE=%.4f\n-Pmodel_delay_tb.T_RET_FALL=%.4f\n" \
-    $t_rise $t_fall $ret_rise $ret_fall]
-
-# ----------------------------------------------------------------------------
-# Model in Icarus
-# ----------------------------------------------------------------------------
-set image [file join $folder model_delay_tb.vvp]
-set parameters [split [string trim [exec cat [file join $folder gpio_out_delays.txt]]] "\n"]
-exec iverilog -g2012 {*}$parameters -o $image \
-    [file join $root tb model_delay_tb.sv] [file join $root model gpio_out_model.sv]
-set output [exec vvp -n $image]
-if {![regexp -line {^model_tpd_rise = (\S+)$} $output -> model_rise]
-        || ![regexp -line {^model_tpd_fall = (\S+)$} $output -> model_fall]} {
-    error "the model bench in Icarus printed no delays: $output"
-}
-
 # ----------------------------------------------------------------------------
 # Transistor path
 # ----------------------------------------------------------------------------
@@ -199,6 +227,111 @@ set path_rise [stage $wave a5 $mid rise pad5 $half rise 0]
 set path_fall [stage $wave a5 $mid fall pad5 $half fall 10e-9]
 
 # ----------------------------------------------------------------------------
+# Pulses on the path
+# ----------------------------------------------------------------------------
+# High pulses from low, then low pulses from high, one every 6 ns on one
+# source. Edges are 100 ps, so a flat top of the width less 100 ps gives a
+# 50 % width equal to the pulse width. The spacing covers the glitch bench's
+# longest settling, 3.5 ns after a pulse. The check widths take no part in
+# the fit.
+set widths  {0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3}
+set checks  {0.7 1.0}
+set spacing 6.0
+set first   2.0
+
+set count [llength $widths]
+set step_at [expr {$first + $count * $spacing}]
+set stop    [expr {$first + (2 * $count + 1) * $spacing}]
+set source  [format "vbase6  s0 0 pwl(0 0 %.3fn 0 %.3fn {%s})\n" $step_at [expr {$step_at + 0.1}] $vdd]
+set starts  {}
+set node 0
+foreach polarity {high low} offset [list 0 [expr {$count + 1}]] {
+    set amplitude [expr {$polarity eq "high" ? $vdd : -$vdd}]
+    foreach width $widths {
+        set start [expr {$first + ($offset + [lsearch -exact $widths $width]) * $spacing}]
+        lappend starts $polarity $width $start
+        append source [format "vpulse%d s%d s%d pulse(0 {%s} %.3fn 100p 100p %.0fp 1)\n" \
+            [expr {$node + 1}] [expr {$node + 1}] $node $amplitude $start \
+            [expr {($width - 0.1) * 1000.0}]]
+        incr node
+    }
+}
+set wave [run_pulses [subst -nocommands {
+$source
+rsrc6   s$node a6 50
+cwa6    a6 0 2f
+xin6    a6 ring_en ret6 dn6 dp6 vdd 0 in_buf
+xcore6  dn6 dp6 vdd pg6 ng6 vddio 0 ls_core
+xout6   pg6 ng6 pad6 vddio 0 out_stage
+cwdn6   dn6 0 2f
+cwdp6   dp6 0 2f
+cwpg6   pg6 0 30f
+cwng6   ng6 0 30f
+@load6
+}] $stop]
+
+# peak or trough and pin width of every pulse, in V and ns
+foreach {polarity width start} $starts {
+    set from [expr {$start * 1e-9}]
+    set to   [expr {($start + $spacing) * 1e-9}]
+    if {$polarity eq "high"} {
+        set response [measure::extreme $wave pad6 max $from $to]
+    } else {
+        set response [expr {$vddio - [measure::extreme $wave pad6 min $from $to]}]
+    }
+    set pin [expr {[measure::pulse_width $wave pad6 $half $polarity $from $to] * 1e9}]
+    dict set response_of $polarity $width $response
+    dict set pin_of $polarity $width $pin
+}
+
+set sweep [lmap width $widths {expr {$width in $checks ? [continue] : $width}}]
+foreach polarity {high low} shift [list [expr {$path_fall - $path_rise}] [expr {$path_rise - $path_fall}]] {
+    set law($polarity) [pulse_law $sweep \
+        [lmap width $sweep {dict get $response_of $polarity $width}] \
+        [lmap width $sweep {dict get $pin_of $polarity $width}] \
+        $half $shift]
+}
+lassign $law(high) reject_high deficit_high recovery_high
+lassign $law(low)  reject_low  deficit_low  recovery_low
+
+set lines {}
+foreach {name value} [list \
+        T_RISE        $t_rise \
+        T_FALL        $t_fall \
+        T_RET_RISE    $ret_rise \
+        T_RET_FALL    $ret_fall \
+        REJECT_HIGH   $reject_high \
+        REJECT_LOW    $reject_low \
+        DEFICIT_HIGH  $deficit_high \
+        DEFICIT_LOW   $deficit_low \
+        RECOVERY_HIGH $recovery_high \
+        RECOVERY_LOW  $recovery_low] {
+    lappend lines [format "-Pmodel_delay_tb.%s=%.4f" $name $value]
+}
+write_file [file join $folder gpio_out_delays.txt] "[join $lines \n]\n"
+
+# ----------------------------------------------------------------------------
+# Model in Icarus
+# ----------------------------------------------------------------------------
+set image [file join $folder model_delay_tb.vvp]
+set parameters [split [string trim [exec cat [file join $folder gpio_out_delays.txt]]] "\n"]
+exec iverilog -g2012 {*}$parameters -o $image \
+    [file join $root tb model_delay_tb.sv] [file join $root model gpio_out_model.sv]
+set output [exec vvp -n $image]
+if {![regexp -line {^model_tpd_rise = (\S+)$} $output -> model_rise]
+        || ![regexp -line {^model_tpd_fall = (\S+)$} $output -> model_fall]} {
+    error "the model bench in Icarus printed no delays: $output"
+}
+foreach polarity {high low} {
+    foreach width $checks tag {07 10} {
+        if {![regexp -line "^model_pin_${polarity}_$tag = (\\S+)\$" $output -> value]} {
+            error "the model bench in Icarus printed no $polarity pin width for $width ns: $output"
+        }
+        dict set model_pin_of $polarity $width $value
+    }
+}
+
+# ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 foreach {name value} [list \
@@ -217,6 +350,25 @@ foreach {name value} [list \
         tpd_rise         $model_rise \
         tpd_fall         $model_fall \
         error_rise_pct   [expr {($model_rise - $path_rise) / $path_rise * 100.0}] \
-        error_fall_pct   [expr {($model_fall - $path_fall) / $path_fall * 100.0}]] {
+        error_fall_pct   [expr {($model_fall - $path_fall) / $path_fall * 100.0}] \
+        reject_high_ns   $reject_high \
+        reject_low_ns    $reject_low \
+        deficit_high_ns  $deficit_high \
+        deficit_low_ns   $deficit_low \
+        recovery_high_ns $recovery_high \
+        recovery_low_ns  $recovery_low] {
     puts [format "%s = %.5g" $name $value]
 }
+
+# pin widths at the check widths and the model's error at 1.0 ns
+foreach polarity {high low} {
+    foreach width $checks tag {07 10} {
+        set model [dict get $model_pin_of $polarity $width]
+        set path  [dict get $pin_of $polarity $width]
+        puts [format "pin_%s_%s_model_ns = %.5g" $polarity $tag $model]
+        puts [format "pin_%s_%s_path_ns = %.5g" $polarity $tag $path]
+    }
+    set pin_error($polarity) [width_error [dict get $model_pin_of $polarity 1.0] [dict get $pin_of $polarity 1.0] 1.0]
+    puts [format "pin_error_%s_pct = %.5g" $polarity $pin_error($polarity)]
+}
+puts [format "pin_error_pct = %.5g" [measure::worst $pin_error(high) $pin_error(low)]]

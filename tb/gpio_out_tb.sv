@@ -5,10 +5,16 @@
 
 module gpio_out_tb;
 
-    parameter realtime T_RISE     = 1.11;
-    parameter realtime T_FALL     = 1.04;
-    parameter realtime T_RET_RISE = 0.10;
-    parameter realtime T_RET_FALL = 0.10;
+    parameter realtime T_RISE        = 1.06;
+    parameter realtime T_FALL        = 1.03;
+    parameter realtime T_RET_RISE    = 0.76;
+    parameter realtime T_RET_FALL    = 0.08;
+    parameter realtime REJECT_HIGH   = 0.52;
+    parameter realtime REJECT_LOW    = 0.59;
+    parameter realtime DEFICIT_HIGH  = 0.25;
+    parameter realtime DEFICIT_LOW   = 0.21;
+    parameter realtime RECOVERY_HIGH = 0.32;
+    parameter realtime RECOVERY_LOW  = 0.61;
 
     localparam int      WINDOW        = 32;
     localparam int      SETTLE_CYCLES = 4;
@@ -17,6 +23,7 @@ module gpio_out_tb;
     localparam int      BITS          = 64;
     localparam realtime RING_PERIOD   = T_RISE + T_RET_FALL + T_FALL + T_RET_RISE;
     localparam realtime EPSILON       = 0.002;
+    localparam realtime MARGIN        = 0.01;
 
     // ------------------------------------------------------------------------
     // Stimulus and instances
@@ -31,10 +38,16 @@ module gpio_out_tb;
     wire         done;
 
     gpio_out_model #(
-        .T_RISE     (T_RISE),
-        .T_FALL     (T_FALL),
-        .T_RET_RISE (T_RET_RISE),
-        .T_RET_FALL (T_RET_FALL)
+        .T_RISE        (T_RISE),
+        .T_FALL        (T_FALL),
+        .T_RET_RISE    (T_RET_RISE),
+        .T_RET_FALL    (T_RET_FALL),
+        .REJECT_HIGH   (REJECT_HIGH),
+        .REJECT_LOW    (REJECT_LOW),
+        .DEFICIT_HIGH  (DEFICIT_HIGH),
+        .DEFICIT_LOW   (DEFICIT_LOW),
+        .RECOVERY_HIGH (RECOVERY_HIGH),
+        .RECOVERY_LOW  (RECOVERY_LOW)
     ) dut (
         .a       (a),
         .ring_en (ring_en),
@@ -157,6 +170,64 @@ module gpio_out_tb;
         join_none
     endtask
 
+    // Pin changes
+    realtime pad_changes[$];
+
+    always @(pad)
+        pad_changes.push_back($realtime);
+
+    // Shortening of a pulse's trailing edge, written from the model's law
+    function automatic realtime law_deficit(input logic level, input realtime width);
+        realtime reject   = level ? REJECT_HIGH : REJECT_LOW;
+        realtime depth    = level ? DEFICIT_HIGH : DEFICIT_LOW;
+        realtime recovery = level ? RECOVERY_HIGH : RECOVERY_LOW;
+        realtime fraction;
+        if (recovery <= 0.0)
+            return 0.0;
+        fraction = 1.0 - (width - reject) / recovery;
+        return fraction > 0.0 ? depth * fraction : 0.0;
+    endfunction
+
+    // One input pulse from a settled base. A pulse at or above its rejection
+    // width must move the pin exactly twice, at the times of the law, and a
+    // shorter one must leave the pin unmoved.
+    task automatic pulse(input logic level, input realtime width);
+        realtime lead   = level ? T_RISE : T_FALL;
+        realtime trail  = level ? T_FALL : T_RISE;
+        realtime reject = level ? REJECT_HIGH : REJECT_LOW;
+        realtime pin_end, start;
+        int      first;
+        string   label;
+
+        label = $sformatf("%0.3f ns %s pulse", width, level ? "high" : "low");
+        a = ~level;
+        #(BIT);
+        first = pad_changes.size();
+        start = $realtime;
+        a = level;
+        #(width);
+        a = ~level;
+        #(lead + trail + BIT);
+        if (width < reject) begin
+            check(pad_changes.size() == first && pad === ~level,
+                  $sformatf("%s below the rejection width moved the pin", label));
+        end else begin
+            pin_end = width + trail - law_deficit(level, width);
+            check(pad_changes.size() == first + 2 && pad === ~level,
+                  $sformatf("%s moved the pin %0d times", label, pad_changes.size() - first));
+            if (pad_changes.size() == first + 2) begin
+                check(pad_changes[first] > start + lead - EPSILON
+                      && pad_changes[first] < start + lead + EPSILON,
+                      $sformatf("%s: pin left its base %0.4f ns after the input, expected %0.4f ns",
+                                label, pad_changes[first] - start, lead));
+                check(pad_changes[first + 1] > start + pin_end - EPSILON
+                      && pad_changes[first + 1] < start + pin_end + EPSILON,
+                      $sformatf("%s: pin returned %0.4f ns after the input, expected %0.4f ns",
+                                label, pad_changes[first + 1] - start, pin_end));
+            end
+        end
+    endtask
+
     // One window from a start pulse driven on a falling clk edge. code must
     // equal the reference exactly, and done must rise exactly on its cycle.
     task automatic measure(input int expected_code, input bit use_reference, input string label);
@@ -192,6 +263,12 @@ module gpio_out_tb;
             #(BIT);
         end
         check(code === 12'd0 && done === 1'b0, "counter outputs not held low while ring_en is low");
+
+        // Pulses either side of the rejection widths, from both levels
+        pulse(1'b1, REJECT_HIGH + MARGIN);
+        pulse(1'b1, REJECT_HIGH - MARGIN);
+        pulse(1'b0, REJECT_LOW + MARGIN);
+        pulse(1'b0, REJECT_LOW - MARGIN);
 
         // Ring mode, counter powered, then reset released
         a = 1'b0;

@@ -391,3 +391,124 @@ proc measure::longest {wave args} {
     }
     return $best
 }
+
+# ----------------------------------------------------------------------------
+# Pulses
+# ----------------------------------------------------------------------------
+
+# Highest (max) or lowest (min) value of a column from from to to.
+proc measure::extreme {wave name sense from to} {
+    if {$sense ni {max min}} {
+        error "sense '$sense' is not max or min"
+    }
+    if {!($to > $from)} {
+        error "extreme from $from to $to s is an empty span"
+    }
+    CheckSpan $wave $from $to
+    set times  [dict get $wave time]
+    set values [column $wave $name]
+    set best [Interpolate $times $values $from]
+    set last [Interpolate $times $values $to]
+    set best [expr {$sense eq "max" ? max($best, $last) : min($best, $last)}]
+    foreach time $times value $values {
+        if {$time > $from && $time < $to} {
+            set best [expr {$sense eq "max" ? max($best, $value) : min($best, $value)}]
+        }
+    }
+    return $best
+}
+
+# Width of the first high (or low) pulse through level from from to to. A
+# pulse that never reaches the level has width 0. One that leaves its base
+# and does not return within the span fails.
+proc measure::pulse_width {wave name level polarity from to} {
+    switch -- $polarity {
+        high    { lassign {rise fall} lead trail }
+        low     { lassign {fall rise} lead trail }
+        default { error "polarity '$polarity' is not high or low" }
+    }
+    CheckSpan $wave $from $to
+    set start [lindex [crossings $wave $name $level $lead $from $to] 0]
+    if {$start eq ""} {
+        return 0.0
+    }
+    set end [lindex [crossings $wave $name $level $trail $start $to] 0]
+    if {$end eq ""} {
+        error "$name: $polarity pulse from [format %.4g $start] s does not return through $level by $to s"
+    }
+    return [expr {$end - $start}]
+}
+
+# Input width at which a rising response first reaches level, interpolated
+# between the two widths of the sweep that bracket it. Widths must ascend.
+proc measure::threshold {widths responses level} {
+    if {[llength $widths] != [llength $responses] || [llength $widths] < 2} {
+        error "threshold needs two or more width and response pairs, got [llength $widths] and [llength $responses]"
+    }
+    foreach value [concat $widths $responses [list $level]] {
+        if {![is_number $value]} {
+            error "threshold: '$value' is not a number"
+        }
+    }
+    if {[lindex $responses 0] >= $level} {
+        error "threshold: the shortest width [lindex $widths 0] already reaches $level"
+    }
+    foreach w0 [lrange $widths 0 end-1] w1 [lrange $widths 1 end] \
+            r0 [lrange $responses 0 end-1] r1 [lrange $responses 1 end] {
+        if {!($w1 > $w0)} {
+            error "threshold: widths do not ascend at $w1"
+        }
+        if {$r0 < $level && $r1 >= $level} {
+            return [expr {$w0 + ($level - $r0) / ($r1 - $r0) * ($w1 - $w0)}]
+        }
+    }
+    error "threshold: no width up to [lindex $widths end] reaches $level"
+}
+
+# Least-squares line through points, returned as its value at x = 0 and the
+# x at which it falls to zero. A line that does not start positive and fall
+# returns {0 0}.
+proc measure::ramp_fit {xs ys} {
+    if {[llength $xs] != [llength $ys]} {
+        error "ramp_fit: [llength $xs] x values and [llength $ys] y values"
+    }
+    foreach value [concat $xs $ys] {
+        if {![is_number $value]} {
+            error "ramp_fit: '$value' is not a number"
+        }
+    }
+    set count [llength $xs]
+    if {$count < 2} {
+        return {0 0}
+    }
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sx  [expr {$sx + $x}]
+        set sy  [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set spread [expr {$count * $sxx - $sx * $sx}]
+    if {$spread <= 0} {
+        return {0 0}
+    }
+    set slope [expr {($count * $sxy - $sx * $sy) / $spread}]
+    set start [expr {($sy - $slope * $sx) / $count}]
+    if {$start <= 0 || $slope >= 0} {
+        return {0 0}
+    }
+    return [list $start [expr {-$start / $slope}]]
+}
+
+# The value of larger magnitude, keeping its sign. A tie returns the first.
+proc measure::worst {first second} {
+    foreach value [list $first $second] {
+        if {![is_number $value]} {
+            error "worst: '$value' is not a number"
+        }
+    }
+    return [expr {abs($second) > abs($first) ? $second : $first}]
+}

@@ -316,6 +316,72 @@ check "overlap of three conditions within two" {
 }
 
 # ----------------------------------------------------------------------------
+# Pulses
+# ----------------------------------------------------------------------------
+
+# A high pulse through 1.65 V from 1.1 to 2.0 ns, a bump to 1.0 V at 4.2 ns,
+# a low pulse from 7.1 to 7.7 ns and a last rise at 9.1 ns that stays high.
+set path [file join $base pulses.dat]
+write_waves $path {
+    p {0 0 1.0e-9 0 1.2e-9 3.3 1.9e-9 3.3 2.1e-9 0 4.0e-9 0 4.2e-9 1.0 4.4e-9 0
+       6.0e-9 0 6.2e-9 3.3 7.0e-9 3.3 7.2e-9 0 7.6e-9 0 7.8e-9 3.3 8.5e-9 3.3
+       8.7e-9 0 9.0e-9 0 9.2e-9 3.3 10e-9 3.3}
+} 100e-12
+set wave [measure::read_waves $path]
+
+near "pulse_width high"      {measure::pulse_width $wave p 1.65 high 0 3.5e-9}      0.9e-9 1e-15
+near "pulse_width low"       {measure::pulse_width $wave p 1.65 low 5.5e-9 8.0e-9}  0.6e-9 1e-15
+near "pulse_width under the level" {measure::pulse_width $wave p 1.65 high 3.5e-9 5.5e-9} 0.0 0.0
+fails "pulse_width of the other polarity" {
+    measure::pulse_width $wave p 1.65 low 0 3.5e-9
+} "p: low pulse from 2e-09 s does not return*"
+fails "pulse_width that does not return" {
+    measure::pulse_width $wave p 1.65 high 8.8e-9 10e-9
+} "p: high pulse from * does not return*"
+fails "pulse_width polarity" {measure::pulse_width $wave p 1.65 up 0 3.5e-9} "*not high or low"
+fails "pulse_width past the data" {measure::pulse_width $wave p 1.65 high 0 12e-9} "*outside the data*"
+fails "pulse_width missing column" {measure::pulse_width $wave q 1.65 high 0 3.5e-9} "*no column 'q'"
+
+near "extreme of a pulse"    {measure::extreme $wave p max 0 3.5e-9}           3.3 1e-12
+near "extreme of a bump"     {measure::extreme $wave p max 3.5e-9 5.5e-9}      1.0 1e-12
+near "extreme of a low pulse" {measure::extreme $wave p min 5.5e-9 8.0e-9}     0.0 1e-12
+near "extreme within a step" {measure::extreme $wave p max 4.05e-9 4.15e-9}    0.75 1e-9
+fails "extreme sense"        {measure::extreme $wave p peak 0 3.5e-9}          "*not max or min"
+fails "extreme empty span"   {measure::extreme $wave p max 3e-9 3e-9}          "*empty span"
+
+near "threshold between two widths" {
+    measure::threshold {0.3 0.4 0.5} {0.1 1.0 2.0} 1.65
+} 0.465 1e-12
+near "threshold at its first crossing" {
+    measure::threshold {0.3 0.4 0.5 0.6} {0.1 2.0 1.0 2.5} 1.65
+} [expr {0.3 + 1.55 / 1.9 * 0.1}] 1e-12
+fails "threshold never reached" {measure::threshold {0.3 0.4} {0.1 1.0} 1.65} "*no width up to 0.4*"
+fails "threshold reached at once" {measure::threshold {0.3 0.4} {2.0 3.0} 1.65} "*already reaches*"
+fails "threshold with a response missing" {measure::threshold {0.3 0.4 0.5} {0.1 2.0} 1.65} "*two or more*"
+fails "threshold with a garbled response" {measure::threshold {0.3 0.4} {0.1 2,0} 1.65} "*'2,0' is not a number"
+fails "threshold with widths out of order" {measure::threshold {0.4 0.3} {0.1 2.0} 1.65} "*do not ascend*"
+
+check "ramp_fit of a falling line" {
+    lassign [measure::ramp_fit {0.1 0.2 0.4} {0.32 0.24 0.08}] start span
+    expr {abs($start - 0.4) < 1e-12 && abs($span - 0.5) < 1e-12}
+}
+check "ramp_fit of a rising line" {
+    expr {[measure::ramp_fit {0.1 0.2} {0.1 0.2}] eq {0 0}}
+}
+check "ramp_fit of one point" {
+    expr {[measure::ramp_fit {0.1} {0.3}] eq {0 0}}
+}
+fails "ramp_fit with a value missing" {measure::ramp_fit {0.1 0.2} {0.3}} "*2 x values and 1 y values"
+fails "ramp_fit with a garbled value" {measure::ramp_fit {0.1 0.2} {0.3 x}} "*'x' is not a number"
+
+near "worst, larger first"   {measure::worst -3.0 2.0}  -3.0 0.0
+near "worst, larger second"  {measure::worst 2.0 -3.0}  -3.0 0.0
+near "worst, positive first" {measure::worst 1.5 -0.5}  1.5  0.0
+near "worst, positive second" {measure::worst -0.5 1.5} 1.5  0.0
+fails "worst with a value missing" {measure::worst 1.5 {}} "*'' is not a number"
+fails "worst with a garbled value" {measure::worst 1.5 nan} "*'nan' is not a number"
+
+# ----------------------------------------------------------------------------
 # Delay bench
 # ----------------------------------------------------------------------------
 

@@ -101,8 +101,13 @@ except on the rows marked P, which are the project's own.
 | Model against transistors, rising (%) | model | +-15 | -1.98 | -2.72 | -2.08 | -1.53 | -1.20 |
 | Model against transistors, falling (%) | model | +-15 | -3.62 | -4.95 | -3.85 | -2.68 | -2.31 |
 
-The timed model (model/gpio_out_model.sv) delays the pin by the sum of the
-in_buf, core turn-on and out_stage delays, and `ret` by the ret_stage delay.
+The timed model (model/gpio_out_model.sv) delays each pin edge by the sum
+of the in_buf, core turn-on and out_stage delays, and `ret` by the ret_stage
+delay. The pin delays are transport delays. A pulse shorter than the
+rejection width of its level is dropped, and the trailing edge of a pulse a
+little longer is advanced by a deficit that falls along a straight ramp from
+its value at the rejection width to zero one recovery width later. The
+model's source gives the law and where it departs from the transistors.
 The model bench measured the block delays below in the same run, each block
 loaded by its next stage, with the core driven by edges of the in_buf's own
 20 to 80 % time and out_stage measured behind its pre-driver.
@@ -119,6 +124,45 @@ loaded by its next stage, with the core driven by edges of the in_buf's own
 | out_stage into 2 pF, falling | 0.307 | 0.348 | 0.442 | 0.229 | 0.289 |
 | ret_stage, ret rising | 0.756 | 1.460 | 1.159 | 0.504 | 0.534 |
 | ret_stage, ret falling | 0.080 | 0.086 | 0.117 | 0.051 | 0.081 |
+
+The model bench also drives high pulses from low and low pulses from high,
+0.3 to 1.3 ns wide in 0.1 ns steps, through the transistor path. The
+rejection width of each level is the input width at which the pin's peak
+reaches vddio/2, interpolated between the two widths of the sweep that
+bracket it. The deficit and recovery width are a least-squares line through
+the amount by which the pin pulse falls short of the path's own transport
+width, over the widths above the rejection width. The check widths of 0.7
+and 1.0 ns take no part in the fit. The project's row holds the model's pin
+width for a 1.0 ns pulse within +-15 % of the transistors' at every corner,
+the worse level counting. Where the transistors drop the pulse, a model that
+drops it too scores 0 and one that passes it is scored in percent of the
+input width.
+
+The table below gives the pulse figures from `signoff sim
+signoff/gpio_out.toml model --corner C --samples 0` run at each corner on
+this version, not from the sign-off run. Transistor widths are from the
+extracted ls_core with the schematics of the other blocks, and model widths
+from the timed model in Icarus. A pin width of 0 means the pin did not reach
+vddio/2.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Rejection width, high pulse (ns) | 0.518 | 0.572 | 0.766 | 0.397 | 0.516 |
+| Rejection width, low pulse (ns) | 0.590 | 0.665 | 0.865 | 0.422 | 0.562 |
+| Deficit at rejection, high / low (ns) | 0.252 / 0.210 | 0.221 / 0.158 | 0.214 / 0.375 | 0.235 / 0.070 | 0.216 / 0.149 |
+| Recovery width, high / low (ns) | 0.315 / 0.614 | 0.418 / 0.664 | 0.570 / 0.473 | 0.199 / 0.773 | 0.303 / 0.640 |
+| Pin width, 0.7 ns high pulse, model / transistors (ns) | 0.566 / 0.593 | 0.457 / 0.536 | 0 / 0.678 | 0.695 / 0.718 | 0.614 / 0.646 |
+| Pin width, 1.0 ns high pulse, model / transistors (ns) | 0.972 / 1.020 | 0.910 / 0.955 | 0.807 / 0.803 | 0.995 / 1.006 | 0.999 / 1.017 |
+| Pin width, 0.7 ns low pulse, model / transistors (ns) | 0.556 / 0.568 | 0.641 / 0.481 | 0 / 0 | 0.660 / 0.680 | 0.584 / 0.587 |
+| Pin width, 1.0 ns low pulse, model / transistors (ns) | 0.958 / 0.986 | 1.012 / 1.014 | 0.799 / 0.809 | 0.987 / 0.990 | 0.954 / 0.973 |
+| Model against transistors, 1.0 ns pulse, worse level (%) | -4.71 | -4.72 | -1.18 | -1.11 | -1.92 |
+
+With transport delays and rejection alone, the model's 1.0 ns pin widths
+were 0.933 ns high and 1.067 ns low at ss_hot, 16 % and 32 % over the
+transistors', and the ramp was added for that corner. At ss_hot a 0.7 ns
+high pulse reaches the transistors' pin for 0.68 ns, while 0.6 ns does not
+and 0.8 ns gives 0.59 ns, so the fitted rejection width of 0.766 ns drops it
+in the model.
 
 The plots of this section are drawn by `make plots` (tools/plots.tcl) from
 the waveforms and figures of the same run, and the layout plot of section 1
@@ -219,6 +263,8 @@ the func bench in the sign-off run).
 | ff_hot | 2.483 | 2062 | 2.819 | 1816 |
 
 The model's ring period is the sum of its rise, fall and two return delays,
+since every pulse in the ring is longer than the rejection and recovery
+widths together (closest at ff_cold, a 1.233 ns low pulse against 1.195 ns),
 and it is 11 % to 18 % shorter than the transistors' ring, because in ring
 mode in_buf is driven by the slow edge of `ret` rather than by a 50 ohm
 source. The model's delay agreement holds for the data path only, so the
@@ -253,4 +299,5 @@ thick-oxide clamps to vddio and vss. There is no clamp to vdd, which the
 - A vddio loss with vdd up, vdd losses slower than 10 us in a bench, and vdd
   parked near the detector's trip point.
 - Noise, and slew-rate control.
-- The timed model's agreement on any figure other than the delay.
+- The timed model's agreement on any figure other than the delay and the
+  pin width of 0.7 and 1.0 ns pulses, and short pulses through ret_stage.
