@@ -83,7 +83,8 @@ module gpio_out_model #(
     // and edges still in flight by pin time, oldest first. A dropped edge is
     // taken off the end of both lists. Each kept edge also schedules a tick
     // at its pin time, which drives every edge then due. A tick left behind
-    // by a dropped edge finds nothing due.
+    // by a dropped edge finds nothing due. Ticks land on the 1 ps grid, so a
+    // pin time within GRAIN of now counts as due.
     localparam int      HISTORY = 8;
     localparam realtime GRAIN   = 0.0005;
 
@@ -102,8 +103,6 @@ module gpio_out_model #(
         end
 
     // An unknown input clears every edge and makes the pin unknown at once.
-    // The loop looks at the input once at time 0, since the first value of
-    // source can settle before an event control is waiting for it.
     task automatic follow(input logic level);
         realtime now, width, delay, reject;
         logic    pulse;
@@ -158,6 +157,8 @@ module gpio_out_model #(
         tick <= #(delay) serial;
     endtask
 
+    // The input is read once at time 0, since its first value can settle
+    // before an event control is waiting for it.
     initial
         forever begin
             follow(source);

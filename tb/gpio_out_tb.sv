@@ -199,7 +199,10 @@ module gpio_out_tb;
         int      first;
         string   label;
 
-        label = $sformatf("%0.3f ns %s pulse", width, level ? "high" : "low");
+        if (level)
+            label = $sformatf("%0.3f ns high pulse", width);
+        else
+            label = $sformatf("%0.3f ns low pulse", width);
         a = ~level;
         #(BIT);
         first = pad_changes.size();
