@@ -21,7 +21,7 @@ set floorplan {
     {stage {{device xsense}}                  {{device xcouple}}}
     {stage {{device xinv_n}}                  {{device xinv_p}}}
     {stage {{device xfix_b}}                  {{device xfix_a flip}}}
-    {stage {{group 1 {xpd_a:d xpd_b:s xpd_b:d xpd_a:s}}}
+    {stage {{group 1 {xpd_a:d xpd_b:s xpd_b:d xpd_a:s xpd_a:d xpd_b:s xpd_b:d xpd_a:s}}}
            {{group 1 {xlat_a:d xlat_b:s}} {group 1 {xas_a:d xcut_a:d xcut_b:s xas_b:s}}}}
     {tie}
     {stage {{device xda_n} {device xha_n}}    {{device xda_p} {device xha_p}}}

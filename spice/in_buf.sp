@@ -16,20 +16,20 @@ cw_en   ring_en_b vss 2f
 * ----------------------------------------------------------------------------
 * AOI22: dn = !((a & ring_en_b) | (ret & ring_en))
 * ----------------------------------------------------------------------------
-xmux_pa  pmid a         vdd  vdd sg13_lv_pmos w=6.00u l=0.13u ng=2  $ two in series, 2x the inverter pmos
-xmux_pe  pmid ring_en_b vdd  vdd sg13_lv_pmos w=6.00u l=0.13u ng=2
-xmux_pr  dn   ret       pmid vdd sg13_lv_pmos w=6.00u l=0.13u ng=2
-xmux_pf  dn   ring_en   pmid vdd sg13_lv_pmos w=6.00u l=0.13u ng=2
-xmux_na  dn   a         nda  vss sg13_lv_nmos w=3.00u l=0.13u ng=1  $ stack of two, 2x the inverter nmos
-xmux_ne  nda  ring_en_b vss  vss sg13_lv_nmos w=3.00u l=0.13u ng=1
-xmux_nr  dn   ret       ndr  vss sg13_lv_nmos w=3.00u l=0.13u ng=1
-xmux_nf  ndr  ring_en   vss  vss sg13_lv_nmos w=3.00u l=0.13u ng=1
+xmux_pa  pmid a         vdd  vdd sg13_lv_pmos w=20.00u l=0.13u ng=4  $ two in series, drives a 40 um pull-down and xdp
+xmux_pe  pmid ring_en_b vdd  vdd sg13_lv_pmos w=6.00u  l=0.13u ng=2  $ ring only, light load on ret
+xmux_pr  dn   ret       pmid vdd sg13_lv_pmos w=6.00u  l=0.13u ng=2
+xmux_pf  dn   ring_en   pmid vdd sg13_lv_pmos w=20.00u l=0.13u ng=4
+xmux_na  dn   a         nda  vss sg13_lv_nmos w=10.00u l=0.13u ng=2  $ stack of two, half the pmos width
+xmux_ne  nda  ring_en_b vss  vss sg13_lv_nmos w=10.00u l=0.13u ng=2
+xmux_nr  dn   ret       ndr  vss sg13_lv_nmos w=3.00u  l=0.13u ng=1
+xmux_nf  ndr  ring_en   vss  vss sg13_lv_nmos w=3.00u  l=0.13u ng=1
 cw_pmid  pmid vss 2f
 
 * ----------------------------------------------------------------------------
 * dp inverter
 * ----------------------------------------------------------------------------
-xdp_p   dp dn vdd vdd sg13_lv_pmos w=4.00u l=0.13u ng=1   $ drives one 8 um hv pull-down gate
-xdp_n   dp dn vss vss sg13_lv_nmos w=2.00u l=0.13u ng=1
+xdp_p   dp dn vdd vdd sg13_lv_pmos w=16.00u l=0.13u ng=2   $ drives one 40 um hv pull-down gate
+xdp_n   dp dn vss vss sg13_lv_nmos w=8.00u l=0.13u ng=2
 
 .ends in_buf

@@ -7,16 +7,21 @@
 * ----------------------------------------------------------------------------
 * Pull-downs
 * ----------------------------------------------------------------------------
-* Sized by contention at ss, -40 C, 1.08 V gate drive and 3.6 V on the latch:
-* about 320 uA against 43 uA from the minimum latch pmos.
-xpd_a   sa dp vss vss sg13_hv_nmos w=14.00u l=0.45u ng=2
-xpd_b   sb dn vss vss sg13_hv_nmos w=14.00u l=0.45u ng=2
+* Sized for speed at ss, 105 C with 1.08 V of gate drive, where the node
+* edge sets a fifth of the path. Four fingers keep the drain on each node
+* small. Against the latch at ss, -40 C and 3.6 V they hold the ratio of the
+* first cut (14 um against 0.3/1.0).
+xpd_a   sa dp vss vss sg13_hv_nmos w=40.00u l=0.45u ng=4
+xpd_b   sb dn vss vss sg13_hv_nmos w=40.00u l=0.45u ng=4
 
 * ----------------------------------------------------------------------------
 * Latch
 * ----------------------------------------------------------------------------
-xlat_a  sa sb vddio vddio sg13_hv_pmos w=0.30u l=1.00u ng=1   $ minimum holding strength
-xlat_b  sb sa vddio vddio sg13_hv_pmos w=0.30u l=1.00u ng=1
+* A node left part-way down by a short pulse, with its cut device still off,
+* is restored by its latch pmos alone. At 0.3/1.0 that took 4.7 ns at ss,
+* 105 C with the wider pull-downs, so the latch grew with them.
+xlat_a  sa sb vddio vddio sg13_hv_pmos w=1.00u l=1.00u ng=1   $ weakest that restores in time
+xlat_b  sb sa vddio vddio sg13_hv_pmos w=1.00u l=1.00u ng=1
 
 * ----------------------------------------------------------------------------
 * Restore assists, each through its cut device
@@ -26,10 +31,10 @@ xlat_b  sb sa vddio vddio sg13_hv_pmos w=0.30u l=1.00u ng=1
 * alone, and it turns on once the node has been low for the two inverter
 * delays. A node that fell is then restored strongly as soon as the opposite
 * node falls, whether or not the pin transition completed.
-xcut_a  ca hold_a vddio vddio sg13_hv_pmos w=4.00u l=0.40u ng=1
-xas_a   sa sb     ca    vddio sg13_hv_pmos w=4.00u l=0.40u ng=1
-xcut_b  cb hold_b vddio vddio sg13_hv_pmos w=4.00u l=0.40u ng=1
-xas_b   sb sa     cb    vddio sg13_hv_pmos w=4.00u l=0.40u ng=1
+xcut_a  ca hold_a vddio vddio sg13_hv_pmos w=10.00u l=0.40u ng=1   $ restore sets the sb_b arrival
+xas_a   sa sb     ca    vddio sg13_hv_pmos w=10.00u l=0.40u ng=1
+xcut_b  cb hold_b vddio vddio sg13_hv_pmos w=10.00u l=0.40u ng=1
+xas_b   sb sa     cb    vddio sg13_hv_pmos w=10.00u l=0.40u ng=1
 
 xda_p   sa_n sa     vddio vddio sg13_hv_pmos w=0.60u l=0.40u ng=1   $ light load on sa
 xda_n   sa_n sa     vss   vss   sg13_hv_nmos w=0.30u l=0.45u ng=1

@@ -10,8 +10,12 @@
 * ----------------------------------------------------------------------------
 * sb inverter
 * ----------------------------------------------------------------------------
-xsbb_p  sb_b sb vddio vddio sg13_hv_pmos w=5.00u l=0.40u ng=1   $ drives one NOR2 input
-xsbb_n  sb_b sb vss   vss   sg13_hv_nmos w=3.00u l=0.45u ng=1
+* Its trip point must stay below that of the restore detector (xdb in
+* lvl_up). With 10 um over 3 um it tripped first, so a short low pulse turned
+* the output PMOS off without arming sb's restore, and both output devices
+* stayed off for 1.08 ns at ss, 105 C.
+xsbb_p  sb_b sb vddio vddio sg13_hv_pmos w=10.00u l=0.40u ng=2   $ drives one NOR2 input
+xsbb_n  sb_b sb vss   vss   sg13_hv_nmos w=6.00u l=0.45u ng=1    $ trip point as at 5/3
 
 * ----------------------------------------------------------------------------
 * NMOS gate: NAND2 and inverter
@@ -19,24 +23,24 @@ xsbb_n  sb_b sb vss   vss   sg13_hv_nmos w=3.00u l=0.45u ng=1
 * The NAND's pg pmos is wide and the ng pull-up modest, so ng rises well after
 * pg has turned the output PMOS off. With the drawn core's smaller wiring the
 * dead time at the fast cold corner had fallen to 46 ps.
-xnd_pa  nd_out sa    vddio vddio sg13_hv_pmos w=4.00u l=0.40u ng=1
+xnd_pa  nd_out sa    vddio vddio sg13_hv_pmos w=8.00u l=0.40u ng=2    $ turn-off of a rising pin
 xnd_pg  nd_out pg    vddio vddio sg13_hv_pmos w=20.00u l=0.40u ng=2   $ holds nd_out until pg is high
-xnd_na  nd_out sa    nd_mid vss sg13_hv_nmos w=4.00u l=0.45u ng=1   $ stack of two
-xnd_ng  nd_mid pg    vss    vss sg13_hv_nmos w=4.00u l=0.45u ng=1
+xnd_na  nd_out sa    nd_mid vss sg13_hv_nmos w=6.00u l=0.45u ng=1   $ stack of two
+xnd_ng  nd_mid pg    vss    vss sg13_hv_nmos w=6.00u l=0.45u ng=1
 
-xng_p   ng nd_out vddio vddio sg13_hv_pmos w=7.00u  l=0.40u ng=2   $ slow rise, for dead time
-xng_n   ng nd_out vss   vss   sg13_hv_nmos w=5.00u  l=0.45u ng=1
+xng_p   ng nd_out vddio vddio sg13_hv_pmos w=9.00u  l=0.40u ng=2   $ widest that keeps 60 ps dead time at ff, -40 C
+xng_n   ng nd_out vss   vss   sg13_hv_nmos w=8.00u  l=0.45u ng=2   $ fast turn-off, off the critical path at ss
 
 * ----------------------------------------------------------------------------
 * PMOS gate: NOR2 and inverter
 * ----------------------------------------------------------------------------
-xnr_pb  nr_mid sb_b vddio  vddio sg13_hv_pmos w=8.00u l=0.40u ng=2   $ stack of two
-xnr_pn  nr_out ng   nr_mid vddio sg13_hv_pmos w=8.00u l=0.40u ng=2
-xnr_nb  nr_out sb_b vss    vss   sg13_hv_nmos w=4.00u l=0.45u ng=1
-xnr_nn  nr_out ng   vss    vss   sg13_hv_nmos w=4.00u l=0.45u ng=1
+xnr_pb  nr_mid sb_b vddio  vddio sg13_hv_pmos w=14.00u l=0.40u ng=2   $ stack of two, the rising pin's slowest gate
+xnr_pn  nr_out ng   nr_mid vddio sg13_hv_pmos w=14.00u l=0.40u ng=2
+xnr_nb  nr_out sb_b vss    vss   sg13_hv_nmos w=6.00u l=0.45u ng=1
+xnr_nn  nr_out ng   vss    vss   sg13_hv_nmos w=6.00u l=0.45u ng=1
 
-xpg_p   pg nr_out vddio vddio sg13_hv_pmos w=20.00u l=0.40u ng=4   $ fan-out near 4 into 0.32 pF
-xpg_n   pg nr_out vss   vss   sg13_hv_nmos w=10.00u l=0.45u ng=2
+xpg_p   pg nr_out vddio vddio sg13_hv_pmos w=28.00u l=0.40u ng=4   $ fan-out near 3 into 0.32 pF
+xpg_n   pg nr_out vss   vss   sg13_hv_nmos w=14.00u l=0.45u ng=2
 
 * ----------------------------------------------------------------------------
 * PMOS gate held high while vdd is absent
