@@ -284,15 +284,31 @@ foreach {polarity width start} $starts {
     dict set pin_of $polarity $width $pin
 }
 
+# A path so slow or so fast that the sweep does not bracket vddio/2 gets no
+# pulse figures, and its pulse row reads as not measured. The delay figures
+# are still printed, since a planted fault of the output stage is judged on
+# them. The model then runs with transport delays alone.
 set sweep [lmap width $widths {expr {$width in $checks ? [continue] : $width}}]
+set pulses_measured 1
 foreach polarity {high low} shift [list [expr {$path_fall - $path_rise}] [expr {$path_rise - $path_fall}]] {
-    set law($polarity) [pulse_law $sweep \
-        [lmap width $sweep {dict get $response_of $polarity $width}] \
-        [lmap width $sweep {dict get $pin_of $polarity $width}] \
-        $half $shift]
+    if {[catch {pulse_law $sweep \
+            [lmap width $sweep {dict get $response_of $polarity $width}] \
+            [lmap width $sweep {dict get $pin_of $polarity $width}] \
+            $half $shift} result]} {
+        if {![regexp {^threshold: (no width up to|the shortest width)} $result]} {
+            error $result
+        }
+        puts stderr "pulse sweep, $polarity pulses: $result; no pulse figures"
+        set pulses_measured 0
+        set result {0 0 0}
+    }
+    set law($polarity) $result
 }
 lassign $law(high) reject_high deficit_high recovery_high
 lassign $law(low)  reject_low  deficit_low  recovery_low
+if {!$pulses_measured} {
+    lassign {0 0 0 0 0 0} reject_high deficit_high recovery_high reject_low deficit_low recovery_low
+}
 
 set lines {}
 foreach {name value} [list \
@@ -350,7 +366,13 @@ foreach {name value} [list \
         tpd_rise         $model_rise \
         tpd_fall         $model_fall \
         error_rise_pct   [expr {($model_rise - $path_rise) / $path_rise * 100.0}] \
-        error_fall_pct   [expr {($model_fall - $path_fall) / $path_fall * 100.0}] \
+        error_fall_pct   [expr {($model_fall - $path_fall) / $path_fall * 100.0}]] {
+    puts [format "%s = %.5g" $name $value]
+}
+if {!$pulses_measured} {
+    exit 0
+}
+foreach {name value} [list \
         reject_high_ns   $reject_high \
         reject_low_ns    $reject_low \
         deficit_high_ns  $deficit_high \

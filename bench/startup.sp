@@ -90,9 +90,10 @@ xesdn8  vddio8  pad8  0 diodevss_2kv
 * With the default tolerances runs stopped on a timestep too small in a pad
 * diode at fs, -40 C. The tolerances are 0.1 nA and 0.1 mV, and every node
 * has 1 Tohm to ground, which carries 3.6 pA at most. Each time point may
-* take 100 Newton iterations (ngspice's itl4, 10 by default), as in the
-* brown-out benches.
-.option abstol=1e-10 vntol=1e-4 rshunt=1e12 itl4=100
+* take 500 Newton iterations (ngspice's itl4, 10 by default). With 100, the
+* planted fault nor_series_missing stopped in a pad diode inside the 10 us
+* vddio ramp at tt and ss_cold.
+.option abstol=1e-10 vntol=1e-4 rshunt=1e12 itl4=500
 
 * The step is capped at 100 ns. With a cap of 1 us, events inside the slow
 * ramps arrived within one long step and the run stopped on a timestep too

@@ -19,7 +19,10 @@ The figures below come from `signoff sim signoff/gpio_out.toml BENCH
 signoff/ls_core.toml core_delay --corner tt --samples 0`. The dcd bench was
 run once for each bit time with `--at bit_ns=N`. The core ls_core is the
 extraction of its drawn layout, and in_buf, out_stage, ret_stage and the
-counter's cells are their schematics, as in the sign-off run.
+counter's cells are their schematics, as in the sign-off run. The
+comparison was made on the circuit before the resize for the stretch delay
+("gpio_out stretch delay"), with the sizes of the first drawn core, so that
+only the step changed between the two runs.
 
 1. Step of each bench
 =====================

@@ -320,3 +320,60 @@ loss of 10 us and 100 us at six corners gave at most one `sb` crossing and
 at most 2.7 uA of shoot-through; and the pin stayed at 0 V with its input
 low through the vdd ramps. It did not run mismatch, the extracted layout,
 vdd losses slower than 100 us, a loss of vddio or vddio ramps with vdd up.
+
+7. Review of the drawn core, the model and the logic
+====================================================
+
+The landing with the drawn core, the timed model, the logic flow and the
+datasheet was read by one reviewer with the specification, the plan and the
+project, and its benches were run outside the project on the extracted core
+at the eight crossing corners. Delay, edges, dead time, PRBS7 at 400 Mb/s,
+runt pulses, `ring_en` bursts and vddio ramps without vdd held there. Seven
+findings remained, numbered after the table above. Findings 35, 37 and 38
+are acted on in this version. Findings 34, 36, 39 and 40 are planned next,
+and their items stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 25 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Action
+     - Covered by
+   * - 34
+     - serious
+     - The vdd detector is ratioed and has no hysteresis. With vdd held still inside its trip band under a standing vddio, a pin drew a steady 135 to 153 uA from vddio at sf, -40 C, 3.6 V, 163 uA at ff, -40 C and 129 uA at ff, 105 C. On slow vdd ramps the inner nodes chatter (finding 31).
+     - Not changed yet. A regenerated, hysteretic `vdd_low` that releases the forcing devices and the NOR together is the next change of the core, with its own review before it is drawn.
+     - Not covered by a bench yet. Listed in signoff/pending as vdd_detector_hysteresis, beside ramp_chatter.
+   * - 35
+     - serious
+     - The timed model delayed the pin inertially by the whole path delay, so it dropped every pulse shorter than 1.06 ns at tt and 1.65 ns at ss_hot, while the transistors passed a 0.8 ns pulse to 2.98 V at tt. Its comment claimed the opposite.
+     - The pin follows its input through transport delays. A pulse shorter than the rejection width of its level is dropped, and a pulse a little longer loses a deficit that falls linearly to zero over a recovery width. The model bench fits the three figures at each corner from a sweep of pulses on the transistor path, leaving out the check widths of 0.7 and 1.0 ns. The model's comments say where it departs from the transistors.
+     - Model bench at every corner: rejection widths, pin widths of model and transistors for 0.7 and 1.0 ns pulses of both levels, and the project row model_pin_width_error (+-15 % at 1.0 ns). The logic bench drives pulses just above and below the rejection width of each level.
+   * - 36
+     - serious
+     - The production-test code band (959 to 2258) spans the five sign-off corners, not the tester's one condition. An output PMOS with 7 of its 15 fingers misses 2.0 ns at ss_hot, yet moves the code at tt only from 1516 to 1472, inside the band. ret_stage's rising delay is a large share of the ring period and hides the path.
+     - Not changed yet. The band is to be set at 25 C, 1.2 V and 3.3 V over the process corners with mismatch, and ret_stage's share of the period cut.
+     - Not covered yet. Listed in signoff/pending as test_band.
+   * - 37
+     - moderate
+     - No circuit fault that moves a figure of the model was caught. weak_pullup gave a model tpd_rise of 1.981 ns at ss_hot, inside 2.0 ns.
+     - A second slip is planted, pullup_width_per_finger: the output PMOS typed with the width of one finger where SPICE wants the total. weak_pullup stays as a listed miss.
+     - Faults check in CI. pullup_width_per_finger must fail model_tpd_rise at a corner. The model bench's block decks stopped on a timestep too small at ss_hot under that fault until their step was capped (failure note "The model bench stopped under a weak output PMOS").
+   * - 38
+     - moderate
+     - CI cost 185 CPU minutes, 97 of them in the dcd bench, because `tran 2p` capped its step at 2 ps over 16 bits. A 2-core machine would need about 95 of CI's 120 minutes.
+     - Each bench's step cap follows the accuracy its figures need ("gpio_out bench steps and CI time"). Every changed figure moved by less than 1 % of its margin at tt. No row, corner, sample or fault was dropped.
+     - The table of figures before and after in "gpio_out bench steps and CI time", sections 3 and 4, and the wall and CPU time of a whole `.ci/run` in its section 6.
+   * - 39
+     - moderate
+     - The shifter's pull-down drains undershoot to -0.50 V on every edge, with only three 1 um substrate ties under the vss rail and no guard ring between them and the vddio n-well. xdb_s, xfix_c and xfix_pg are missing from the floorplan, so db_s runs the length of the block.
+     - Not changed yet. A p+ guard ring around the pull-downs, or the undershoot removed at its cause, and a floorplan place for every device.
+     - Not covered yet. Listed in signoff/pending as core_guard_ring.
+   * - 40
+     - moderate
+     - gpio_out has no output enable, yet quad-SPI data pins and general-purpose pins are bidirectional.
+     - Planned after the specification, with slew-rate control.
+     - To be planned at the next review.
