@@ -270,45 +270,44 @@ cwng6   ng6 0 30f
 @load6
 }] $stop]
 
-# peak or trough and pin width of every pulse, in V and ns
-foreach {polarity width start} $starts {
-    set from [expr {$start * 1e-9}]
-    set to   [expr {($start + $spacing) * 1e-9}]
-    if {$polarity eq "high"} {
-        set response [measure::extreme $wave pad6 max $from $to]
-    } else {
-        set response [expr {$vddio - [measure::extreme $wave pad6 min $from $to]}]
-    }
-    set pin [expr {[measure::pulse_width $wave pad6 $half $polarity $from $to] * 1e9}]
-    dict set response_of $polarity $width $response
-    dict set pin_of $polarity $width $pin
-}
-
-# A path so slow or so fast that the sweep does not bracket vddio/2 gets no
-# pulse figures, and its pulse row reads as not measured. The delay figures
-# are still printed, since a planted fault of the output stage is judged on
-# them. The model then runs with transport delays alone.
+# Peak or trough and pin width of every pulse, in V and ns, and the law of
+# each polarity. A path so slow or so fast that the sweep does not bracket
+# vddio/2, or whose pin does not return within a pulse's slot, gets no pulse
+# figures, and its pulse row reads as not measured. The delay figures are
+# still printed, since a planted fault of the output stage is judged on
+# them, and the model then runs with transport delays alone.
 set sweep [lmap width $widths {expr {$width in $checks ? [continue] : $width}}]
 set pulses_measured 1
-foreach polarity {high low} shift [list [expr {$path_fall - $path_rise}] [expr {$path_rise - $path_fall}]] {
-    if {[catch {pulse_law $sweep \
+if {[catch {
+    foreach {polarity width start} $starts {
+        set from [expr {$start * 1e-9}]
+        set to   [expr {($start + $spacing) * 1e-9}]
+        if {$polarity eq "high"} {
+            set response [measure::extreme $wave pad6 max $from $to]
+        } else {
+            set response [expr {$vddio - [measure::extreme $wave pad6 min $from $to]}]
+        }
+        set pin [expr {[measure::pulse_width $wave pad6 $half $polarity $from $to] * 1e9}]
+        dict set response_of $polarity $width $response
+        dict set pin_of $polarity $width $pin
+    }
+    foreach polarity {high low} shift [list [expr {$path_fall - $path_rise}] [expr {$path_rise - $path_fall}]] {
+        set law($polarity) [pulse_law $sweep \
             [lmap width $sweep {dict get $response_of $polarity $width}] \
             [lmap width $sweep {dict get $pin_of $polarity $width}] \
-            $half $shift} result]} {
-        if {![regexp {^threshold: (no width up to|the shortest width)} $result]} {
-            error $result
-        }
-        puts stderr "pulse sweep, $polarity pulses: $result; no pulse figures"
-        set pulses_measured 0
-        set result {0 0 0}
+            $half $shift]
     }
-    set law($polarity) $result
+} result]} {
+    if {![regexp {does not return through|^threshold: (no width up to|the shortest width)} $result]} {
+        error $result
+    }
+    puts stderr "pulse sweep: $result; no pulse figures"
+    set pulses_measured 0
+    set law(high) {0 0 0}
+    set law(low)  {0 0 0}
 }
 lassign $law(high) reject_high deficit_high recovery_high
 lassign $law(low)  reject_low  deficit_low  recovery_low
-if {!$pulses_measured} {
-    lassign {0 0 0 0 0 0} reject_high deficit_high recovery_high reject_low deficit_low recovery_low
-}
 
 set lines {}
 foreach {name value} [list \

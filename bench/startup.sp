@@ -90,17 +90,22 @@ xesdn8  vddio8  pad8  0 diodevss_2kv
 * With the default tolerances runs stopped on a timestep too small in a pad
 * diode at fs, -40 C. The tolerances are 0.1 nA and 0.1 mV, and every node
 * has 1 Tohm to ground, which carries 3.6 pA at most. Each time point may
-* take 500 Newton iterations (ngspice's itl4, 10 by default). With 100, the
-* planted fault nor_series_missing stopped in a pad diode inside the 10 us
-* vddio ramp at tt and ss_cold.
+* take 500 Newton iterations (ngspice's itl4, 10 by default).
 .option abstol=1e-10 vntol=1e-4 rshunt=1e12 itl4=500
 
-* The step is capped at 100 ns. With a cap of 1 us, events inside the slow
+* The step is capped at 80 ns. With a cap of 1 us, events inside the slow
 * ramps arrived within one long step and the run stopped on a timestep too
 * small. Caps of 250 and 500 ns stopped the same way at fs, 1.32 V, -40 C and
-* 3.6 V, inside the 10 us vddio ramp.
+* 3.6 V, inside the 10 us vddio ramp. With 100 ns and 100 iterations a point,
+* the planted fault nor_series_missing stopped in a pad diode inside that
+* ramp at tt and ss_cold.
+*
+* Times are written with 16 digits. At the end of the 1 ms ramp ngspice
+* takes steps far below a picosecond, which print as one time with the
+* default digits and stop the waveform reader.
 .control
-tran 1u 1200u 0 100n uic
+set numdgt=15
+tran 1u 1200u 0 80n uic
 
 * vddio current of a pin left without vdd
 meas tran iq_vdd_off find i(vvddio7) at=1199u
