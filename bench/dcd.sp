@@ -10,6 +10,7 @@
 .csparam vddio_level={vddio}
 .csparam bit_level={bit_ns}
 .csparam t_stop={(2 + 16*bit_ns) * 1n}
+.csparam t_max={bit_ns * 10p}
 
 * ----------------------------------------------------------------------------
 * Supplies and source
@@ -31,10 +32,11 @@ xesd_n  vddio pad 0 diodevss_2kv
 xhdr    ring_en vdd vcount 0 count_header
 xring   half ret 0 0 vcount 0 sg13g2_dfrbpq_1
 
-* The step is capped at 20 ps, since the pin's mid-level crossings are
-* interpolated linearly between time points.
+* The step is capped at a hundredth of a bit (20 ps at 500 Mb/s, 50 ps at
+* 200 Mb/s), since the pin's mid-level crossings are interpolated linearly
+* between time points and the figure is a fraction of the bit.
 .control
-tran 20p $&t_stop 0 20p
+tran $&t_max $&t_stop 0 $&t_max
 set wr_singlescale
 set wr_vecnames
 wrdata dcd.dat a pad

@@ -532,7 +532,77 @@ ff_hot. The delay, dcd (every bit time), static, power and model benches
 also ran once at each of the other corners with the new settings, and none
 stopped.
 
-5. Not run
+5. Changes on the resized core
+==============================
+
+Two benches changed again after the core was resized for the stretch delay,
+and the sign-off run before the change is the reference.
+
+The planted fault nor_series_missing stopped the startup bench on a
+timestep too small in a pad diode, inside the 10 us vddio ramp, at tt and
+ss_cold, so its row gave no figure there. The startup bench now allows 500
+Newton iterations a time point and caps the step at 80 ns. With that cap
+ngspice took steps far below a picosecond at the end of the 1 ms ramp,
+which printed as one time with the default six digits, so the times are now
+written with 16. The fault then ran at all five corners (153.98, 117.97,
+92.36, 237.36 and 186.51 uA of vddio current without vdd at tt, ss_cold,
+ss_hot, ff_cold and ff_hot). The nominal figures at the five corners are
+the same as the reference's to the digits printed, except the highest pin
+at ff_hot, 61.2152 mV before and 61.216 mV after. One run at tt now takes
+155 s of CPU time.
+
+The dcd bench caps its step at a hundredth of a bit instead of 20 ps. The
+table below gives the figures at tt before and after, from `signoff sim
+signoff/gpio_out.toml dcd --corner tt --samples 0 --at bit_ns=N`. One run at
+200 Mb/s took 21.1 s of ngspice CPU time before and 14.3 s after, with two
+runs sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit (ns)
+     - Cap (ps)
+     - Before (%)
+     - After (%)
+     - Margin (%)
+     - Move (% of margin)
+   * - 2
+     - 20
+     - 3.08971
+     - 3.0897
+     - 6.910
+     - 0.00
+   * - 2.5
+     - 25
+     - 2.43811
+     - 2.4425
+     - 7.562
+     - 0.06
+   * - 4
+     - 40
+     - 1.50876
+     - 1.5201
+     - 8.491
+     - 0.13
+   * - 5
+     - 50
+     - 1.20598
+     - 1.2145
+     - 8.794
+     - 0.10
+   * - 10
+     - 100
+     - 0.603354
+     - 0.60806
+     - 9.397
+     - 0.05
+
+6. Whole CI run
+===============
+
+WHOLE_CI_PLACEHOLDER
+
+7. Not run
 ==========
 
 The mismatch samples, the faults other than weak_pullup (at ss_hot only)
