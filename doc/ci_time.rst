@@ -525,7 +525,7 @@ line.
      - 0.52
 
 With the weak_pullup patch applied, the model bench at ss_hot still gives
-1.981 ns for the model's tpd_rise and 2.016 ns for the path, as listed in
+1.981 ns for the model's tpd_rise and 2.016 ns for the path, as then listed in
 signoff/pending. The glitch bench ran at the other four corners with no
 error and no stop. Its settling time is 3.488 ns at ss_hot and 3.456 ns at
 ff_hot. The delay, dcd (every bit time), static, power and model benches
@@ -600,12 +600,20 @@ runs sharing the machine.
 6. Whole CI run
 ===============
 
-WHOLE_CI_PLACEHOLDER
+`.ci/run` was run once on a clean clone of the final version, with an empty
+HOME, under `/usr/bin/time -v`. It exited 0 after 19 min 33 s of wall time
+and 5487 s of user and 65 s of system CPU time, 92.5 CPU minutes in all,
+against 185 CPU minutes before the steps were changed. The aim of 90 CPU
+minutes is missed by 2.5 minutes. The resized core made the start-up bench
+slower, and its 80 ns cap and 500 iterations a point (section 5) cost about
+35 s a run more, over ten runs with the fault nor_series_missing. On a
+2-core machine the same work needs about 46 minutes of wall time at best,
+inside CI's 120 minutes.
 
 7. Not run
 ==========
 
-The mismatch samples, the faults other than weak_pullup (at ss_hot only)
-and the whole `.ci/run` were not run with the new settings. Before and after
-figures were compared at tt and at the corners given in section 4. No run
-with the new settings stopped on a timestep too small.
+Figures before and after a change of step were compared at tt and at the
+corners given in sections 4 and 5, not on the mismatch samples. The whole
+`.ci/run` of section 6 ran the samples and the faults with the new steps,
+and none of its runs stopped.

@@ -10,7 +10,11 @@ brown-out benches (vdd ramping up or lost under a standing vddio). Every
 figure below comes from `make crossings`, which runs `signoff sim
 records/crossings.toml BENCH` for each of those benches. The core is the
 extraction of its drawn layout (build/layout/ls_core.gds), and in_buf,
-out_stage and ret_stage are their schematics, as in the sign-off run.
+out_stage and ret_stage are their schematics, as in the sign-off run. The
+figures are those of the core resized for the stretch delay ("gpio_out
+stretch delay"), run with the bench steps of "gpio_out bench steps and CI
+time" and the start-up bench's earlier 100 ns step cap. `make crossings`
+took 6 min 26 s of wall time and 47 CPU minutes on 8 cores.
 
 1. Corners
 ==========
@@ -80,10 +84,11 @@ other.
 2. Results
 ==========
 
-Every row is met at every crossing corner. The longest delay is 1.585 ns
-rising at ss_hot_hv, the shortest dead time 67 ps falling at fs_cold, the
-longest undriven time 634 ps at ss_hot_hv and the highest pin with its input
-low 62 mV, on the start-up bench at ff_hot_lv.
+Every row is met at every crossing corner. The longest delay is 1.335 ns
+falling at ss_hot_hv, so the stretch target of 1.5 ns holds there too. The
+shortest dead time is 63 ps falling at fs_cold, the longest undriven time
+717 ps at ss_hot_hv, the longest settling 3.97 ns at ss_hot_hv, and the
+highest pin with its input low 69 mV, on the start-up bench at ff_hot_lv.
 
 The delay bench gives the figures below. The specification's limits are 2.0
 ns on tpd, 1.0 ns on each edge and at least 40 ps of dead time. The assist
@@ -102,69 +107,69 @@ own pull-down is on.
      - Dead fall (ps)
      - Assist overlap (ps)
    * - tt
-     - 1.079
-     - 1.069
-     - 0.317
-     - 0.319
-     - 159
-     - 90
-     - 183
+     - 0.888
+     - 0.944
+     - 0.315
+     - 0.314
+     - 169
+     - 83
+     - 88
    * - sf_cold_hv
-     - 1.100
-     - 1.071
-     - 0.238
-     - 0.289
-     - 108
-     - 73
-     - 104
+     - 0.870
+     - 0.943
+     - 0.236
+     - 0.286
+     - 119
+     - 68
+     - 55
    * - ss_cold_hv
-     - 1.348
-     - 1.297
-     - 0.340
-     - 0.318
-     - 143
-     - 75
-     - 201
+     - 1.080
+     - 1.134
+     - 0.339
+     - 0.313
+     - 162
+     - 71
+     - 98
    * - ss_hot_hv
-     - 1.585
-     - 1.541
-     - 0.426
-     - 0.401
-     - 187
-     - 114
-     - 235
-   * - fs_cold
-     - 0.894
-     - 0.878
-     - 0.295
-     - 0.267
-     - 138
-     - 67
+     - 1.261
+     - 1.335
+     - 0.423
+     - 0.393
      - 197
+     - 103
+     - 111
+   * - fs_cold
+     - 0.747
+     - 0.780
+     - 0.294
+     - 0.262
+     - 147
+     - 63
+     - 92
    * - ff_hot_lv
-     - 1.193
-     - 1.179
-     - 0.334
-     - 0.356
-     - 174
-     - 114
-     - 175
+     - 0.972
+     - 1.038
+     - 0.331
+     - 0.351
+     - 179
+     - 104
+     - 86
    * - ss_cold_fast_rc
-     - 1.420
-     - 1.358
-     - 0.380
-     - 0.344
-     - 189
-     - 94
-     - 235
+     - 1.158
+     - 1.194
+     - 0.379
+     - 0.338
+     - 207
+     - 89
+     - 112
    * - ff_hot_slow_rc
-     - 0.945
-     - 0.955
-     - 0.283
-     - 0.317
-     - 142
-     - 97
-     - 143
+     - 0.776
+     - 0.847
+     - 0.279
+     - 0.312
+     - 144
+     - 88
+     - 68
 
 The glitch bench drives pulses of 0.1 to 1.5 ns of both polarities from both
 base states. The project's rows allow no pin error, at most 1000 ps with
@@ -181,44 +186,44 @@ is summed over every pulse of the run.
      - Assist overlap (ps)
    * - tt
      - 0
-     - 409
-     - 2.49
-     - 6838
+     - 491
+     - 3.23
+     - 6745
    * - sf_cold_hv
      - 0
-     - 135
-     - 2.67
-     - 5962
+     - 448
+     - 2.63
+     - 4666
    * - ss_cold_hv
      - 0
-     - 289
-     - 2.70
-     - 7982
+     - 487
+     - 2.62
+     - 6207
    * - ss_hot_hv
      - 0
-     - 634
-     - 3.95
-     - 13530
+     - 717
+     - 3.97
+     - 10444
    * - fs_cold
      - 0
-     - 374
-     - 2.12
-     - 6177
+     - 344
+     - 2.85
+     - 5594
    * - ff_hot_lv
      - 0
-     - 548
-     - 3.06
-     - 9716
+     - 507
+     - 3.54
+     - 9250
    * - ss_cold_fast_rc
      - 0
-     - 593
-     - 2.81
-     - 10359
+     - 534
+     - 2.88
+     - 7592
    * - ff_hot_slow_rc
      - 0
-     - 422
-     - 3.45
-     - 8936
+     - 428
+     - 2.13
+     - 4795
 
 The start-up bench runs eight supply orders, and the two brown-out benches a
 10 us vdd ramp and a 10 us vdd loss under a standing vddio, each with the
@@ -241,11 +246,11 @@ too.
    * - tt
      - 0
      - 37
-     - 0.6
+     - 0.7
      - 0
      - 24
      - 0
-     - 37
+     - 38
    * - sf_cold_hv
      - 0
      - 38
@@ -261,13 +266,13 @@ too.
      - 0
      - 29
      - 0
-     - 41
+     - 42
    * - ss_hot_hv
      - 0
      - 41
-     - 2.5
+     - 2.7
      - 0
-     - 26
+     - 25
      - 0
      - 41
    * - fs_cold
@@ -275,17 +280,17 @@ too.
      - 38
      - 0.7
      - 0
-     - 26
+     - 27
      - 0
-     - 37
+     - 38
    * - ff_hot_lv
      - 0
-     - 62
-     - 9.2
+     - 69
+     - 11.1
      - 0
-     - 21
+     - 20
      - 0
-     - 33
+     - 34
    * - ss_cold_fast_rc
      - 0
      - 41
@@ -293,15 +298,15 @@ too.
      - 0
      - 29
      - 0
-     - 40
+     - 41
    * - ff_hot_slow_rc
      - 0
-     - 56
-     - 11.0
+     - 61
+     - 13.4
      - 0
-     - 21
+     - 20
      - 0
-     - 34
+     - 35
 
 3. Cases that broke and were mended
 ===================================
@@ -331,4 +336,4 @@ above are those of the mended design.
      - A 2 ns step cap and 100 Newton iterations per time point, with the vdd ramp and the vdd loss in separate decks. A 10 ns or 5 ns cap still stopped at one corner or another.
    * - The start-up run stopped on a timestep too small at fs_cold.
      - A pad diode at -40 C with the default tolerances.
-     - Tolerances of 0.1 nA and 0.1 mV, a 100 ns step cap and 100 Newton iterations per time point.
+     - Tolerances of 0.1 nA and 0.1 mV, a 100 ns step cap and 100 Newton iterations per time point. The cap is now 80 ns with 500 iterations, for a planted fault ("gpio_out bench steps and CI time", section 5).

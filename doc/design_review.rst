@@ -56,7 +56,7 @@ table says so and the item stands in signoff/pending.
      - moderate
      - A planted fault that merges gates moves the falling delay by 9 to 13 %, inside the 15 % model row.
      - The circuit fault that must move a figure of the model is an output PMOS with half its fingers, caught by project rows on the model's own delays.
-     - Rows model_tpd_rise and model_tpd_fall at every corner. The planted fault weak_pullup (7 of the 15 fingers) is not caught, because the model sums its blocks about 2 % short of the path and gives 1.98 ns at ss_hot, and it stands as a listed miss in signoff/pending.
+     - Rows model_tpd_rise and model_tpd_fall at every corner. The planted fault weak_pullup (7 of the 15 fingers) is not caught, because its path stays inside 2.0 ns (1.708 ns at ss_hot after the resize for the stretch delay, model 1.683 ns), and it stands as a listed miss in signoff/pending. The fault pullup_width_per_finger is caught by model_tpd_rise (finding 37).
    * - 8
      - moderate
      - The port table called `ret` the pin level. A model built from it has no inversion in its ring, which never oscillates.
@@ -119,7 +119,7 @@ corners. Five findings remained, numbered after the table above.
      - moderate
      - The planted fault bbm_feedback_early moves dead_rise at ff_cold from 128 to 63 ps, inside the limit, so no row sees it.
      - A second planted fault, bbm_feedback_from_sb_b, feeds the NAND from `sb_b` instead of `pg`. The slip named in the review, the NOR fed from `sa`, gave 140 ps and could not be caught (failure note "Planted fault bbm_feedback_early is not caught").
-     - faults check in CI, where dead_time_fall at ff_cold must fail under bbm_feedback_from_sb_b (it gave -39 ps on the extracted core). bbm_feedback_early stays a listed miss, at 63 ps against 107 ps.
+     - faults check in CI, where dead_time_fall at ff_cold must fail under bbm_feedback_from_sb_b (it gave -39 ps on the extracted core). bbm_feedback_early stays a listed miss, at 94 ps against 114 ps on the resized core.
 
 The review also noted that `ret` was loaded by the counter's first flop only
 in the power bench, and now every bench in which `ret` toggles (delay,
@@ -361,7 +361,7 @@ and their items stand in signoff/pending.
      - moderate
      - No circuit fault that moves a figure of the model was caught. weak_pullup gave a model tpd_rise of 1.981 ns at ss_hot, inside 2.0 ns.
      - A second slip is planted, pullup_width_per_finger: the output PMOS typed with the width of one finger where SPICE wants the total. weak_pullup stays as a listed miss.
-     - Faults check in CI. pullup_width_per_finger must fail model_tpd_rise at a corner. The model bench's block decks stopped on a timestep too small at ss_hot under that fault until their step was capped (failure note "The model bench stopped under a weak output PMOS").
+     - Faults check in CI. pullup_width_per_finger fails model_tpd_rise at every corner (3.52 ns at tt to 5.41 ns at ss_hot in the sign-off run). The model bench's block decks stopped on a timestep too small at ss_hot under that fault until their step was capped (failure note "The model bench stopped under a weak output PMOS").
    * - 38
      - moderate
      - CI cost 185 CPU minutes, 97 of them in the dcd bench, because `tran 2p` capped its step at 2 ps over 16 bits. A 2-core machine would need about 95 of CI's 120 minutes.

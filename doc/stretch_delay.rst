@@ -203,5 +203,5 @@ and tpd_fall at ss_hot in ns.
 
 The results of the whole circuit with these sizes, at every corner and with
 mismatch, are in the datasheet, section 4, from the sign-off run. The cost
-is in power and area: 3.48 mW at tt against 3.21 mW before (limit 7 mW),
+is in power and area: 3.47 mW at tt against 3.21 mW before (limit 7 mW),
 and a core of 1946 um2 against 1719 um2.

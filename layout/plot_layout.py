@@ -14,7 +14,7 @@ LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
 # Implant, oxide and marker layers hide the devices, so only these are shown
 SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (31, 0), (49, 0), (50, 0)}
 
-WIDTH = 1600
+WIDTH = 1100
 
 
 def main(argv):

@@ -19,3 +19,8 @@ planted fault is the mirror slip on the NAND, fed from `sb_b` instead of
 `pg`. There `ng` rises as soon as `sa` is restored, without waiting for
 `pg`, and the same run gave a dead_fall of -61 ps, which the dead_time_fall
 row catches.
+
+On the core resized for the stretch delay the sign-off run gives 114 ps
+without the fault and 94 ps with it at ff_cold. On a rising pin the NOR now
+waits for `sb_b` more than for `ng`, so a copy of `ng` that switches early
+moves the dead time even less than before.

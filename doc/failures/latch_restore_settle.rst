@@ -12,6 +12,6 @@ threshold of vddio.
 
 The latch pmos grew to 1.0/1.0, which keeps its ratio to the pull-downs near
 that of the first cut. A 0.6/0.6 latch gave 4.13 ns and 1.0/1.0 gave
-3.80 ns. With the final sizes the glitch bench gives 4.11 ns at ss_hot. The
+3.80 ns. With the final sizes the sign-off run gives 3.37 ns at ss_hot. The
 worst case depends on where the pulse width lands, and the bench samples
 fixed widths, so the margin to 5 ns is smaller than the figure suggests.

@@ -72,75 +72,94 @@ rises.
 
 Every figure below comes from one run of `.ci/run` on a clean clone of this
 version (`signoff run signoff/gpio_out.toml`). The core ls_core is simulated
-from the extraction of its drawn layout (102.5 fF of wiring, 1719 um2), and
-in_buf, out_stage, ret_stage and the counter's cells from their schematics,
-with estimated wire loads between the blocks. Limits are the
-specification's, and rows marked with an asterisk are stated by the
+from the extraction of its drawn layout (126.6 fF of wiring capacitance,
+1946 um2), and in_buf, out_stage, ret_stage and the counter's cells from
+their schematics, with estimated wire loads between the blocks. Limits are
+the specification's, and rows marked with an asterisk are stated by the
 specification at one corner only and printed at the others for information.
-The glitch, power-up, brown-out and forced-state rows are the project's own.
+The glitch, power-up, brown-out and forced-state rows are the project's
+own, and so are the rows on the model's own delays and pin width.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Function, pattern and ring errors | 0 | 0 | 0 | 0 | 0 | 0 |
 | Start-up errors, eight supply sequences | 0 | 0 | 0 | 0 | 0 | 0 |
-| Highest pin with its input low during start-up (mV) | 800 | 37 | 41 | 40 | 34 | 56 |
-| vddio current of a pin without vdd (nA) | 2000 | 0.6 | 0.6 | 2.3 | 0.8 | 11.0 |
+| Highest pin with its input low during start-up (mV) | 800 | 37 | 41 | 40 | 35 | 61 |
+| vddio current of a pin without vdd (nA) | 2000 | 0.7 | 0.6 | 2.5 | 0.9 | 13.4 |
 | Brown-out errors, vdd ramp / vdd loss | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| Propagation delay, pin rising (ns) | 2.0 (1.5 at tt) | 1.079 | 1.420 | 1.686 | 0.745 | 0.945 |
-| Propagation delay, pin falling (ns) | 2.0 (1.5 at tt) | 1.069 | 1.358 | 1.647 | 0.749 | 0.955 |
-| Pin rise time, 20 to 80 % (ns) | 1.0 | 0.317 | 0.380 | 0.479 | 0.217 | 0.283 |
-| Pin fall time, 80 to 20 % (ns) | 1.0 | 0.319 | 0.344 | 0.449 | 0.244 | 0.317 |
-| Dead time before the PMOS turns on (ps) * | 40 min at ff_cold | 159 | 189 | 237 | 107 | 142 |
-| Dead time before the NMOS turns on (ps) * | 40 min at ff_cold | 90 | 94 | 141 | 65 | 97 |
-| Duty-cycle distortion, 200 Mb/s (%) | +-10 | -0.13 | -1.05 | -0.71 | 0.10 | 0.18 |
-| Static current, input low (uA) * | 2.0 at ff_hot | 0.254 | 0.209 | 0.154 | 0.433 | 0.638 |
-| Static current, input high (uA) * | 2.0 at ff_hot | 0.255 | 0.209 | 0.156 | 0.434 | 0.661 |
-| Power, 100 MHz into 2 pF (mW) * | 7.0 at tt | 3.21 | 2.62 | 2.63 | 3.87 | 3.88 |
+| Propagation delay, pin rising (ns) | 2.0 (1.5 at tt) | 0.888 | 1.158 | 1.366 | 0.616 | 0.776 |
+| Propagation delay, pin falling (ns) | 2.0 (1.5 at tt) | 0.944 | 1.194 | 1.436 | 0.670 | 0.847 |
+| Pin rise time, 20 to 80 % (ns) | 1.0 | 0.315 | 0.379 | 0.477 | 0.215 | 0.279 |
+| Pin fall time, 80 to 20 % (ns) | 1.0 | 0.314 | 0.338 | 0.441 | 0.241 | 0.312 |
+| Dead time before the PMOS turns on (ps) * | 40 min at ff_cold | 169 | 207 | 247 | 114 | 144 |
+| Dead time before the NMOS turns on (ps) * | 40 min at ff_cold | 83 | 89 | 127 | 61 | 88 |
+| Duty-cycle distortion, 200 Mb/s (%) | +-10 | 1.21 | 0.88 | 1.31 | 1.12 | 1.38 |
+| Static current, input low (uA) * | 2.0 at ff_hot | 0.256 | 0.209 | 0.157 | 0.437 | 0.766 |
+| Static current, input high (uA) * | 2.0 at ff_hot | 0.258 | 0.211 | 0.161 | 0.438 | 0.783 |
+| Power, 100 MHz into 2 pF (mW) * | 7.0 at tt | 3.47 | 2.83 | 2.84 | 4.18 | 4.21 |
 | Glitch: pin errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| Glitch: longest time with both output devices off (ps) | 1000 | 409 | 593 | 783 | 287 | 422 |
-| Glitch: time to settle under 10 uA (ns) | 5 | 2.49 | 2.81 | 3.50 | 1.71 | 3.45 |
-| Stretch: duty-cycle distortion, 400 Mb/s (%) | +-10 | -0.03 | -1.71 | -0.90 | 0.26 | 0.53 |
-| Timed model delay, pin rising (ns), model | 2.0 | 1.058 | 1.381 | 1.651 | 0.734 | 0.934 |
-| Timed model delay, pin falling (ns), model | 2.0 | 1.030 | 1.291 | 1.584 | 0.729 | 0.933 |
-| Model against transistors, rising (%) | +-15 | -1.98 | -2.72 | -2.08 | -1.53 | -1.20 |
-| Model against transistors, falling (%) | +-15 | -3.62 | -4.95 | -3.85 | -2.68 | -2.31 |
+| Glitch: longest time with both output devices off (ps) | 1000 | 491 | 534 | 778 | 306 | 428 |
+| Glitch: time to settle under 10 uA (ns) | 5 | 3.23 | 2.88 | 3.37 | 2.35 | 2.13 |
+| Stretch: propagation delay, pin rising (ns) | 1.5 | 0.888 | 1.158 | 1.366 | 0.616 | 0.776 |
+| Stretch: propagation delay, pin falling (ns) | 1.5 | 0.944 | 1.194 | 1.436 | 0.670 | 0.847 |
+| Stretch: duty-cycle distortion, 400 Mb/s (%) | +-10 | 2.44 | 1.78 | 2.67 | 2.25 | 2.77 |
+| Timed model delay, pin rising (ns), model | 2.0 | 0.872 | 1.130 | 1.341 | 0.608 | 0.767 |
+| Timed model delay, pin falling (ns), model | 2.0 | 0.910 | 1.130 | 1.378 | 0.652 | 0.827 |
+| Model against transistors, rising (%) | +-15 | -1.79 | -2.45 | -1.82 | -1.37 | -1.11 |
+| Model against transistors, falling (%) | +-15 | -3.65 | -5.33 | -4.02 | -2.67 | -2.31 |
+| Model pin width for a 1.0 ns pulse against transistors (%), model | +-15 | -1.90 | -4.59 | -2.21 | 1.24 | 1.74 |
+
+The stretch target of 1.5 ns at every corner is met, on both edges, with
+1.366 ns rising and 1.436 ns falling at ss_hot. The shifter's pull-downs,
+the input buffer and the pre-driver were widened for it, with the dead time
+at ff_cold, power, edges, duty-cycle distortion, glitch, static, start-up
+and brown-out rows all held. Power at 100 MHz rose from 3.21 mW to 3.47 mW
+at tt. The steps are recorded in doc/stretch_delay.rst.
 
 The logic bench around the timed model and the counter (Icarus) gave 0
-failures in 275 checks and the reset test 0 unknown outputs. The counter
+failures in 283 checks, and the reset test 0 unknown outputs. The counter
 with its isolation gates went through the stock OpenROAD flow with a worst
 setup slack of 0.156 ns at the slow corner, a worst hold slack of 0.069 ns
 at the fast corner and no violation after routing. Once, outside CI, the
 counter ran as the kit's cells behind count_header at ss_cold and ff_hot
-with a 2.2 ns ring (`make counter_cells`), and returned code 73 at both, as
-its Icarus twin did. The datasheet, doc/datasheet.md, gives these results
-with its plots, the block delays of the model and the production-test codes.
+with a 2.2 ns ring (`make counter_cells`, before the resize), and returned
+code 73 at both, as its Icarus twin did. The datasheet, doc/datasheet.md,
+gives these results with its plots, the block delays and pulse figures of
+the model and the production-test codes.
+
+The timed model passes pulses as the transistors do. Its pin follows the
+input through transport delays, a pulse shorter than the rejection width of
+its level is dropped, and a pulse a little longer is shortened along a
+fitted ramp. The model bench takes the rejection widths at each corner from
+a sweep of pulses on the transistor path, 0.39 to 0.85 ns over the corners.
 
 The mismatch rows, each of 20 fixed-seed samples, gave the figures below.
 
 | Row | Limit | Corner | Worst sample |
 |---|---|---|---|
-| Dead time before the PMOS turns on (ps) | 40 min | ff_cold | 104.6 |
-| Dead time before the NMOS turns on (ps) | 40 min | ff_cold | 63.4 |
-| Propagation delay, pin rising (ns) | 2.0 | ss_hot | 1.708 |
-| Propagation delay, pin falling (ns) | 2.0 | ss_hot | 1.664 |
-| Duty-cycle distortion, 200 Mb/s, 3 sigma (%) | +-10 | every corner | -1.82 at ss_cold |
+| Dead time before the PMOS turns on (ps) | 40 min | ff_cold | 111.8 |
+| Dead time before the NMOS turns on (ps) | 40 min | ff_cold | 59.6 |
+| Propagation delay, pin rising (ns) | 2.0, stretch 1.5 | ss_hot | 1.375 |
+| Propagation delay, pin falling (ns) | 2.0, stretch 1.5 | ss_hot | 1.444 |
+| Duty-cycle distortion, 200 Mb/s, 3 sigma (%) | +-10 | every corner | 1.79 at ss_hot |
 
-The stretch target of 1.5 ns at every corner is missed at ss_hot (1.686 ns
-rising, 1.647 ns falling) and met at the other corners. The same run printed
-the ring period `t_ret` of 3.38 ns at tt, 5.13 ns at ss_cold, 5.33 ns at
-ss_hot, 2.27 ns at ff_cold and 2.82 ns at ff_hot, with codes of 48, 32, 30,
-70 and 57 in the bench's 32-cycle window. The crossing corners are recorded
-in doc/crossings.rst, where every row is met.
+The same run printed the ring period `t_ret` of 3.39 ns at tt, 5.22 ns at
+ss_cold, 5.32 ns at ss_hot, 2.27 ns at ff_cold and 2.78 ns at ff_hot, with
+codes of 47, 31, 30, 70 and 58 in the bench's 32-cycle window. The crossing
+corners are recorded in doc/crossings.rst, where every row is met.
 
 Two planted faults are listed misses in signoff/pending: bbm_feedback_early,
-which the dead_time_rise row does not catch (107 ps falls to 63 ps), and
+which the dead_time_rise row does not catch (114 ps falls to 94 ps), and
 weak_pullup, under which the model's own tpd_rise at ss_hot reaches only
-1.981 ns against 2.0 ns while the transistor path gives 2.016 ns. The other
-faults (bbm_feedback_from_sb_b, nor_series_missing, window_off_by_one and
-the layout fault missing_tie) are caught. The last line of the gpio_out run
-was `SIGNOFF OPEN`, and that of ls_core `SIGNOFF PASS`. The CI run took
-32 min 41 s, and its longest single simulation is the func bench at
-ff_cold.
+1.683 ns against 2.0 ns while the transistor path gives 1.708 ns. The
+circuit fault pullup_width_per_finger, the output PMOS typed with the width
+of one finger, moves the model's tpd_rise to 3.5 to 5.4 ns and is caught by
+that row. The other faults (bbm_feedback_from_sb_b, nor_series_missing,
+window_off_by_one and the layout fault missing_tie) are caught too. The
+last line of the gpio_out run was `SIGNOFF OPEN`, and that of ls_core
+`SIGNOFF PASS`. The whole `.ci/run` took 19 min 33 s of wall time and
+92.5 CPU minutes (user and system) on 8 cores. doc/ci_time.rst gives the step of each
+bench and the cost of each.
 
 ## 4 Tools and use
 

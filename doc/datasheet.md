@@ -22,7 +22,7 @@ oscillator, and a SystemVerilog counter reports the ring period as a delay
 code.
 
 The shifter, the pre-driver and the vdd detector form the drawn core
-ls_core, shown below (1719 um2, 102.5 fF of extracted wiring).
+ls_core, shown below (1946 um2, 126.6 fF of extracted wiring capacitance).
 
 ![ls_core layout](ls_core_layout.png)
 
@@ -84,22 +84,23 @@ except on the rows marked P, which are the project's own.
 
 | Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Propagation delay, pin rising (ns) | extracted | 2.0 (1.5 at tt) | 1.079 | 1.420 | 1.686 | 0.745 | 0.945 |
-| Propagation delay, pin falling (ns) | extracted | 2.0 (1.5 at tt) | 1.069 | 1.358 | 1.647 | 0.749 | 0.955 |
-| Pin rise time, 20 to 80 % (ns) | extracted | 1.0 | 0.317 | 0.380 | 0.479 | 0.217 | 0.283 |
-| Pin fall time, 80 to 20 % (ns) | extracted | 1.0 | 0.319 | 0.344 | 0.449 | 0.244 | 0.317 |
-| Dead time before the PMOS turns on (ps) | extracted | 40 min at ff_cold | 159 | 189 | 237 | 107 | 142 |
-| Dead time before the NMOS turns on (ps) | extracted | 40 min at ff_cold | 90 | 94 | 141 | 65 | 97 |
-| Duty-cycle distortion, 200 Mb/s (%) | extracted | +-10 | -0.13 | -1.05 | -0.71 | 0.10 | 0.18 |
-| Duty-cycle distortion, 400 Mb/s (%) | extracted | stretch +-10 | -0.03 | -1.71 | -0.90 | 0.26 | 0.53 |
-| Static current, input low (uA) | extracted | 2.0 at ff_hot | 0.254 | 0.209 | 0.154 | 0.433 | 0.638 |
-| Static current, input high (uA) | extracted | 2.0 at ff_hot | 0.255 | 0.209 | 0.156 | 0.434 | 0.661 |
-| Power, 100 MHz into 2 pF (mW) | extracted | 7.0 at tt | 3.21 | 2.62 | 2.63 | 3.87 | 3.88 |
+| Propagation delay, pin rising (ns) | extracted | 2.0 (1.5 at tt) | 0.888 | 1.158 | 1.366 | 0.616 | 0.776 |
+| Propagation delay, pin falling (ns) | extracted | 2.0 (1.5 at tt) | 0.944 | 1.194 | 1.436 | 0.670 | 0.847 |
+| Pin rise time, 20 to 80 % (ns) | extracted | 1.0 | 0.315 | 0.379 | 0.477 | 0.215 | 0.279 |
+| Pin fall time, 80 to 20 % (ns) | extracted | 1.0 | 0.314 | 0.338 | 0.441 | 0.241 | 0.312 |
+| Dead time before the PMOS turns on (ps) | extracted | 40 min at ff_cold | 169 | 207 | 247 | 114 | 144 |
+| Dead time before the NMOS turns on (ps) | extracted | 40 min at ff_cold | 83 | 89 | 127 | 61 | 88 |
+| Duty-cycle distortion, 200 Mb/s (%) | extracted | +-10 | 1.21 | 0.88 | 1.31 | 1.12 | 1.38 |
+| Duty-cycle distortion, 400 Mb/s (%) | extracted | stretch +-10 | 2.44 | 1.78 | 2.67 | 2.25 | 2.77 |
+| Static current, input low (uA) | extracted | 2.0 at ff_hot | 0.256 | 0.209 | 0.157 | 0.437 | 0.766 |
+| Static current, input high (uA) | extracted | 2.0 at ff_hot | 0.258 | 0.211 | 0.161 | 0.438 | 0.783 |
+| Power, 100 MHz into 2 pF (mW) | extracted | 7.0 at tt | 3.47 | 2.83 | 2.84 | 4.18 | 4.21 |
 | Function, pattern and ring errors | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
-| Model delay, pin rising (ns) | model | P 2.0 | 1.058 | 1.381 | 1.651 | 0.734 | 0.934 |
-| Model delay, pin falling (ns) | model | P 2.0 | 1.030 | 1.291 | 1.584 | 0.729 | 0.933 |
-| Model against transistors, rising (%) | model | +-15 | -1.98 | -2.72 | -2.08 | -1.53 | -1.20 |
-| Model against transistors, falling (%) | model | +-15 | -3.62 | -4.95 | -3.85 | -2.68 | -2.31 |
+| Model delay, pin rising (ns) | model | P 2.0 | 0.872 | 1.130 | 1.341 | 0.608 | 0.767 |
+| Model delay, pin falling (ns) | model | P 2.0 | 0.910 | 1.130 | 1.378 | 0.652 | 0.827 |
+| Model against transistors, rising (%) | model | +-15 | -1.79 | -2.45 | -1.82 | -1.37 | -1.11 |
+| Model against transistors, falling (%) | model | +-15 | -3.65 | -5.33 | -4.02 | -2.67 | -2.31 |
+| Model pin width against transistors, 1.0 ns pulse (%) | model | P +-15 | -1.90 | -4.59 | -2.21 | 1.24 | 1.74 |
 
 The timed model (model/gpio_out_model.sv) delays each pin edge by the sum
 of the in_buf, core turn-on and out_stage delays, and `ret` by the ret_stage
@@ -114,16 +115,16 @@ loaded by its next stage, with the core driven by edges of the in_buf's own
 
 | Block delay (ns) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| in_buf, rising | 0.142 | 0.202 | 0.210 | 0.107 | 0.118 |
-| in_buf, falling | 0.079 | 0.110 | 0.113 | 0.057 | 0.059 |
-| Core turn-off, pin rising | 0.369 | 0.548 | 0.644 | 0.240 | 0.312 |
-| Core turn-on, pin rising | 0.648 | 0.863 | 1.042 | 0.440 | 0.574 |
-| Core turn-off, pin falling | 0.410 | 0.575 | 0.680 | 0.274 | 0.354 |
-| Core turn-on, pin falling | 0.644 | 0.833 | 1.029 | 0.442 | 0.585 |
-| out_stage into 2 pF, rising | 0.268 | 0.317 | 0.399 | 0.186 | 0.242 |
-| out_stage into 2 pF, falling | 0.307 | 0.348 | 0.442 | 0.229 | 0.289 |
-| ret_stage, ret rising | 0.756 | 1.460 | 1.159 | 0.504 | 0.534 |
-| ret_stage, ret falling | 0.080 | 0.086 | 0.117 | 0.051 | 0.081 |
+| in_buf, rising | 0.107 | 0.148 | 0.153 | 0.083 | 0.090 |
+| in_buf, falling | 0.069 | 0.096 | 0.098 | 0.049 | 0.051 |
+| Core turn-off, pin rising | 0.253 | 0.379 | 0.439 | 0.166 | 0.215 |
+| Core turn-on, pin rising | 0.507 | 0.676 | 0.803 | 0.346 | 0.445 |
+| Core turn-off, pin falling | 0.341 | 0.475 | 0.556 | 0.232 | 0.297 |
+| Core turn-on, pin falling | 0.542 | 0.696 | 0.852 | 0.378 | 0.494 |
+| out_stage into 2 pF, rising | 0.258 | 0.306 | 0.385 | 0.179 | 0.232 |
+| out_stage into 2 pF, falling | 0.299 | 0.338 | 0.428 | 0.225 | 0.283 |
+| ret_stage, ret rising | 0.748 | 1.455 | 1.148 | 0.500 | 0.528 |
+| ret_stage, ret falling | 0.080 | 0.086 | 0.118 | 0.050 | 0.081 |
 
 The model bench also drives high pulses from low and low pulses from high,
 0.3 to 1.3 ns wide in 0.1 ns steps, through the transistor path. The
@@ -138,31 +139,31 @@ the worse level counting. Where the transistors drop the pulse, a model that
 drops it too scores 0 and one that passes it is scored in percent of the
 input width.
 
-The table below gives the pulse figures from `signoff sim
-signoff/gpio_out.toml model --corner C --samples 0` run at each corner on
-this version, not from the sign-off run. Transistor widths are from the
-extracted ls_core with the schematics of the other blocks, and model widths
-from the timed model in Icarus. A pin width of 0 means the pin did not reach
-vddio/2.
+The table below gives the pulse figures of the same sign-off run.
+Transistor widths are from the extracted ls_core with the schematics of the
+other blocks, and model widths from the timed model in Icarus. A pin width
+of 0 means the pin did not reach vddio/2.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Rejection width, high pulse (ns) | 0.518 | 0.572 | 0.766 | 0.397 | 0.516 |
-| Rejection width, low pulse (ns) | 0.590 | 0.665 | 0.865 | 0.422 | 0.562 |
-| Deficit at rejection, high / low (ns) | 0.252 / 0.210 | 0.221 / 0.158 | 0.214 / 0.375 | 0.235 / 0.070 | 0.216 / 0.149 |
-| Recovery width, high / low (ns) | 0.315 / 0.614 | 0.418 / 0.664 | 0.570 / 0.473 | 0.199 / 0.773 | 0.303 / 0.640 |
-| Pin width, 0.7 ns high pulse, model / transistors (ns) | 0.566 / 0.593 | 0.457 / 0.536 | 0 / 0.678 | 0.695 / 0.718 | 0.614 / 0.646 |
-| Pin width, 1.0 ns high pulse, model / transistors (ns) | 0.972 / 1.020 | 0.910 / 0.955 | 0.807 / 0.803 | 0.995 / 1.006 | 0.999 / 1.017 |
-| Pin width, 0.7 ns low pulse, model / transistors (ns) | 0.556 / 0.568 | 0.641 / 0.481 | 0 / 0 | 0.660 / 0.680 | 0.584 / 0.587 |
-| Pin width, 1.0 ns low pulse, model / transistors (ns) | 0.958 / 0.986 | 1.012 / 1.014 | 0.799 / 0.809 | 0.987 / 0.990 | 0.954 / 0.973 |
-| Model against transistors, 1.0 ns pulse, worse level (%) | -4.71 | -4.72 | -1.18 | -1.11 | -1.92 |
+| Rejection width, high pulse (ns) | 0.394 | 0.391 | 0.513 | 0.302 | 0.396 |
+| Rejection width, low pulse (ns) | 0.587 | 0.658 | 0.854 | 0.423 | 0.551 |
+| Deficit at rejection, high / low (ns) | 0.196 / 0.203 | 0.105 / 0.144 | 0.186 / 0.303 | 0.146 / 0.137 | 0.219 / 0.174 |
+| Recovery width, high / low (ns) | 0.409 / 0.442 | 0.552 / 0.586 | 0.801 / 0.453 | 0.256 / 0.233 | 0.445 / 0.357 |
+| Pin width, 0.7 ns high pulse, model / transistors (ns) | 0.688 / 0.713 | 0.654 / 0.677 | 0.594 / 0.696 | 0.744 / 0.753 | 0.691 / 0.742 |
+| Pin width, 1.0 ns high pulse, model / transistors (ns) | 1.038 / 1.058 | 1.000 / 1.048 | 0.964 / 0.986 | 1.044 / 1.057 | 1.060 / 1.067 |
+| Pin width, 0.7 ns low pulse, model / transistors (ns) | 0.511 / 0.519 | 0.566 / 0.422 | 0.000 / 0.000 | 0.656 / 0.637 | 0.538 / 0.547 |
+| Pin width, 1.0 ns low pulse, model / transistors (ns) | 0.949 / 0.932 | 0.940 / 0.939 | 0.757 / 0.744 | 0.956 / 0.944 | 0.940 / 0.924 |
+| Model against transistors, 1.0 ns pulse, worse level (%) | -1.90 | -4.59 | -2.21 | 1.24 | 1.74 |
 
-With transport delays and rejection alone, the model's 1.0 ns pin widths
-were 0.933 ns high and 1.067 ns low at ss_hot, 16 % and 32 % over the
-transistors', and the ramp was added for that corner. At ss_hot a 0.7 ns
-high pulse reaches the transistors' pin for 0.68 ns, while 0.6 ns does not
-and 0.8 ns gives 0.59 ns, so the fitted rejection width of 0.766 ns drops it
-in the model.
+On the core before its resize for the stretch delay, transport delays and
+rejection alone gave the model 1.0 ns pin widths of 0.933 ns high and
+1.067 ns low at ss_hot, 16 % and 32 % over the transistors'
+(`signoff sim signoff/gpio_out.toml model --corner ss_hot
+--samples 0`), and the ramp was added for that
+corner. Near the rejection width the model's pin width can be off by 0.1 ns
+or more, as for the 0.7 ns high pulse at ss_hot (0.594 ns against 0.696 ns)
+and the 0.7 ns low pulse at ss_cold (0.566 ns against 0.422 ns).
 
 The plots of this section are drawn by `make plots` (tools/plots.tcl) from
 the waveforms and figures of the same run, and the layout plot of section 1
@@ -172,7 +173,9 @@ below, from the delay bench.
 ![Pin waveforms](plots/pin_waveforms.png)
 
 The propagation delay over the corners is plotted below. The stretch target
-of 1.5 ns at every corner is missed at ss_hot only.
+of 1.5 ns at every corner is met, with 1.366 ns rising and 1.436 ns falling
+at ss_hot, the slowest corner. The sizes that reach it are recorded in
+"gpio_out stretch delay".
 
 ![Delay over corners](plots/delay_corners.png)
 
@@ -189,11 +192,11 @@ the worst samples below, all from the extracted core.
 
 | Figure | Limit | Corner | Worst sample |
 |---|---|---|---|
-| Dead time before the PMOS turns on (ps) | 40 min | ff_cold | 104.6 |
-| Dead time before the NMOS turns on (ps) | 40 min | ff_cold | 63.4 |
-| Propagation delay, pin rising (ns) | 2.0 | ss_hot | 1.708 |
-| Propagation delay, pin falling (ns) | 2.0 | ss_hot | 1.664 |
-| Duty-cycle distortion, 200 Mb/s, 3 sigma (%) | +-10 | every corner | -1.82 at ss_cold |
+| Dead time before the PMOS turns on (ps) | 40 min | ff_cold | 111.8 |
+| Dead time before the NMOS turns on (ps) | 40 min | ff_cold | 59.6 |
+| Propagation delay, pin rising (ns) | 2.0, stretch 1.5 | ss_hot | 1.375 |
+| Propagation delay, pin falling (ns) | 2.0, stretch 1.5 | ss_hot | 1.444 |
+| Duty-cycle distortion, 200 Mb/s, 3 sigma (%) | +-10 | every corner | 1.79 at ss_hot |
 
 The delay, glitch, start-up and brown-out benches were also run once at
 eight corners that cross process, temperature and both supplies, and put
@@ -203,17 +206,18 @@ on the extracted core. The extremes are given below.
 
 | Figure | Worst | Corner |
 |---|---|---|
-| Propagation delay (ns) | 1.585 | ss, 105 C, 1.08 V, 3.6 V |
-| Dead time (ps) | 67 | fs, -40 C, 1.32 V, 3.6 V |
-| Both output devices off after a short pulse (ps) | 634 | ss, 105 C, 1.08 V, 3.6 V |
-| Pin with its input low during supply ramps (mV) | 62 | ff, 105 C, 1.08 V, 3.0 V |
+| Propagation delay (ns) | 1.335 | ss, 105 C, 1.08 V, 3.6 V |
+| Dead time (ps) | 63 | fs, -40 C, 1.32 V, 3.6 V |
+| Both output devices off after a short pulse (ps) | 717 | ss, 105 C, 1.08 V, 3.6 V |
+| Time to settle after a short pulse (ns) | 3.97 | ss, 105 C, 1.08 V, 3.6 V |
+| Pin with its input low during supply ramps (mV) | 69 | ff, 105 C, 1.08 V, 3.0 V |
 
 ## 6 Power-up, brown-out and short pulses
 
 While vdd is absent, the vdd detector holds `sa` high, `sb` low and `pg` at
 vddio. The output PMOS is then held off and the NMOS pulls the pin low,
 whatever the order and speed of the supplies. Once settled in that
-state a pin draws at most 11 nA from vddio. The figures below come from the
+state a pin draws at most 13 nA from vddio. The figures below come from the
 sign-off run, on the extracted core, with the input high and low on each
 sequence. An error is a pin in the wrong state after both supplies are up,
 or a pin above 0.8 V at any time while its input is low.
@@ -221,8 +225,8 @@ or a pin above 0.8 V at any time while its input is low.
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Start-up errors, eight supply sequences (50 ns ramps in every order, vddio over 10 us and 1 ms with vdd at 0) | P 0 | 0 | 0 | 0 | 0 | 0 |
-| Highest pin with its input low (mV) | P 800 | 37 | 41 | 40 | 34 | 56 |
-| vddio current of a pin without vdd (nA) | P 2000 | 0.6 | 0.6 | 2.3 | 0.8 | 11.0 |
+| Highest pin with its input low (mV) | P 800 | 37 | 41 | 40 | 35 | 61 |
+| vddio current of a pin without vdd (nA) | P 2000 | 0.7 | 0.6 | 2.5 | 0.9 | 13.4 |
 | Errors, vdd ramp over 10 us under vddio | P 0 | 0 | 0 | 0 | 0 | 0 |
 | Errors, vdd loss over 10 us under vddio | P 0 | 0 | 0 | 0 | 0 | 0 |
 
@@ -234,13 +238,19 @@ both output devices off and the time until both supplies draw under 10 uA.
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Pin errors | P 0 | 0 | 0 | 0 | 0 | 0 |
-| Longest time with both output devices off (ps) | P 1000 | 409 | 593 | 783 | 287 | 422 |
-| Time to settle (ns) | P 5 | 2.49 | 2.81 | 3.50 | 1.71 | 3.45 |
+| Longest time with both output devices off (ps) | P 1000 | 491 | 534 | 778 | 306 | 428 |
+| Time to settle (ns) | P 5 | 3.23 | 2.88 | 3.37 | 2.35 | 2.13 |
 
 A pulse shorter than about 0.6 ns can leave a runt on the pin. A reviewer's
 run on the schematic gave 1.76 V for a 0.5 ns pulse at sf, -40 C, 1.08 V and
 3.6 V, with both output devices off for up to 370 ps (finding 22 of "gpio_out
-plan review findings"). A single bit at the highest rate is 2.5 ns long. On
+plan review findings"). A single bit at the highest rate is 2.5 ns long.
+A pulse that pulls a shifter node only part of the way down does not arm
+that node's restore, and the node climbs back on its latch pmos alone. The
+settling time therefore depends on where a pulse width lands, and the bench
+samples fixed widths. During the resize for the stretch delay one width gave
+4.72 ns at ss_hot before the latch was widened (failure note "Slow settling
+after a short pulse with wider pull-downs"). On
 a slow vdd ramp at ff and fs at 105 C the shifter's inner nodes chatter for
 about 55 ns near 0.52 V of vdd and draw up to 0.96 mA from vddio, while the
 pin moves once (reviewer's run on the schematic, finding 31). This stands as
@@ -256,24 +266,25 @@ the func bench in the sign-off run).
 
 | Corner | Ring period, model (ns) | Code, model | Ring period, transistors (ns) | Code, transistors |
 |---|---|---|---|---|
-| tt | 2.924 | 1751 | 3.377 | 1516 |
-| ss_cold | 4.217 | 1214 | 5.127 | 998 |
-| ss_hot | 4.512 | 1134 | 5.331 | 960 |
-| ff_cold | 2.018 | 2537 | 2.268 | 2257 |
-| ff_hot | 2.483 | 2062 | 2.819 | 1816 |
+| tt | 2.610 | 1961 | 3.388 | 1511 |
+| ss_cold | 3.801 | 1347 | 5.225 | 979 |
+| ss_hot | 3.985 | 1284 | 5.319 | 962 |
+| ff_cold | 1.810 | 2828 | 2.274 | 2251 |
+| ff_hot | 2.202 | 2324 | 2.780 | 1841 |
 
 The model's ring period is the sum of its rise, fall and two return delays,
 since every pulse in the ring is longer than the rejection and recovery
-widths together (closest at ff_cold, a 1.233 ns low pulse against 1.195 ns),
-and it is 11 % to 18 % shorter than the transistors' ring, because in ring
-mode in_buf is driven by the slow edge of `ret` rather than by a 50 ohm
-source. The model's delay agreement holds for the data path only, so the
+widths together (closest at ff_hot, a 0.848 ns high pulse against
+0.841 ns). It is 20 % to 27 % shorter than the transistors' ring, because in
+ring mode in_buf is driven by the slow edge of `ret` rather than by a 50 ohm
+source, through the AOI22 devices that conduct in ring mode alone, which
+keep their first sizes. The model's delay agreement holds for the data path only, so the
 limits are taken from the transistors. A part passes when its code lies
-between 959 and 2258, the slowest and the fastest corner with one count on
+between 961 and 2252, the slowest and the fastest corner with one count on
 each side for the counter's own uncertainty. Mismatch and the crossing
 corners were not run on the ring, so the band is not yet guarded against
 them. The sign-off run checks the same relation with the bench's 32-cycle
-window, where the codes are 48, 32, 30, 70 and 57 at the five corners.
+window, where the codes are 47, 31, 30, 70 and 58 at the five corners.
 
 The counter was also simulated once as the kit's cells behind count_header,
 at ss_cold and ff_hot with the ring at 2.2 ns and a 32-cycle window (`make
