@@ -62,38 +62,39 @@ ven     ring_en 0 0
 }]
 }
 
-proc run_deck {name body signals} {
+proc run_deck {name body signals {step 5p} {stop 22n}} {
     set text "[header $name]$body
 .control
-tran 5p 22n 0 5p
+tran $step $stop 0 $step
 set wr_singlescale
 set wr_vecnames
 wrdata $name.dat $signals
 .endc
 .end
 "
-    foreach index {1 2 3 4 5} {
+    foreach index {1 2 3 4 5 6} {
         set text [string map [list "@load$index" [string trim [load $index]]] $text]
     }
     write_file [file join $::folder $name.sp] $text
     return [simulate $::folder $name.sp $name.dat]
 }
 
-# The pulse deck keeps its own step. Against a 5 ps step, 20 ps moved no pin
-# width by more than 6 ps at tt and at ss, 105 C, in under half the time.
-proc run_pulses {body stop} {
-    set text "[header pulses]$body
-.control
-tran 20p ${stop}n 0 20p
-set wr_singlescale
-set wr_vecnames
-wrdata pulses.dat a6 pad6
-.endc
-.end
-"
-    set text [string map [list "@load6" [string trim [load 6]]] $text]
-    write_file [file join $::folder pulses.sp] $text
-    return [simulate $::folder pulses.sp pulses.dat]
+# The whole path from the input pin a@ to the pin pad@, with the wire loads
+# that gpio_out.sp puts between its blocks. The path deck and the pulse deck
+# drive it.
+set chain_template {
+cwa@    a@ 0 2f
+xin@    a@ ring_en ret@ dn@ dp@ vdd 0 in_buf
+xcore@  dn@ dp@ vdd pg@ ng@ vddio 0 ls_core
+xout@   pg@ ng@ pad@ vddio 0 out_stage
+cwdn@   dn@ 0 2f
+cwdp@   dp@ 0 2f
+cwpg@   pg@ 0 30f
+cwng@   ng@ 0 30f
+}
+
+proc chain {index} {
+    return [string trim [string map [list @ $index] $::chain_template]]
 }
 
 # Rejection width and ramp of one polarity from the sweep, in ns. Deficits
@@ -210,17 +211,11 @@ set t_fall [expr {$in_fall + $core_on_fall + $out_fall}]
 # Transistor path
 # ----------------------------------------------------------------------------
 # The delay bench's stimulus through the whole path
+set chain5 [chain 5]
 set wave [run_deck path [subst -nocommands {
 vsrc    src 0 pwl(0 0 2n 0 2.1n {$vdd} 12n {$vdd} 12.1n 0)
 rsrc    src a5 50
-cwa5    a5 0 2f
-xin5    a5 ring_en ret5 dn5 dp5 vdd 0 in_buf
-xcore5  dn5 dp5 vdd pg5 ng5 vddio 0 ls_core
-xout5   pg5 ng5 pad5 vddio 0 out_stage
-cwdn5   dn5 0 2f
-cwdp5   dp5 0 2f
-cwpg5   pg5 0 30f
-cwng5   ng5 0 30f
+$chain5
 @load5
 }] {a5 pad5}]
 set path_rise [stage $wave a5 $mid rise pad5 $half rise 0]
@@ -256,19 +251,15 @@ foreach polarity {high low} offset [list 0 [expr {$count + 1}]] {
         incr node
     }
 }
-set wave [run_pulses [subst -nocommands {
+# The pulse deck keeps its own step. Against a 5 ps step, 20 ps moved no pin
+# width by more than 6 ps at tt and at ss, 105 C, in under half the time.
+set chain6 [chain 6]
+set wave [run_deck pulses [subst -nocommands {
 $source
 rsrc6   s$node a6 50
-cwa6    a6 0 2f
-xin6    a6 ring_en ret6 dn6 dp6 vdd 0 in_buf
-xcore6  dn6 dp6 vdd pg6 ng6 vddio 0 ls_core
-xout6   pg6 ng6 pad6 vddio 0 out_stage
-cwdn6   dn6 0 2f
-cwdp6   dp6 0 2f
-cwpg6   pg6 0 30f
-cwng6   ng6 0 30f
+$chain6
 @load6
-}] $stop]
+}] {a6 pad6} 20p ${stop}n]
 
 # Peak or trough and pin width of every pulse, in V and ns, and the law of
 # each polarity. A path so slow or so fast that the sweep does not bracket
@@ -329,8 +320,7 @@ write_file [file join $folder gpio_out_delays.txt] "[join $lines \n]\n"
 # Model in Icarus
 # ----------------------------------------------------------------------------
 set image [file join $folder model_delay_tb.vvp]
-set parameters [split [string trim [exec cat [file join $folder gpio_out_delays.txt]]] "\n"]
-exec iverilog -g2012 {*}$parameters -o $image \
+exec iverilog -g2012 {*}$lines -o $image \
     [file join $root tb model_delay_tb.sv] [file join $root model gpio_out_model.sv]
 set output [exec vvp -n $image]
 if {![regexp -line {^model_tpd_rise = (\S+)$} $output -> model_rise]
