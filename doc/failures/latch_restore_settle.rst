@@ -2,7 +2,8 @@ Slow settling after a short pulse with wider pull-downs
 =======================================================
 
 After the shifter pull-downs grew from 14 um to 30 um for the stretch delay,
-the glitch bench at ss_hot took 4.72 ns for both supplies to fall under
+the glitch bench at ss_hot (`signoff sim signoff/gpio_out.toml glitch
+--corner ss_hot --samples 0` on a working copy, extracted core) took 4.72 ns for both supplies to fall under
 10 uA after a 0.3 ns low pulse, against the 5 ns limit and 3.50 ns before. A
 pulse that pulls a shifter node only part of the way down does not arm that
 node's restore, so the node climbs back on its 0.3/1.0 latch pmos alone. The

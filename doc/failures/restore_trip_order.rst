@@ -2,7 +2,9 @@ Both output devices off after a short low pulse
 ===============================================
 
 With the sb inverter widened to a 10 um pmos over its 3 um nmos for the
-stretch delay, the glitch bench at ss_hot gave 1076 ps with both output
+stretch delay, the glitch bench at ss_hot (`signoff sim signoff/gpio_out.toml
+glitch --corner ss_hot --samples 0` on a working copy, extracted core) gave
+1076 ps with both output
 devices off, against the 1000 ps limit. A 0.4 ns low pulse from high pulled
 `sb` down to 1.02 V. The sb inverter, whose trip point had moved up with its
 pmos, switched and the pre-driver turned the output PMOS off. The restore
