@@ -600,15 +600,16 @@ runs sharing the machine.
 6. Whole CI run
 ===============
 
-`.ci/run` was run once on a clean clone of the final version, with an empty
-HOME, under `/usr/bin/time -v`. It exited 0 after 19 min 33 s of wall time
-and 5487 s of user and 65 s of system CPU time, 92.5 CPU minutes in all,
-against 185 CPU minutes before the steps were changed. The aim of 90 CPU
-minutes is missed by 2.5 minutes. The resized core made the start-up bench
-slower, and its 80 ns cap and 500 iterations a point (section 5) cost about
-35 s a run more, over ten runs with the fault nor_series_missing. On a
-2-core machine the same work needs about 46 minutes of wall time at best,
-inside CI's 120 minutes.
+`.ci/run` was run on clean clones with an empty HOME, under
+`/usr/bin/time -v`. On the final version it exited 0 after 20 min 0 s of
+wall time and 5290 s of user and 62 s of system CPU time, 89.2 CPU minutes
+in all, against 185 CPU minutes before the steps were changed. A run one
+change earlier, whose figures were identical, took 92.5 CPU minutes, so the
+aim of 90 CPU minutes is met by less than the spread between two runs. The
+resized core made the start-up bench slower, and its 80 ns cap and 500
+iterations a point (section 5) cost about 35 s a run more, over ten runs
+with the fault nor_series_missing. On a 2-core machine the same work needs
+about 45 minutes of wall time at best, inside CI's 120 minutes.
 
 7. Not run
 ==========

@@ -157,8 +157,8 @@ of one finger, moves the model's tpd_rise to 3.5 to 5.4 ns and is caught by
 that row. The other faults (bbm_feedback_from_sb_b, nor_series_missing,
 window_off_by_one and the layout fault missing_tie) are caught too. The
 last line of the gpio_out run was `SIGNOFF OPEN`, and that of ls_core
-`SIGNOFF PASS`. The whole `.ci/run` took 19 min 33 s of wall time and
-92.5 CPU minutes (user and system) on 8 cores. doc/ci_time.rst gives the step of each
+`SIGNOFF PASS`. The whole `.ci/run` took 20 min 0 s of wall time and
+89.2 CPU minutes (user and system) on 8 cores. doc/ci_time.rst gives the step of each
 bench and the cost of each.
 
 ## 4 Tools and use
