@@ -19,7 +19,7 @@
 set floorplan {
     {tie}
     {stage {{device xsense}}                  {{device xcouple}}}
-    {stage {{device xinv_n}}                  {{device xinv_p}}}
+    {stage {{device xinv1_n} {device xinv2_n}} {{device xinv1_p} {device xinv2_p}}}
     {stage {{device xfix_b}}                  {{device xfix_a flip}}}
     {stage {{group 1 {xpd_a:d xpd_b:s xpd_b:d xpd_a:s xpd_a:d xpd_b:s xpd_b:d xpd_a:s}}}
            {{group 1 {xlat_a:d xlat_b:s}} {group 1 {xas_a:d xcut_a:d xcut_b:s xas_b:s}}}}

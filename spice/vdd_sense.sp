@@ -1,29 +1,38 @@
 * ============================================================================
 * vdd_sense.sp  core supply detector in the pin domain
 * ============================================================================
-* vdd_low is high while vdd is absent. It is ratioed, with no latch, so it
-* settles the same way at any vddio and follows a loss of vdd too.
+* vdd_low is high while vdd is absent. The sense devices are thick-oxide
+* nmos of the shifter pull-downs' length on vdd, so the detector trips where
+* the pull-downs carry a set multiple of the load current at every corner.
 
 .subckt vdd_sense vdd vdd_low vdd_low_b vddio vss
 
 * ----------------------------------------------------------------------------
-* Detector
+* Sense and load
 * ----------------------------------------------------------------------------
-* The pull-up is the only static path of the core, about 0.3 uA at the fast
-* hot corner. Its gate on vdd makes it strongest while vdd is absent.
-xload   vdd_low vdd vddio vddio sg13_hv_pmos w=0.30u l=40.00u ng=1
-xsense  vdd_low vdd vss   vss   sg13_hv_nmos w=1.00u l=0.45u ng=1
-
-* A fast vddio ramp outruns the pull-up, so vdd_low is coupled to vddio by a
-* gate capacitor, which keeps it high from the start of any ramp.
-xcouple vddio vdd_low vddio vddio sg13_hv_pmos w=4.00u l=2.00u ng=1
+* The load is the only static path of the core, about 0.3 uA at the fast hot
+* corner. Its gate on vdd makes it strongest while vdd is absent.
+xload   det vdd vddio vddio sg13_hv_pmos w=0.30u l=40.00u ng=1
+xsense  det vdd vss   vss   sg13_hv_nmos w=1.00u l=0.45u  ng=1   $ rising trip, a fortieth of one pull-down
 
 * ----------------------------------------------------------------------------
-* Inverter
+* Hysteresis
 * ----------------------------------------------------------------------------
-* Long devices, to keep the crowbar current small while a failing vdd sits
-* at the trip point. The load is two forcing gates.
-xinv_p  vdd_low_b vdd_low vddio vddio sg13_hv_pmos w=0.30u l=2.00u ng=1
-xinv_n  vdd_low_b vdd_low vss   vss   sg13_hv_nmos w=0.30u l=2.00u ng=1
+* Once vdd is seen, a second sense device nine times the first joins it, so
+* vdd must fall to a tenth of the current density before vdd_low rises again.
+xhys    det vdd hys  vss sg13_hv_nmos w=9.00u l=0.45u ng=1
+xhys_sw hys vdd_low_b vss vss sg13_hv_nmos w=2.00u l=0.45u ng=1
+
+* A fast vddio ramp outruns the load, so det is coupled to vddio by a gate
+* capacitor, which keeps it high from the start of any ramp.
+xcouple vddio det vddio vddio sg13_hv_pmos w=4.00u l=2.00u ng=1
+
+* ----------------------------------------------------------------------------
+* Regeneration
+* ----------------------------------------------------------------------------
+xinv1_p vdd_low_b det       vddio vddio sg13_hv_pmos w=0.30u l=1.00u ng=1
+xinv1_n vdd_low_b det       vss   vss   sg13_hv_nmos w=0.30u l=1.00u ng=1
+xinv2_p vdd_low   vdd_low_b vddio vddio sg13_hv_pmos w=1.00u l=0.40u ng=1
+xinv2_n vdd_low   vdd_low_b vss   vss   sg13_hv_nmos w=0.50u l=0.45u ng=1
 
 .ends vdd_sense

@@ -6,7 +6,8 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval post {
-    variable benches {delay glitch dcd func startup brownout_ramp brownout_loss static power}
+    variable benches {delay glitch dcd func startup brownout_ramp brownout_loss static power
+        vdd_trip vdd_ramp vdd_held}
 }
 
 # ----------------------------------------------------------------------------
@@ -374,6 +375,160 @@ proc post::power {wave params} {
     set to   [expr {[measure::param $params to_ns] * 1e-9}]
     set mean [measure::average $wave [list [expr {-$vdd}] ivdd [expr {-$vddio}] ivddio] $from $to]
     return [list power_mw [expr {$mean * 1e3}]]
+}
+
+# ----------------------------------------------------------------------------
+# vdd detector
+# ----------------------------------------------------------------------------
+
+# Trip levels are the vdd at which vdd_low first crosses vddio/2 once vddio is
+# up, falling on the way up to the top of the ramp and rising on the way down.
+# The worse of the two devices is reported. Crossings beyond one each way are
+# counted, and in_buf's outputs are read against vdd at the release.
+proc post::vdd_trip {wave params} {
+    lassign [rails $params] vdd vddio
+    set mid [expr {$vddio / 2.0}]
+    set from [expr {[measure::param $params from_ns] * 1e-9}]
+    set top  [expr {[measure::param $params top_ns] * 1e-9}]
+    set rise -Inf
+    set fall Inf
+    set hysteresis Inf
+    set skew 0.0
+    set extra 0
+    set level_error 0.0
+    foreach k {1 2} {
+        set releases [measure::crossings $wave vdd_low$k $mid fall $from $top]
+        set returns  [measure::crossings $wave vdd_low$k $mid rise $top Inf]
+        if {[llength $releases] == 0 || [llength $returns] == 0} {
+            error "vdd_low$k: [llength $releases] falls up the ramp and [llength $returns] rises down it, need one of each"
+        }
+        set moves [llength [concat \
+            [measure::crossings $wave vdd_low$k $mid rise $from Inf] \
+            [measure::crossings $wave vdd_low$k $mid fall $from Inf]]]
+        incr extra [expr {$moves - 2}]
+        set release [lindex $releases 0]
+        set up   [measure::value_at $wave vdd $release]
+        set down [measure::value_at $wave vdd [lindex $returns 0]]
+        set rise [expr {max($rise, $up)}]
+        set fall [expr {min($fall, $down)}]
+        set hysteresis [expr {min($hysteresis, $up - $down)}]
+
+        # vdd_low_b must follow at once, so the forcing devices let go together
+        set follow [measure::cross $wave vdd_low_b$k $mid rise [expr {$release - 1e-6}]]
+        set skew [expr {max($skew, abs($follow - $release))}]
+
+        # input low on 1 (dn high, dp low), high on 2 (dp high, dn low)
+        set high [expr {$k == 1 ? "dn$k" : "dp$k"}]
+        set low  [expr {$k == 1 ? "dp$k" : "dn$k"}]
+        set short [expr {$up - [measure::value_at $wave $high $release]}]
+        set over  [measure::value_at $wave $low $release]
+        set level_error [expr {max($level_error, 100.0 * max(abs($short), abs($over)) / $up)}]
+    }
+    return [list \
+        trip_rise       $rise \
+        trip_fall       $fall \
+        hysteresis_mv   [expr {1000.0 * $hysteresis}] \
+        extra_crossings $extra \
+        release_skew_ns [expr {1e9 * $skew}] \
+        inbuf_error_pct $level_error]
+}
+
+# Crossings of vddio/2 expected on each ramp up and down, for pin 1 (input
+# high) and pin 2 (input low). While vdd is absent sa is held high, sb low and
+# sb's cut gate hold_b high through the NOR. At the release hold_b returns to
+# the low of a low pin before pin 1's shifter flips, so it crosses twice on
+# pin 1's ramp up and not at all on its ramp down.
+namespace eval post {
+    variable ramp_crossings {
+        1 {sa {1 1} sb {1 1} hold_a {1 1} hold_b {2 0}}
+        2 {sa {0 0} sb {0 0} hold_a {0 0} hold_b {1 1}}
+    }
+}
+
+# Pin errors are a state other than the input's at the end of each ramp up,
+# a pin not low at the end of each ramp down, pin crossings beyond one each
+# way on pin 1, and pin 2 above 0.8 V at any time after vddio is up.
+proc post::vdd_ramp {wave params} {
+    variable ramp_crossings
+    lassign [rails $params] vdd vddio
+    set mid   [expr {$vddio / 2.0}]
+    set ramps [integer $params ramps]
+    if {$ramps < 1} {
+        error "[dict get $params file]: ramps is $ramps, need at least 1"
+    }
+    set extra 0
+    set errors 0
+    set highest -Inf
+    for {set r 1} {$r <= $ramps} {incr r} {
+        set start [expr {[measure::param $params start_${r}_ns] * 1e-9}]
+        set up    [expr {[measure::param $params up_${r}_ns] * 1e-9}]
+        set down  [expr {[measure::param $params down_${r}_ns] * 1e-9}]
+        if {!($start < $up && $up < $down)} {
+            error "[dict get $params file]: ramp $r times do not ascend"
+        }
+        dict for {k nodes} $ramp_crossings {
+            dict for {node expected} $nodes {
+                foreach {from to} [list $start $up $up $down] want $expected {
+                    set found [llength [concat \
+                        [measure::crossings $wave $node$k $mid rise $from $to] \
+                        [measure::crossings $wave $node$k $mid fall $from $to]]]
+                    incr extra [expr {max(0, $found - $want)}]
+                }
+            }
+            set high [expr {$k == 1}]
+            foreach {time level} [list $up $high $down 0] {
+                set value [measure::value_at $wave pad$k $time]
+                if {$level ? !($value > 0.9 * $vddio) : !($value < 0.1 * $vddio)} {
+                    incr errors
+                }
+            }
+            foreach {from to} [list $start $up $up $down] {
+                set moves [llength [concat \
+                    [measure::crossings $wave pad$k $mid rise $from $to] \
+                    [measure::crossings $wave pad$k $mid fall $from $to]]]
+                incr errors [expr {max(0, $moves - $high)}]
+            }
+        }
+        set highest [expr {max($highest, [measure::extreme $wave pad2 max $start $down])}]
+    }
+    if {$highest > 0.8} {
+        incr errors
+    }
+    return [list extra_crossings $extra errors $errors pin_max_low $highest]
+}
+
+# The settled current of each pin is its mean vddio current over the last
+# part of each vdd level. Pin 1 has its input high and pin 2 low, and pin 2
+# must stay under 0.8 V at every level.
+proc post::vdd_held {wave params} {
+    set start   [expr {[measure::param $params start_ns] * 1e-9}]
+    set step    [expr {[measure::param $params step_ns] * 1e-9}]
+    set settled [expr {[measure::param $params settled_ns] * 1e-9}]
+    set steps   [integer $params steps]
+    if {$steps < 1 || !($settled > 0) || !($settled < $step)} {
+        error "[dict get $params file]: need steps above 0 and settled_ns inside step_ns"
+    }
+    set worst -Inf
+    set worst_vdd 0.0
+    set errors 0
+    set highest -Inf
+    for {set j 0} {$j < $steps} {incr j} {
+        set to   [expr {$start + ($j + 1) * $step}]
+        set from [expr {$to - $settled}]
+        foreach k {1 2} {
+            set current [expr {-1e6 * [measure::average $wave ivddio$k $from $to]}]
+            if {$current > $worst} {
+                set worst $current
+                set worst_vdd [measure::value_at $wave vdd $to]
+            }
+        }
+        set peak [measure::extreme $wave pad2 max [expr {$to - $step}] $to]
+        set highest [expr {max($highest, $peak)}]
+        if {$peak > 0.8} {
+            incr errors
+        }
+    }
+    return [list iddio_max $worst iddio_max_vdd $worst_vdd errors $errors pin_max_low $highest]
 }
 
 # ----------------------------------------------------------------------------

@@ -675,6 +675,132 @@ set figures [post::run brownout_loss $path]
 check "brownout_loss passes a pin that falls after the loss" {expr {[figure $figures errors] == 0}}
 
 # ----------------------------------------------------------------------------
+# vdd detector benches
+# ----------------------------------------------------------------------------
+
+# vdd rises at 0.12 V/us to 1.2 V at 10 us and falls from 12 us at the same
+# rate. Detector 1 releases at 5 us (0.60 V) and returns at 17.5 us (0.54 V),
+# detector 2 at 5.5 us (0.66 V) and 18 us (0.48 V), so the worst rising trip
+# is 2's and the smallest hysteresis 1's. vdd_low_b follows 1 ns and 3 ns
+# later. in_buf is 30 mV short on 1 and 6.6 mV over on 2. The 1 ns edges
+# put each crossing 0.5 ns late, so the hysteresis read is 60.12 mV.
+proc trip_columns {low1} {
+    return [list \
+        vdd        {0 0 10e-6 1.2 12e-6 1.2 22e-6 0} \
+        vdd_low1   $low1 \
+        vdd_low2   {0 3.3 5.5e-6 3.3 5.501e-6 0 18e-6 0 18.001e-6 3.3} \
+        vdd_low_b1 {0 0 5.001e-6 0 5.002e-6 3.3 17.5e-6 3.3 17.501e-6 0} \
+        vdd_low_b2 {0 0 5.503e-6 0 5.504e-6 3.3 18e-6 3.3 18.001e-6 0} \
+        dn1        {0 0 10e-6 1.14} \
+        dp1        {0 0} \
+        dp2        {0 0 5.5e-6 0.66} \
+        dn2        {0 0.0066} \
+        pad1       {0 0} \
+        pad2       {0 0}]
+}
+set clean_low1 {0 3.3 5e-6 3.3 5.001e-6 0 17.5e-6 0 17.501e-6 3.3}
+set path [folder vdd_trip]
+write_waves [file join $path vdd_trip.dat] [trip_columns $clean_low1] 100e-9
+write_params [file join $path vdd_trip.par] {vdd 1.2 vddio 3.3 from_ns 1000 top_ns 11000}
+set figures [post::run vdd_trip $path]
+near  "vdd_trip trip_rise worst of two"   {figure $figures trip_rise}       0.66 1e-4
+near  "vdd_trip trip_fall lowest of two"  {figure $figures trip_fall}       0.48 1e-4
+near  "vdd_trip hysteresis smallest"      {figure $figures hysteresis_mv}   60.12 0.01
+near  "vdd_trip release_skew_ns"          {figure $figures release_skew_ns} 3.0  0.05
+near  "vdd_trip inbuf_error_pct"          {figure $figures inbuf_error_pct} 5.0  0.01
+check "vdd_trip extra_crossings"          {expr {[figure $figures extra_crossings] == 0}}
+
+# Detector 1 chatters at its release. The trip is read at the first crossing.
+set path [folder vdd_trip_chatter]
+write_waves [file join $path vdd_trip.dat] [trip_columns {
+    0 3.3 5e-6 3.3 5.001e-6 0 5.1e-6 0 5.101e-6 3.3 5.2e-6 3.3 5.201e-6 0
+    17.5e-6 0 17.501e-6 3.3}] 100e-9
+write_params [file join $path vdd_trip.par] {vdd 1.2 vddio 3.3 from_ns 1000 top_ns 11000}
+set figures [post::run vdd_trip $path]
+check "vdd_trip counts chatter" {expr {[figure $figures extra_crossings] == 2}}
+near  "vdd_trip reads the first release" {figure $figures hysteresis_mv} 60.12 0.01
+
+set path [folder vdd_trip_stuck]
+write_waves [file join $path vdd_trip.dat] [trip_columns {0 3.3 22e-6 3.3}] 100e-9
+write_params [file join $path vdd_trip.par] {vdd 1.2 vddio 3.3 from_ns 1000 top_ns 11000}
+fails "vdd_trip needs a release" {post::run vdd_trip $path} "vdd_low1: 0 falls up the ramp*"
+
+# One ramp up from 1 us to 10 us and down to 20 us. Pin 1 (input high)
+# flips at 3 us and back at 15 us, with hold_b dipping at its release. Pin 2
+# (input low) moves only hold_b.
+proc ramp_columns {args} {
+    return [dict merge {
+        vdd     {0 0 1e-6 0 5e-6 1.2 10e-6 1.2 19e-6 0 21e-6 0}
+        pad1    {0 0 3.1e-6 0 3.101e-6 3.3 15.1e-6 3.3 15.101e-6 0}
+        sa1     {0 3.3 3e-6 3.3 3.001e-6 0 15e-6 0 15.001e-6 3.3}
+        sb1     {0 0 3e-6 0 3.001e-6 3.3 15e-6 3.3 15.001e-6 0}
+        hold_a1 {0 3.3 3e-6 3.3 3.001e-6 0 15e-6 0 15.001e-6 3.3}
+        hold_b1 {0 3.3 2.9e-6 3.3 2.901e-6 0 3e-6 0 3.001e-6 3.3}
+        pad2    {0 0}
+        sa2     {0 3.3}
+        sb2     {0 0}
+        hold_a2 {0 3.3}
+        hold_b2 {0 3.3 2.9e-6 3.3 2.901e-6 0 15e-6 0 15.001e-6 3.3}
+    } $args]
+}
+set ramp_params {vdd 1.2 vddio 3.3 ramps 1 start_1_ns 1000 up_1_ns 10000 down_1_ns 20000}
+set path [folder vdd_ramp]
+write_waves [file join $path vdd_ramp.dat] [ramp_columns] 100e-9
+write_params [file join $path vdd_ramp.par] $ramp_params
+set figures [post::run vdd_ramp $path]
+check "vdd_ramp passes the expected moves" {
+    expr {[figure $figures extra_crossings] == 0 && [figure $figures errors] == 0}
+}
+
+# hold_b of pin 1 dips again on the way down, and sb of pin 2 pulses once.
+set path [folder vdd_ramp_extra]
+write_waves [file join $path vdd_ramp.dat] [ramp_columns \
+    hold_b1 {0 3.3 2.9e-6 3.3 2.901e-6 0 3e-6 0 3.001e-6 3.3 16e-6 3.3 16.001e-6 0 16.1e-6 0 16.101e-6 3.3} \
+    sb2     {0 0 4e-6 0 4.001e-6 3.3 4.1e-6 3.3 4.101e-6 0}] 100e-9
+write_params [file join $path vdd_ramp.par] $ramp_params
+set figures [post::run vdd_ramp $path]
+check "vdd_ramp counts extra crossings" {expr {[figure $figures extra_crossings] == 4}}
+check "vdd_ramp extra crossings are no pin error" {expr {[figure $figures errors] == 0}}
+
+# Pin 1 stays high after the ramp down and pin 2 rises to 1.0 V.
+set path [folder vdd_ramp_pins]
+write_waves [file join $path vdd_ramp.dat] [ramp_columns \
+    pad1 {0 0 3.1e-6 0 3.101e-6 3.3} \
+    pad2 {0 0 6e-6 0 6.5e-6 1.0 7e-6 0}] 100e-9
+write_params [file join $path vdd_ramp.par] $ramp_params
+set figures [post::run vdd_ramp $path]
+check "vdd_ramp pin errors" {expr {[figure $figures errors] == 2}}
+near  "vdd_ramp pin_max_low" {figure $figures pin_max_low} 1.0 1e-9
+
+write_params [file join $path vdd_ramp.par] {vdd 1.2 vddio 3.3 ramps 1 start_1_ns 1000 up_1_ns 10000}
+fails "vdd_ramp needs its times" {post::run vdd_ramp $path} "*no parameter 'down_1_ns'"
+
+# Levels of 1 us from 0. Pin 1 draws 10 uA on the first level and 50 uA on
+# the second after a 1 mA spike at its start, and pin 2 draws 80 uA on the
+# third, whose vdd is 0.1 V. Pin 2 rises to 1.0 V on the second level.
+set path [folder vdd_held]
+write_waves [file join $path vdd_held.dat] {
+    vdd     {0 0 1e-6 0 1.01e-6 0.05 2e-6 0.05 2.01e-6 0.1 3.1e-6 0.1}
+    ivddio1 {0 -10e-6 1e-6 -10e-6 1.01e-6 -1e-3 1.2e-6 -1e-3 1.21e-6 -50e-6 2e-6 -50e-6 2.01e-6 0}
+    ivddio2 {0 0 2e-6 0 2.01e-6 -80e-6 3.1e-6 -80e-6}
+    pad1    {0 0}
+    pad2    {0 0 1.4e-6 0 1.5e-6 1.0 1.6e-6 0}
+} 20e-9
+write_params [file join $path vdd_held.par] {vdd 1.2 vddio 3.3 start_ns 0 step_ns 1000 steps 3 settled_ns 200}
+set figures [post::run vdd_held $path]
+near  "vdd_held iddio_max"     {figure $figures iddio_max}     80.0 1e-6
+near  "vdd_held iddio_max_vdd" {figure $figures iddio_max_vdd} 0.1  1e-9
+check "vdd_held pin errors"    {expr {[figure $figures errors] == 1}}
+
+write_params [file join $path vdd_held.par] {vdd 1.2 vddio 3.3 start_ns 0 step_ns 1000 steps 2 settled_ns 200}
+near  "vdd_held spike at a level's start is no settled current" {
+    figure [post::run vdd_held $path] iddio_max
+} 50.0 1e-6
+
+write_params [file join $path vdd_held.par] {vdd 1.2 vddio 3.3 start_ns 0 step_ns 1000 steps 3 settled_ns 1000}
+fails "vdd_held settled span inside a level" {post::run vdd_held $path} "*settled_ns inside step_ns"
+
+# ----------------------------------------------------------------------------
 # Counter bench
 # ----------------------------------------------------------------------------
 

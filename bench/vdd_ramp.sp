@@ -1,0 +1,74 @@
+* vdd_ramp bench: shifter nodes over slow vdd ramps under a standing vddio
+* ============================================================================
+* vdd_ramp.sp  vdd up and down over 1, 10 and 100 us
+* ============================================================================
+.include ../spice/gpio_out.sp
+
+.param vdd=1.2 vddio=3.3
+.csparam vdd_level={vdd}
+.csparam vddio_level={vddio}
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+* vddio is up by 1.5 us. vdd then rises and falls over 1 us from 3 us, over
+* 10 us from 15 us and over 100 us from 45 us, and stays up and down for
+* 5 us after each ramp.
+vvdd    vdd   0 pwl(0 0 3u 0 4u {vdd} 9u {vdd} 10u 0
++                     15u 0 25u {vdd} 30u {vdd} 40u 0
++                     45u 0 145u {vdd} 150u {vdd} 250u 0)
+vvddio  vddio 0 pwl(0 0 0.5u 0 1.5u {vddio})
+
+* ----------------------------------------------------------------------------
+* Devices
+* ----------------------------------------------------------------------------
+* The input of 1 is high, tied to vdd, and that of 2 is low through 50 ohm.
+rsrc1   a1 vdd 50
+rsrc2   a2 0   50
+
+xdut1   a1 0 pad1 ret1 vdd vddio 0 gpio_out
+xdut2   a2 0 pad2 ret2 vdd vddio 0 gpio_out
+
+cpin1   pad1 0 2p
+cpin2   pad2 0 2p
+
+xesdp1  vddio pad1 0 diodevdd_2kv
+xesdn1  vddio pad1 0 diodevss_2kv
+xesdp2  vddio pad2 0 diodevdd_2kv
+xesdn2  vddio pad2 0 diodevss_2kv
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+* An oscillation of the shifter nodes has a period of a few nanoseconds, and
+* the step control follows it once it starts, so the cap only bounds the step
+* on the flat parts. The tolerances are those of the brown-out benches.
+.option abstol=1e-10 vntol=1e-4 itl4=100 trtol=1
+
+.control
+tran 1u 256u 0 10n uic
+let sa1 = v(xdut1.xcore.sa)
+let sb1 = v(xdut1.xcore.sb)
+let hold_a1 = v(xdut1.xcore.xlvl_hold_a)
+let hold_b1 = v(xdut1.xcore.xlvl_hold_b)
+let sa2 = v(xdut2.xcore.sa)
+let sb2 = v(xdut2.xcore.sb)
+let hold_a2 = v(xdut2.xcore.xlvl_hold_a)
+let hold_b2 = v(xdut2.xcore.xlvl_hold_b)
+set wr_singlescale
+set wr_vecnames
+wrdata vdd_ramp.dat vdd pad1 sa1 sb1 hold_a1 hold_b1 pad2 sa2 sb2 hold_a2 hold_b2
+echo "vdd $&vdd_level" > vdd_ramp.par
+echo "vddio $&vddio_level" >> vdd_ramp.par
+echo "ramps 3" >> vdd_ramp.par
+echo "start_1_ns 3000"   >> vdd_ramp.par
+echo "up_1_ns 9000"      >> vdd_ramp.par
+echo "down_1_ns 15000"   >> vdd_ramp.par
+echo "start_2_ns 15000"  >> vdd_ramp.par
+echo "up_2_ns 30000"     >> vdd_ramp.par
+echo "down_2_ns 45000"   >> vdd_ramp.par
+echo "start_3_ns 45000"  >> vdd_ramp.par
+echo "up_3_ns 150000"    >> vdd_ramp.par
+echo "down_3_ns 255000"  >> vdd_ramp.par
+.endc
+.end
