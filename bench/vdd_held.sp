@@ -56,7 +56,9 @@ xesdn2  vddio2 pad2 0 diodevss_2kv
 * ----------------------------------------------------------------------------
 * The pin of 1 flips part way up and down. The currents are means over the
 * last 400 ns of each level, so the step is capped only at 10 ns. The
-* tolerances are those of the brown-out benches.
+* tolerances are those of the brown-out benches, and trtol=1 keeps the step
+* short ahead of the flip. With the default of 7 the run stopped on a
+* timestep too small at ss_cold.
 .option abstol=1e-10 vntol=1e-4 itl4=100 trtol=1
 
 .control

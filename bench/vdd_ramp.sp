@@ -42,7 +42,9 @@ xesdn2  vddio pad2 0 diodevss_2kv
 * ----------------------------------------------------------------------------
 * An oscillation of the shifter nodes has a period of a few nanoseconds, and
 * the step control follows it once it starts, so the cap only bounds the step
-* on the flat parts. The tolerances are those of the brown-out benches.
+* on the flat parts. The tolerances are those of the brown-out benches, and
+* trtol=1 keeps the step short ahead of a flip. With the default of 7 the run
+* stopped on a timestep too small at ff_cold.
 .option abstol=1e-10 vntol=1e-4 itl4=100 trtol=1
 
 .control

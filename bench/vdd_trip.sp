@@ -39,12 +39,15 @@ xesdn2  vddio pad2 0 diodevss_2kv
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* The pin of 2 flips part way up and down the ramp. The step cap and the
-* tolerances are those of the brown-out benches, whose pins flip the same way.
-.option abstol=1e-10 vntol=1e-4 itl4=100
+* The pin of 2 flips part way up and down the ramp. The tolerances are those
+* of the brown-out benches, whose pins flip the same way, and trtol=1 keeps
+* the step short ahead of the flip. The 5 ns cap moves vdd by 0.3 mV. With
+* a 10 ns cap two of ten mismatch samples at ff_cold stopped on a timestep
+* too small.
+.option abstol=1e-10 vntol=1e-4 itl4=100 trtol=1
 
 .control
-tran 1u 50u 0 2n uic
+tran 1u 50u 0 5n uic
 let vdd_low1 = v(xdut1.xcore.vdd_low)
 let vdd_low2 = v(xdut2.xcore.vdd_low)
 let vdd_low_b1 = v(xdut1.xcore.vdd_low_b)

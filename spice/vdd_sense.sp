@@ -13,15 +13,17 @@
 * The load is the only static path of the core, about 0.3 uA at the fast hot
 * corner. Its gate on vdd makes it strongest while vdd is absent.
 xload   det vdd vddio vddio sg13_hv_pmos w=0.30u l=40.00u ng=1
-xsense  det vdd vss   vss   sg13_hv_nmos w=1.00u l=0.45u  ng=1   $ rising trip, a fortieth of one pull-down
+xsense  det vdd vss   vss   sg13_hv_nmos w=2.00u l=0.45u  ng=1   $ rising trip at a twentieth of one pull-down's current
 
 * ----------------------------------------------------------------------------
 * Hysteresis
 * ----------------------------------------------------------------------------
-* Once vdd is seen, a second sense device nine times the first joins it, so
-* vdd must fall to a tenth of the current density before vdd_low rises again.
-xhys    det vdd hys  vss sg13_hv_nmos w=9.00u l=0.45u ng=1
-xhys_sw hys vdd_low_b vss vss sg13_hv_nmos w=2.00u l=0.45u ng=1
+* Once vdd is seen, a second sense device fourteen times the first joins it,
+* so vdd must fall to a fifteenth of the current density before vdd_low rises
+* again. With ten times the hysteresis at ff, -40 C was 73 mV, with a sigma of
+* 6 mV over mismatch samples.
+xhys    det vdd hys  vss sg13_hv_nmos w=28.00u l=0.45u ng=4
+xhys_sw hys vdd_low_b vss vss sg13_hv_nmos w=4.00u l=0.45u ng=1
 
 * A fast vddio ramp outruns the load, so det is coupled to vddio by a gate
 * capacitor, which keeps it high from the start of any ramp.
