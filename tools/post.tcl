@@ -6,7 +6,7 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval post {
-    variable benches {delay glitch dcd func startup brownout_ramp brownout_loss static power}
+    variable benches {delay glitch dcd func ring startup brownout_ramp brownout_loss static power}
 }
 
 # ----------------------------------------------------------------------------
@@ -221,6 +221,100 @@ proc post::dcd {wave params} {
 }
 
 # ----------------------------------------------------------------------------
+# Ring period and ret_stage delays
+# ----------------------------------------------------------------------------
+
+# Mean period of the ring from the first to the last ret rise.
+proc post::Period {rises} {
+    return [expr {([lindex $rises end] - [lindex $rises 0]) / ([llength $rises] - 1)}]
+}
+
+proc post::Mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Mean ret_stage delays in the ring, from a pin crossing of vddio/2 to the
+# ret crossing of vdd/2 nearest to it. ret can cross before a slow pin edge
+# reaches its midpoint, so a delay can be negative. Every pin edge but the
+# first and last must own exactly one ret edge of the opposite direction,
+# lying closer to it than to either neighbouring pin edge.
+proc post::RetDelays {wave mid half from to} {
+    set pins {}
+    foreach direction {rise fall} {
+        foreach time [measure::crossings $wave pad $half $direction $from $to] {
+            lappend pins [list $time $direction]
+        }
+    }
+    set pins [lsort -real -index 0 $pins]
+    set rets {}
+    foreach direction {rise fall} {
+        foreach time [measure::crossings $wave ret $mid $direction $from $to] {
+            lappend rets [list $time $direction]
+        }
+    }
+    set rets [lsort -real -index 0 $rets]
+
+    set delays {rise {} fall {}}
+    for {set i 1} {$i < [llength $pins] - 1} {incr i} {
+        lassign [lindex $pins $i] time direction
+        set low  [expr {($time + [lindex $pins $i-1 0]) / 2.0}]
+        set high [expr {($time + [lindex $pins $i+1 0]) / 2.0}]
+        set owned {}
+        foreach ret $rets {
+            if {[lindex $ret 0] >= $low && [lindex $ret 0] < $high} {
+                lappend owned $ret
+            }
+        }
+        set at [format %.4f [expr {$time * 1e9}]]
+        if {[llength $owned] != 1} {
+            error "ret: [llength $owned] edges near the pin $direction at $at ns, expected 1"
+        }
+        lassign [lindex $owned 0] retTime retDirection
+        if {$retDirection eq $direction} {
+            error "ret: a $retDirection near the pin $direction at $at ns, expected the opposite"
+        }
+        dict lappend delays $retDirection [expr {$retTime - $time}]
+    }
+    set rises [dict get $delays rise]
+    set falls [dict get $delays fall]
+    if {[llength $rises] < 2 || [llength $falls] < 2} {
+        error "ret: [llength $rises] rising and [llength $falls] falling delays between $from and $to s, need 2 of each"
+    }
+    return [list [Mean $rises] [Mean $falls]]
+}
+
+# ret_stage delays in ns and their share of the period in percent
+proc post::RetShare {wave mid half from to period} {
+    lassign [RetDelays $wave $mid $half $from $to] rise fall
+    return [list \
+        ret_rise_ns   [expr {$rise * 1e9}] \
+        ret_fall_ns   [expr {$fall * 1e9}] \
+        ret_share_pct [expr {($rise + $fall) / $period * 100.0}]]
+}
+
+# The ring alone. The code is derived from the period for the counter's
+# window, as the count of whole periods of the divided ring clock.
+proc post::ring {wave params} {
+    lassign [rails $params] vdd vddio
+    set mid    [expr {$vdd / 2.0}]
+    set half   [expr {$vddio / 2.0}]
+    set from   [expr {[measure::param $params ring_from_ns] * 1e-9}]
+    set to     [expr {[measure::param $params ring_to_ns] * 1e-9}]
+    set window [measure::param $params window_ns]
+
+    set rises [measure::crossings $wave ret $mid rise $from $to]
+    if {[llength $rises] < 3} {
+        error "ret: [llength $rises] rises between $from and $to s, need 3"
+    }
+    set period [Period $rises]
+    set code [expr {entier(floor($window / (2.0 * $period * 1e9)))}]
+    return [list \
+        t_ret [expr {$period * 1e9}] \
+        {*}[RetShare $wave $mid $half $from $to $period] \
+        code  $code]
+}
+
+# ----------------------------------------------------------------------------
 # Pattern and ring test
 # ----------------------------------------------------------------------------
 
@@ -261,13 +355,16 @@ proc post::func {wave params} {
     set count [llength $rises]
     set figures {}
     if {$count >= 2} {
-        set period [expr {([lindex $rises end] - [lindex $rises 0]) / ($count - 1)}]
+        set period [Period $rises]
         lappend figures t_ret [expr {$period * 1e9}]
     }
     if {$count < 3} {
         incr errors
-    } elseif {abs($code - $window / (2.0 * $period * 1e9)) > 1.0} {
-        incr errors
+    } else {
+        lappend figures {*}[RetShare $wave $mid [expr {$vddio / 2.0}] $from $to $period]
+        if {abs($code - $window / (2.0 * $period * 1e9)) > 1.0} {
+            incr errors
+        }
     }
 
     # done flag

@@ -537,7 +537,8 @@ fails "dcd_pct needs two pairs" {
 # ----------------------------------------------------------------------------
 
 # Bits of 10 ns from 5 ns, pin 6 ns behind the input. The ring runs at
-# 1 ns before the span and 2 ns inside it.
+# 1 ns before the span and 2 ns inside it, where ret crosses 0.2 ns after
+# each pin edge.
 proc bit_points {pattern count level delay} {
     set points [list 0 0]
     set previous 0
@@ -567,9 +568,14 @@ proc func_folder {name args} {
         lappend ret [expr {$time + 0.5e-9}] 0 [expr {$time + 0.6e-9}] 1.2 \
             [expr {$time + 1.5e-9}] 1.2 [expr {$time + 1.6e-9}] 0
     }
+    set pad [bit_points $pin 8 3.3 6e-9]
+    for {set time 100e-9} {$time < 200e-9 - 1e-12} {set time [expr {$time + 2e-9}]} {
+        lappend pad [expr {$time + 0.3e-9}] 3.3 [expr {$time + 0.4e-9}] 0 \
+            [expr {$time + 1.3e-9}] 0 [expr {$time + 1.4e-9}] 3.3
+    }
     set columns [list \
         a    [bit_points $input 8 1.2 0] \
-        pad  [bit_points $pin 8 3.3 6e-9] \
+        pad  $pad \
         ret  $ret \
         done [list 0 0 240e-9 0 241e-9 $done 260e-9 $done]]
     for {set k 0} {$k < 12} {incr k} {
@@ -586,6 +592,7 @@ set figures [post::run func [func_folder func_good]]
 check "func passes a good run"     {expr {[figure $figures errors] == 0}}
 check "func reads the code"        {expr {[figure $figures code] == 100}}
 near  "func ring period"           {figure $figures t_ret} 2.0 1e-6
+near  "func ret share"             {figure $figures ret_share_pct} 20.0 1e-3
 check "func code 0.75 off passes"  {
     expr {[figure [post::run func [func_folder func_near code 101]] errors] == 0}
 }
@@ -607,6 +614,63 @@ check "func counts a stopped ring" {
 check "func counts done low"       {
     expr {[figure [post::run func [func_folder func_done done 0.3]] errors] == 1}
 }
+check "func gives no share for a stopped ring" {
+    expr {![dict exists [post::run func [func_folder func_stopped ring_end 104e-9]] ret_share_pct]}
+}
+
+# ----------------------------------------------------------------------------
+# Ring bench
+# ----------------------------------------------------------------------------
+
+# The pin falls at the start of each period and rises half a period later,
+# and ret crosses rise and fall seconds after them. Edges are linear, so
+# each crossing sits at the middle of its ramp. The ret edges of the cycle
+# numbered skip are left out, and shift moves every ret edge.
+proc ring_folder {name args} {
+    set options [dict merge {
+        period 2e-9 rise 0.3e-9 fall -0.05e-9 skip -1 shift 0 window 10241
+    } $args]
+    dict with options {}
+    set pad {0 3.3}
+    set ret {0 0}
+    set k 0
+    for {set time 10e-9} {$time < 70e-9} {set time [expr {$time + $period}]} {
+        set back [expr {$time + $period / 2.0}]
+        lappend pad [expr {$time - 0.1e-9}] 3.3 [expr {$time + 0.1e-9}] 0 \
+            [expr {$back - 0.1e-9}] 0 [expr {$back + 0.1e-9}] 3.3
+        if {$k != $skip} {
+            set up   [expr {$time + $rise + $shift}]
+            set down [expr {$back + $fall + $shift}]
+            lappend ret [expr {$up - 0.05e-9}] 0 [expr {$up + 0.05e-9}] 1.2 \
+                [expr {$down - 0.05e-9}] 1.2 [expr {$down + 0.05e-9}] 0
+        }
+        incr k
+    }
+    set path [folder $name]
+    write_waves [file join $path ring.dat] [list pad $pad ret $ret] 1e-9
+    write_params [file join $path ring.par] [list vdd 1.2 vddio 3.3 \
+        ring_from_ns 15 ring_to_ns 65 window_ns $window]
+    return $path
+}
+
+set figures [post::run ring [ring_folder ring_good]]
+near  "ring period"                {figure $figures t_ret} 2.0 1e-6
+near  "ring ret rising delay"      {figure $figures ret_rise_ns} 0.3 1e-6
+near  "ring ret falling delay"     {figure $figures ret_fall_ns} -0.05 1e-6
+near  "ring ret share"             {figure $figures ret_share_pct} 12.5 1e-3
+check "ring code from the period"  {expr {[figure $figures code] == 2560}}
+set figures [post::run ring [ring_folder ring_slow period 2.5e-9 rise 0.6e-9 fall 0.1e-9]]
+near  "slow ring ret share"        {figure $figures ret_share_pct} 28.0 1e-3
+check "slow ring code"             {expr {[figure $figures code] == 2048}}
+fails "ring fails on ret in phase with the pin" {
+    post::run ring [ring_folder ring_phase shift 1e-9]
+} "ret: a rise near the pin rise*"
+fails "ring fails on a missing ret pulse" {
+    post::run ring [ring_folder ring_skip skip 10]
+} "ret: 0 edges near the pin fall*"
+fails "ring fails with fewer than three ret rises" {
+    post::run ring [ring_folder ring_short period 40e-9]
+} "ret: 1 rises*need 3"
 
 # ----------------------------------------------------------------------------
 # Startup bench
@@ -754,7 +818,7 @@ check "post.tcl takes the folder from SIGNOFF_DIR" {
     expr {$status == 0 && $lines eq {{power_mw = 7.8}}}
 }
 post_fails "post.tcl without a folder" {power} "*SIGNOFF_DIR*"
-post_fails "post.tcl with an unknown bench" [list ring $delay] "unknown bench 'ring'*"
+post_fails "post.tcl with an unknown bench" [list ringing $delay] "unknown bench 'ringing'*"
 
 set broken [folder broken]
 proc broken_case {name columns params pattern} {
