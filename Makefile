@@ -25,7 +25,7 @@ CORE_SPICE  := spice/ls_core.sp spice/lvl_up.sp spice/predrv.sp spice/vdd_sense.
 MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all build typical test check signoff clean
-.PHONY: layout rules layout_png crossings counter_cells sizing logic plots
+.PHONY: layout rules layout_png crossings band counter_cells sizing logic plots
 
 # ----------------------------------------------------------------------------
 # Whole circuit at typical
@@ -140,6 +140,39 @@ crossings: build $(CORE_GDS)
 	@status=0; for bench in delay glitch startup brownout_ramp brownout_loss; do \
 	    signoff sim $(CROSSINGS) $$bench || status=1; \
 	done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Production-test band at the tester's condition, run once outside CI
+# ----------------------------------------------------------------------------
+# The planted weak pull-up is applied to a copy of the sources, never to the
+# product. The record is written to records/band.rst.
+BAND         := records/band.toml
+BAND_CORNERS := tt ss ff sf fs
+BAND_SAMPLES := 14
+BAND_RUNS    := build/band
+BAND_COPY    := $(BAND_RUNS)/weak_pullup
+
+# signoff sim draws mismatch samples only at tt unless a corner is named,
+# so each corner is its own run.
+band: $(CORE_GDS)
+	@rm -rf $(BAND_RUNS)
+	@mkdir -p $(BAND_COPY)/build
+	@date +%s > $(BAND_RUNS)/start
+	@for corner in $(BAND_CORNERS); do \
+	    echo "ring at $$corner, $(BAND_SAMPLES) mismatch samples"; \
+	    signoff sim $(BAND) ring --corner $$corner --samples $(BAND_SAMPLES) -j 3 \
+	        --out $(BAND_RUNS)/product_$$corner > $(BAND_RUNS)/product_$$corner.log || exit 1; \
+	done
+	@cp -r spice bench tools records tests $(BAND_COPY)
+	@cp -r build/layout $(BAND_COPY)/build
+	cd $(BAND_COPY) && patch -p1 --quiet < tests/faults/weak_pullup.patch
+	@for corner in tt ss; do \
+	    (cd $(BAND_COPY) && signoff sim records/band.toml ring --corner $$corner \
+	        --samples 0 --out $(CURDIR)/$(BAND_RUNS)/weak_pullup_$$corner \
+	        > $(CURDIR)/$(BAND_RUNS)/weak_pullup_$$corner.log) & \
+	done; wait
+	@date +%s > $(BAND_RUNS)/end
+	tclsh tools/band.tcl $(BAND_RUNS) records/band.rst
 
 clean:
 	rm -rf build spec

@@ -8,6 +8,7 @@ cd $root
 
 set tests {
     {measure        {tclsh tools/test_measure.tcl}}
+    {band           {tclsh tools/test_band.tcl}}
     {verilog_spice  {tclsh tools/test_verilog_spice.tcl}}
     {ring_counter   {sh -c "iverilog -g2012 -o build/ring_counter_tb.vvp tb/ring_counter_tb.sv rtl/ring_counter.sv && vvp -n build/ring_counter_tb.vvp"}}
     {cosim_smoke    {tclsh tests/run_cosim_smoke.tcl}}
