@@ -185,6 +185,7 @@ The make targets are listed below.
 | `make counter_cells` | Simulates the counter on the kit's cells behind count_header at ss_cold and ff_hot, outside CI (doc/counter_cells.rst) |
 | `make plots` | Writes the datasheet plots from the last sign-off run into doc/plots/ |
 | `make crossings` | Runs the delay, glitch, start-up and brown-out benches once at the crossing corners (records/crossings.toml), outside CI; the figures are in doc/crossings.rst |
+| `make band` | Runs the ring alone at the tester's condition over the process corners with mismatch, and with the weak pull-up fault on a copy of the sources (records/band.toml), outside CI; writes records/band.rst |
 
 CI runs `.ci/run`, which installs the Debian packages it needs and then runs
 `make check`.
@@ -202,8 +203,8 @@ The sources are arranged as below.
 | tb/ | Icarus testbenches of the counter, the logic bench and reset test around the model, and the model's delay bench |
 | flow/ | Synthesis of the counter onto the kit's cells, and its OpenROAD flow (run.sh, config.mk, constraint.sdc) |
 | layout/ | Magic script of the core, the rule measurement and the layout plot, with their tests |
-| tools/ | Bench measurements, the Verilog-to-SPICE writer, the flow figures, the sizing script and the datasheet plots, with their tests |
+| tools/ | Bench measurements, the Verilog-to-SPICE writer, the flow figures, the sizing script, the datasheet plots and the band record's writer, with their tests |
 | signoff/ | gpio_out.toml, ls_core.toml, the locked limits and the pending list |
-| records/ | Configurations of runs made once outside CI |
+| records/ | Configurations of runs made once outside CI, and the band record that `make band` writes |
 | tests/ | cases/ (inputs written here), faults/ (planted patches), the test runner |
 | doc/ | Datasheet with its plots, review findings, the crossing, sizing and counter records, and notes on design failures |

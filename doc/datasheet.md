@@ -260,37 +260,107 @@ an open item.
 
 The delay code is the number of periods of the divided ring clock in a
 window of 1024 clk cycles at 100 MHz (10.24 us), so a ring period T gives a
-code of 10.24 us / (2 T). The table below gives the expected code at each
-corner from the timed model and from the transistors (the ring period of
-the func bench in the sign-off run).
+code of 10.24 us / (2 T). The ring is the path from `ret` through in_buf,
+the core and out_stage to the pin, closed by ret_stage. The table below
+gives the ring period and code at each sign-off corner from the timed model
+and from the transistors, with ret_stage's share of the transistor ring.
+The figures come from `signoff sim signoff/gpio_out.toml func` and `model`
+at each corner with `--samples 0` on this version, with the extracted
+ls_core and the schematics of the other blocks.
 
-| Corner | Ring period, model (ns) | Code, model | Ring period, transistors (ns) | Code, transistors |
-|---|---|---|---|---|
-| tt | 2.610 | 1961 | 3.388 | 1511 |
-| ss_cold | 3.801 | 1347 | 5.225 | 979 |
-| ss_hot | 3.985 | 1284 | 5.319 | 962 |
-| ff_cold | 1.810 | 2828 | 2.274 | 2251 |
-| ff_hot | 2.202 | 2324 | 2.780 | 1841 |
+| Corner | Ring period, model (ns) | Code, model | Ring period, transistors (ns) | Code, transistors | ret_stage share (%) |
+|---|---|---|---|---|---|
+| tt | 2.210 | 2316 | 2.734 | 1872 | 22.0 |
+| ss_cold | 2.817 | 1817 | 3.602 | 1421 | 21.6 |
+| ss_hot | 3.271 | 1565 | 4.207 | 1217 | 21.3 |
+| ff_cold | 1.598 | 3204 | 1.901 | 2693 | 22.5 |
+| ff_hot | 1.980 | 2586 | 2.386 | 2146 | 22.3 |
 
 The model's ring period is the sum of its rise, fall and two return delays,
 since every pulse in the ring is longer than the rejection and recovery
-widths together (closest at ff_hot, a 0.848 ns high pulse against
-0.841 ns). It is 20 % to 27 % shorter than the transistors' ring, because in
-ring mode in_buf is driven by the slow edge of `ret` rather than by a 50 ohm
-source, through the AOI22 devices that conduct in ring mode alone, which
-keep their first sizes. The model's delay agreement holds for the data path only, so the
-limits are taken from the transistors. A part passes when its code lies
-between 961 and 2252, the slowest and the fastest corner with one count on
-each side for the counter's own uncertainty. Mismatch and the crossing
-corners were not run on the ring, so the band is not yet guarded against
-them. The sign-off run checks the same relation with the bench's 32-cycle
-window, where the codes are 47, 31, 30, 70 and 58 at the five corners.
+widths together (closest at tt, a 1.178 ns low pulse against 1.110 ns). It
+is 16 % to 22 % shorter than the transistors' ring, because in ring mode
+in_buf is driven by the edges of `ret` rather than by a 50 ohm source,
+through the AOI22 devices that conduct in ring mode alone, which keep their
+first sizes. The model's delay agreement holds for the data path only, so
+the band is taken from the transistors. The func bench checks the code
+against the period with its own 32-cycle window, where the codes were 59,
+44, 38, 84 and 67 at the five corners in the same runs.
+
+ret_stage's share is the sum of its two delays in the ring, each from the
+pin's midpoint to that of `ret`, over the ring period (the func bench's
+ret_share_pct). The project's row holds it under 25 % at every corner. At tt
+`ret` rises 0.444 ns after the pin falls through its midpoint and falls
+0.159 ns after the pin rises through it. The return inverter's pmos conducts
+only in the last 0.6 V of the pin's fall and has at most vdd of gate drive,
+so it is 24 um wide. The first inverter, 2 um wide, took 29 % to 33 % of the
+period. The nmos is kept at 1 um, so that `ret` falls only as the pin rises
+further, and a slow pin rise still lengthens the ring. With a 4 um nmos the
+share fell to 19 % at tt, but the weak pull-up fault below lengthened the
+ring by 2.8 % instead of 5.5 % (sweeps of a ring deck with the sizes as
+parameters, at tt, extracted core).
+
+The tester reads the code at 25 C, vdd 1.2 V and vddio 3.3 V. The band is
+therefore set at that condition over the process corners, each run without
+mismatch and with 14 fixed-seed mismatch samples by `make band`
+(records/band.toml), which writes records/band.rst. Its ring bench,
+bench/ring.sp, runs the ring alone and measures the period over at least 20
+periods, and the code is derived from the period as floor(10.24 us / (2 T)).
+The figures come from the extracted ls_core with the schematics of the
+other blocks and typical passives, and are given below.
+
+| Process | Code | Code over 14 samples |
+|---|---|---|
+| tt | 1871 | 1862 to 1882 |
+| ss | 1575 | 1568 to 1582 |
+| ff | 2183 | 2171 to 2197 |
+| sf | 1879 | 1869 to 1889 |
+| fs | 1850 | 1842 to 1861 |
+
+A part passes when its code lies between 1567 and 2198, the lowest and the
+highest code over corners and samples with one count on each side for the
+counter's own uncertainty.
+
+The band's edges come from the spread of good parts, not from the 2.0 ns
+limit, and the mapping between the two is loose. A part at the low edge by
+process alone is an ss part, whose delays at ss_hot are 1.371 ns rising and
+1.440 ns falling (`signoff sim signoff/gpio_out.toml delay --corner ss_hot`,
+this version, extracted core). The planted fault weak_pullup, the output
+PMOS with 7 of its 15 fingers, raises tpd_rise at ss_hot to 1.718 ns. At the
+tester's condition it lowers the code from 1575 to 1484 on an ss part and
+from 1871 to 1773 on a tt part (`make band`, on a copy of the sources). The
+band thus catches it on an ss part and misses it on a tt part, which stays
+206 counts inside. The fault costs about 3.7 ps of tpd_rise at ss_hot per
+count, so the 0.63 ns that the limit leaves at ss_hot is worth about 170
+counts. An ss part that used it up would read near 1400 and fail, but a tt
+part can lose 304 counts and an ff part 616 before it leaves the band. The
+ratio holds for this fault alone, since the ring sees each pin edge through
+ret_stage rather than at its midpoint, at 25 C and 3.3 V rather than at
+105 C and 3.0 V.
+
+The band cannot see the faults below.
+
+- A fault that shows at one temperature or one supply only, since the
+  tester holds 25 C, 1.2 V and 3.3 V. The 2.0 ns limit at 105 C and 3.0 V,
+  the vdd detector and the power-up state are not exercised.
+- A fault that moves the ring less than the distance from the part's own
+  process to the band's edge. The band is 631 counts wide, nearly all of it
+  from process, while mismatch spreads one corner over 26 counts at most.
+  The weak pull-up on a tt part is one such fault.
+- A fault in the devices that carry no current in ring mode: the AOI22
+  devices that conduct in data mode alone (xmux_pf, xmux_na and xmux_ne).
+- Dead time, short-pulse behaviour, duty cycle and static current, which
+  the ring period does not measure.
+- A fault in ret_stage that speeds the ring, which can hide an equal slowing
+  of the path.
 
 The counter was also simulated once as the kit's cells behind count_header,
 at ss_cold and ff_hot with the ring at 2.2 ns and a 32-cycle window (`make
 counter_cells`, on the cells' schematics). At both corners it returned code
 73, the same as the Icarus counter ("Ring counter on the kit's cells behind
-its header", section 2).
+its header", section 2). That run predates the present return inverter.
+The fastest ring is now 1.901 ns at ff_cold, shorter than the 2.2 ns of that
+run, and the flow times the counter's ring input at 1.2 ns.
 
 ## 8 ESD
 
@@ -310,5 +380,7 @@ thick-oxide clamps to vddio and vss. There is no clamp to vdd, which the
 - A vddio loss with vdd up, vdd losses slower than 10 us in a bench, and vdd
   parked near the detector's trip point.
 - Noise, and slew-rate control.
+- The kit-cell counter with the present fastest ring (1.901 ns at ff_cold),
+  and the band at any condition other than the tester's.
 - The timed model's agreement on any figure other than the delay and the
   pin width of 0.7 and 1.0 ns pulses, and short pulses through ret_stage.
