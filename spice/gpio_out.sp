@@ -7,8 +7,8 @@
 .include ret_stage.sp
 
 .subckt gpio_out a ring_en pad ret vdd vddio vss
-xin   a ring_en ret dn dp vdd vss in_buf
-xcore dn dp vdd pg ng vddio vss ls_core
+xin   a ring_en ret vdd_low dn dp vdd vss in_buf
+xcore dn dp vdd pg ng vdd_low vddio vss ls_core
 xout  pg ng pad vddio vss out_stage
 xret  pad ret vdd vddio vss ret_stage
 

@@ -4,26 +4,51 @@
 * dn is the AOI22 output, antiphase to the selected input, and pulls sb down.
 * dp follows one inverter later, in phase, and pulls sa down.
 
-.subckt in_buf a ring_en ret dn dp vdd vss
+.subckt in_buf a ring_en ret vdd_low dn dp vdd vss
+
+* ----------------------------------------------------------------------------
+* vdd seen by the pin domain
+* ----------------------------------------------------------------------------
+* Thick oxide, because vdd_low swings to vddio. vdd_ok falls at once when
+* vdd_low rises and rises only slowly at low vdd, so in_buf lets go after the
+* shifter's forcing devices and takes hold as they do.
+xok_p   vdd_ok vdd_low vdd vdd sg13_hv_pmos w=1.00u l=0.40u ng=1
+xok_n   vdd_ok vdd_low vss vss sg13_hv_nmos w=0.50u l=0.45u ng=1
+xhold_p hold   vdd_ok  vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
+xhold_n hold   vdd_ok  vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
 * Ring select, off the signal path
 * ----------------------------------------------------------------------------
-xen_p   ring_en_b ring_en vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1   $ static, size free
-xen_n   ring_en_b ring_en vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
-cw_en   ring_en_b vss 2f
+* While hold is high both select lines are low, which turns both AOI22
+* branches off and pulls dn high, the state of a low input. The pull-downs
+* then never fight the shifter's forcing devices.
+xen_p   ring_en_n ring_en vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
+xen_n   ring_en_n ring_en vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+
+xeb_p1  eb_mid    ring_en vdd    vdd sg13_lv_pmos w=1.20u l=0.13u ng=1   $ static, size free
+xeb_p2  ring_en_b hold    eb_mid vdd sg13_lv_pmos w=1.20u l=0.13u ng=1
+xeb_n1  ring_en_b ring_en vss    vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+xeb_n2  ring_en_b hold    vss    vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+cw_eb   ring_en_b vss 2f
+
+xei_p1  ei_mid    ring_en_n vdd    vdd sg13_lv_pmos w=2.00u l=0.13u ng=1   $ drives the 20 um xmux_pf gate
+xei_p2  ring_en_i hold      ei_mid vdd sg13_lv_pmos w=2.00u l=0.13u ng=1
+xei_n1  ring_en_i ring_en_n vss    vss sg13_lv_nmos w=0.50u l=0.13u ng=1
+xei_n2  ring_en_i hold      vss    vss sg13_lv_nmos w=0.50u l=0.13u ng=1
+cw_ei   ring_en_i vss 2f
 
 * ----------------------------------------------------------------------------
-* AOI22: dn = !((a & ring_en_b) | (ret & ring_en))
+* AOI22: dn = !((a & ring_en_b) | (ret & ring_en_i))
 * ----------------------------------------------------------------------------
 xmux_pa  pmid a         vdd  vdd sg13_lv_pmos w=20.00u l=0.13u ng=4  $ two in series, drives a 40 um pull-down and xdp
 xmux_pe  pmid ring_en_b vdd  vdd sg13_lv_pmos w=6.00u  l=0.13u ng=2  $ ring only, light load on ret
 xmux_pr  dn   ret       pmid vdd sg13_lv_pmos w=6.00u  l=0.13u ng=2
-xmux_pf  dn   ring_en   pmid vdd sg13_lv_pmos w=20.00u l=0.13u ng=4
+xmux_pf  dn   ring_en_i pmid vdd sg13_lv_pmos w=20.00u l=0.13u ng=4
 xmux_na  dn   a         nda  vss sg13_lv_nmos w=10.00u l=0.13u ng=2  $ stack of two, half the pmos width
 xmux_ne  nda  ring_en_b vss  vss sg13_lv_nmos w=10.00u l=0.13u ng=2
 xmux_nr  dn   ret       ndr  vss sg13_lv_nmos w=3.00u  l=0.13u ng=1
-xmux_nf  ndr  ring_en   vss  vss sg13_lv_nmos w=3.00u  l=0.13u ng=1
+xmux_nf  ndr  ring_en_i vss  vss sg13_lv_nmos w=3.00u  l=0.13u ng=1
 cw_pmid  pmid vss 2f
 
 * ----------------------------------------------------------------------------
