@@ -329,8 +329,8 @@ datasheet was read by one reviewer with the specification, the plan and the
 project, and its benches were run outside the project on the extracted core
 at the eight crossing corners. Delay, edges, dead time, PRBS7 at 400 Mb/s,
 runt pulses, `ring_en` bursts and vddio ramps without vdd held there. Seven
-findings remained, numbered after the table above. Findings 35, 37 and 38
-are acted on in this version. Findings 34, 36, 39 and 40 are planned next,
+findings remained, numbered after the table above. Findings 35, 37, 38 and
+39 are acted on in this version. Findings 34, 36 and 40 are planned next,
 and their items stand in signoff/pending.
 
 .. list-table::
@@ -370,8 +370,8 @@ and their items stand in signoff/pending.
    * - 39
      - moderate
      - The shifter's pull-down drains undershoot to -0.50 V on every edge, with only three 1 um substrate ties under the vss rail and no guard ring between them and the vddio n-well. xdb_s, xfix_c and xfix_pg are missing from the floorplan, so db_s runs the length of the block.
-     - Not changed yet. A p+ guard ring around the pull-downs, or the undershoot removed at its cause, and a floorplan place for every device.
-     - Not covered yet. Listed in signoff/pending as core_guard_ring.
+     - The pull-downs and their dummies stand in a p+ guard ring on vss, with contacts on all four sides. Its bottom side lies under the vss rail, and its top side, which the gate lines cross on Metal1, is strapped on Metal2. xdb_s stands beside xdb_p, xfix_c beside xdb_n and xfix_pg beside xpg_p, and the layout script stops on a device of the netlist that has no place in the floorplan. In the extraction of `signoff run signoff/ls_core.toml`, db_s couples to neither pg nor ng, against 1.61 fF and 0.31 fF before.
+     - DRC and LVS of signoff/ls_core.toml on the drawn ring, and `make rules`, where the farthest N+ lies 14.7 um from a substrate tie. The planted fault missing_tie now leaves out the tie at the right end of the vss rail, since the ring made the tie between the shifter and the pre-driver redundant.
    * - 40
      - moderate
      - gpio_out has no output enable, yet quad-SPI data pins and general-purpose pins are bidirectional.

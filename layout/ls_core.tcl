@@ -12,27 +12,45 @@
 #                           or its source with flip
 #   group DUMMIES FINGERS   fingers in one diffusion, NAME:d has its drain on
 #                           the left, NAME:s its source; DUMMIES at each end
+#   ring ENTRY              ENTRY inside a p+ guard ring on vss (nmos only)
 #   gap UM                  extra space
-# A tie between stages is a substrate tie under the vss rail. Devices of the
-# netlist missing here become stages of their own at the right.
+# A tie between stages is a substrate tie under the vss rail. Every device of
+# the netlist must have exactly one place here.
 
-set floorplan {
-    {tie}
+# vdd detector and forced state
+set detector_plan {
     {stage {{device xsense}}                  {{device xcouple}}}
     {stage {{device xinv_n}}                  {{device xinv_p}}}
     {stage {{device xfix_b}}                  {{device xfix_a flip}}}
-    {stage {{group 1 {xpd_a:d xpd_b:s xpd_b:d xpd_a:s xpd_a:d xpd_b:s xpd_b:d xpd_a:s}}}
+}
+
+# The pull-down drains undershoot to about -0.5 V on every edge, so the
+# pull-downs stand in a substrate ring that lies between their drains and the
+# vddio wells.
+set shifter_plan {
+    {stage {{ring {group 1 {xpd_a:d xpd_b:s xpd_b:d xpd_a:s xpd_a:d xpd_b:s xpd_b:d xpd_a:s}}}}
            {{group 1 {xlat_a:d xlat_b:s}} {group 1 {xas_a:d xcut_a:d xcut_b:s xas_b:s}}}}
-    {tie}
     {stage {{device xda_n} {device xha_n}}    {{device xda_p} {device xha_p}}}
-    {stage {{device xdb_n} {device xhb_n}}    {{device xdb_p} {device xhb_p}}}
+    {stage {{device xfix_c flip} {device xdb_n} {device xhb_n}}
+           {{device xdb_s flip} {device xdb_p flip} {device xhb_p}}}
+    {tie}
+}
+
+# pre-driver
+set predriver_plan {
     {stage {{device xsbb_n}}                  {{device xsbb_p}}}
     {stage {{group 0 {xnd_na:d xnd_ng:d}}}    {{device xnd_pa flip} {device xnd_pg}}}
     {stage {{device xng_n}}                   {{device xng_p}}}
     {stage {{group 0 {xnr_nb:s xnr_nn:d}}}    {{group 0 {xnr_pb:s xnr_pn:s xnr_pn:d xnr_pb:d}}}}
-    {stage {{device xpg_n}}                   {{device xpg_p}}}
+    {stage {{device xpg_n}}                   {{device xpg_p} {device xfix_pg}}}
     {tie}
 }
+
+set floorplan [list {tie} {*}$detector_plan {*}$shifter_plan {*}$predriver_plan]
+
+# The shifter nodes switch in opposite directions, so their jogs keep off
+# adjacent channel levels, where the coupling would count twice in the delay.
+set apart_nets {sa sb}
 
 # The long pull-up lies along the top edge, above the vddio rail, with its
 # drain over the gate of the device named second
@@ -71,6 +89,12 @@ set well_margin   0.62
 set m1_clearance  0.45
 set m3_clearance  0.55
 set jog_clearance 0.25
+
+# Guard ring: width of its diffusion, space to the diffusion inside, and the
+# top side's height over the nmos row, clear of the gate contacts (Cnt.e)
+set ring_width    0.30
+set ring_space    0.50
+set ring_to_row   0.50
 
 # Generator geometry of the thick-oxide devices. The poly contact is moved
 # 0.04 um further out than the kit's default, because at 0.3 um width the
@@ -302,7 +326,7 @@ proc expand_group {devices fingers dummies} {
         }
     }
     return [dict create kind mos type $type w $finger_w l $l contacts $contacts gates $gates \
-        dummies $dummies names [dict keys $counts] dummy_x {}]
+        dummies $dummies names [dict keys $counts] dummy_x {} ring 0]
 }
 
 proc list_items {devices entries} {
@@ -322,6 +346,13 @@ proc list_items {devices entries} {
             group {
                 lappend items [expand_group $devices [lindex $entry 2] [lindex $entry 1]]
             }
+            ring {
+                set inner [list_items $devices [lrange $entry 1 end]]
+                if {[llength $inner] != 1 || [dict get [lindex $inner 0] kind] ne "mos"} {
+                    error "a ring holds one device or group: $entry"
+                }
+                lappend items [dict replace [lindex $inner 0] ring 1]
+            }
             default {
                 error "unknown floorplan entry: $entry"
             }
@@ -332,7 +363,7 @@ proc list_items {devices entries} {
 
 # Centres of the items of one list from x_start, and the width of the list
 proc list_layout {items x_start} {
-    global gap_device gap_dummy contact_edge
+    global gap_device gap_dummy contact_edge ring_space ring_width
     set x $x_start
     set placed {}
     set first 1
@@ -347,6 +378,8 @@ proc list_layout {items x_start} {
         set dummy_width [expr {$pitch + 2 * $contact_edge}]
         set body [expr {[llength [dict get $item gates]] * $pitch + 2 * $contact_edge}]
         set centres {}
+        set ring [expr {[dict get $item ring] ? $ring_width + $ring_space : 0.0}]
+        set x [expr {$x + $ring}]
         for {set i 0} {$i < [dict get $item dummies]} {incr i} {
             lappend centres [expr {$x + $dummy_width / 2}]
             set x [expr {$x + $dummy_width + $gap_dummy}]
@@ -358,6 +391,7 @@ proc list_layout {items x_start} {
             lappend centres [expr {$x + $dummy_width / 2}]
             set x [expr {$x + $dummy_width}]
         }
+        set x [expr {$x + $ring}]
         dict set item dummy_x $centres
         lappend placed $item
     }
@@ -410,6 +444,9 @@ foreach entry $floorplan {
                 foreach item $items {
                     if {[dict get $item kind] ne "mos"} continue
                     if {[dict get $item type] ne $type} {error "[dict get $item names] in the wrong row"}
+                    if {[dict get $item ring] && $type ne "sg13_hv_nmos"} {
+                        error "[dict get $item names]: a guard ring is drawn in the nmos row only"
+                    }
                     lappend placed_names {*}[dict get $item names]
                 }
                 lappend stage $items
@@ -422,12 +459,16 @@ foreach entry $floorplan {
     }
 }
 
-# devices added to the netlist after the floorplan was written
-dict for {name device} $devices {
-    if {$name in $placed_names} continue
-    puts "ls_core.tcl: $name is not in the floorplan, given a stage of its own"
-    set item [expand_group $devices [device_fingers $name [dict get $device nf] 0] 0]
-    lappend stages [expr {[dict get $device type] eq "sg13_hv_nmos" ? [list [list $item] {}] : [list {} [list $item]]}]
+# every device of the netlist placed exactly once
+set twice [lsort -unique [lmap name $placed_names {
+    expr {[llength [lsearch -all -exact $placed_names $name]] > 1 ? $name : [continue]}
+}]]
+if {[llength $twice]} {
+    error "placed more than once in the floorplan: [join $twice {, }]"
+}
+set missing [lmap name [dict keys $devices] {expr {$name in $placed_names ? [continue] : $name}}]
+if {[llength $missing]} {
+    error "no place in the floorplan for: [join $missing {, }]"
 }
 
 set rows {nmos {} pmos {}}
@@ -609,10 +650,10 @@ while {[llength $remaining]} {
 }
 set levels $index
 
-# Then each net moves to the free level where its wiring is shortest: a net
-# with more terminals above rises. A run beside a jog on the next level
-# counts too, as its coupling costs about as much as the same length of
-# vertical line.
+# Then each net moves to the free level where its wiring is shortest, alone
+# or by trading levels with another net: a net with more terminals above
+# rises. A run beside a jog on the next level counts too, as its coupling
+# costs about as much as the same length of vertical line.
 proc overlap {net other} {
     lassign [dict get $::span $net] a1 a2
     lassign [dict get $::span $other] b1 b2
@@ -620,7 +661,7 @@ proc overlap {net other} {
 }
 
 proc level_cost {net k} {
-    global channel_terminals level level_pitch
+    global channel_terminals level level_pitch apart_nets
     set cost 0.0
     foreach terminal [lsearch -all -inline -index 0 $channel_terminals $net] {
         set sign [expr {[lindex $terminal 1] eq "n" ? 1 : -1}]
@@ -628,7 +669,8 @@ proc level_cost {net k} {
     }
     dict for {other other_level} $level {
         if {$other ne $net && abs($other_level - $k) == 1} {
-            set cost [expr {$cost + 1.2 * [overlap $net $other]}]
+            set weight [expr {$net in $apart_nets && $other in $apart_nets ? 20.0 : 1.2}]
+            set cost [expr {$cost + $weight * [overlap $net $other]}]
         }
     }
     return $cost
@@ -665,6 +707,25 @@ for {set pass 0} {$pass < 10} {incr pass} {
             set moved 1
         }
     }
+
+    # two nets trade levels where neither can move alone
+    foreach first $channel_nets {
+        foreach second $channel_nets {
+            set first_level [dict get $level $first]
+            set second_level [dict get $level $second]
+            if {$first_level >= $second_level} continue
+            set cost [expr {[level_cost $first $first_level] + [level_cost $second $second_level]}]
+            dict set level $first $second_level
+            dict set level $second $first_level
+            if {[level_free $first $second_level] && [level_free $second $first_level] &&
+                [level_cost $first $second_level] + [level_cost $second $first_level] < $cost - 1e-6} {
+                set moved 1
+            } else {
+                dict set level $first $first_level
+                dict set level $second $second_level
+            }
+        }
+    }
     if {!$moved} break
 }
 
@@ -681,7 +742,13 @@ proc row_height {items} {
 set vss_y1    0.30
 set vss_y2    [expr {$vss_y1 + $rail_width}]
 set n_top     [expr {$vss_y2 + $row_to_rail + [row_height [dict get $rows nmos]]}]
-set level_y0  [expr {$n_top + $level_margin}]
+set n_margin  $level_margin
+if {1 in [lmap item [dict get $rows nmos] {dict get $item ring}]} {
+    # Metal1 on a ring's top side ends 0.36 um above its diffusion edge, and a
+    # via1 pad on the first level must stand 0.18 um clear of it (M1.b).
+    set n_margin [expr {max($level_margin, $ring_to_row + 0.36 + 0.18 + 0.155)}]
+}
+set level_y0  [expr {$n_top + $n_margin}]
 set p_bottom  [expr {$level_y0 + ($levels - 1) * $level_pitch + $level_margin}]
 set p_top     [expr {$p_bottom + [row_height [dict get $rows pmos]]}]
 set vddio_y1  [expr {$p_top + $row_to_rail}]
@@ -820,6 +887,59 @@ rect m2 0 $vss_y1 $width $vss_y2
 foreach x $ties {
     draw_tie substrate [expr {$x - $tie_width / 2}] [expr {$vss_y1 + 0.1}] \
         [expr {$x + $tie_width / 2}] [expr {$vss_y2 - 0.1}]
+}
+
+# Guard ring: the bottom side lies under the vss rail. The gate lines cross
+# the top side on Metal1, so its Metal1 is cut into islands between them,
+# each with a contact and a via1 to a Metal2 strap over the whole side.
+proc draw_ring {item} {
+    global n_top vss_y1 vss_y2 ring_width ring_space ring_to_row contact_edge
+    set pitch [finger_pitch [dict get $item l]]
+    set half [expr {[llength [dict get $item gates]] * $pitch / 2 + $contact_edge}]
+    set left [expr {[dict get $item x] - $half}]
+    set right [expr {[dict get $item x] + $half}]
+    foreach x [dict get $item dummy_x] {
+        set left [expr {min($left, $x - $pitch / 2 - $contact_edge)}]
+        set right [expr {max($right, $x + $pitch / 2 + $contact_edge)}]
+    }
+    set x1 [expr {$left - $ring_space - $ring_width}]
+    set x2 [expr {$right + $ring_space + $ring_width}]
+    set y1 [expr {$n_top + $ring_to_row}]
+    set y2 [expr {$y1 + $ring_width}]
+    set metal_top [expr {$y1 + 0.36}]
+    set via_y [expr {$y1 + 0.19}]
+
+    draw_tie substrate $x1 [expr {$vss_y1 + 0.1}] $x2 [expr {$vss_y2 - 0.1}]
+
+    # sides
+    foreach xs [list $x1 [expr {$x2 - $ring_width}]] {
+        rect hvpsd $xs [expr {$vss_y2 - 0.1}] [expr {$xs + $ring_width}] $y2
+        rect m1 [expr {$xs + 0.02}] [expr {$vss_y2 - 0.1}] [expr {$xs + $ring_width - 0.02}] $metal_top
+        rect hvpsc [expr {$xs + 0.07}] [expr {$vss_y2 + 0.05}] [expr {$xs + $ring_width - 0.07}] [expr {$y1 - 0.15}]
+    }
+
+    # top side, Metal1 0.18 um clear of each 0.2 um gate line (M1.b)
+    rect hvpsd $x1 $y1 $x2 $y2
+    set from [expr {$x1 + 0.02}]
+    set segments {}
+    foreach terminal [lsort -real -index 2 [lsearch -all -inline -index 0 [item_terminals $item] gate]] {
+        set gate_x [lindex $terminal 2]
+        lappend segments [list $from [expr {$gate_x - 0.28}]]
+        set from [expr {$gate_x + 0.28}]
+    }
+    lappend segments [list $from [expr {$x2 - 0.02}]]
+    foreach segment $segments {
+        lassign $segment a b
+        if {$b - $a < 0.27 - 1e-6} continue
+        rect m1 $a [expr {$y1 + 0.02}] $b $metal_top
+        rect hvpsc [expr {$a + 0.055}] [expr {$y1 + 0.07}] [expr {$b - 0.055}] [expr {$y2 - 0.07}]
+        rect via1 [expr {$a + 0.035}] [expr {$via_y - 0.1}] [expr {$b - 0.035}] [expr {$via_y + 0.1}]
+    }
+    rect m2 [expr {$x1 + 0.02}] [expr {$via_y - 0.13}] [expr {$x2 - 0.02}] [expr {$via_y + 0.13}]
+}
+
+foreach item [dict get $rows nmos] {
+    if {[dict get $item ring]} {draw_ring $item}
 }
 
 rect m1 0 $vddio_y1 $width $vddio_y2

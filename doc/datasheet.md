@@ -22,7 +22,10 @@ oscillator, and a SystemVerilog counter reports the ring period as a delay
 code.
 
 The shifter, the pre-driver and the vdd detector form the drawn core
-ls_core, shown below (1946 um2, 126.6 fF of extracted wiring capacitance).
+ls_core, shown below. Its area is 1872 um2, and its extraction in
+`signoff run signoff/ls_core.toml` holds 120.2 fF of wiring capacitance. The
+shifter's pull-downs stand in a p+ guard ring tied to vss, because their
+drains undershoot to about -0.5 V on every edge.
 
 ![ls_core layout](ls_core_layout.png)
 
