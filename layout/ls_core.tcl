@@ -19,8 +19,11 @@
 
 # vdd detector and forced state
 set detector_plan {
-    {stage {{device xsense}}                  {{device xcouple}}}
-    {stage {{device xinv1_n} {device xinv2_n}} {{device xinv1_p} {device xinv2_p}}}
+    {stage {{device xrise1} {device xrise2} {device xrise3}}   {{device xcouple}}}
+    {stage {{device xhold1} {device xhold2} {device xhold3} {device xhold_s}}
+           {{device xst_p1} {device xst_p2} {device xst_pf}}}
+    {stage {{device xst_n1} {device xst_n2} {device xst_nf} {device xinv_n}}
+           {{device xinv_p}}}
     {stage {{device xfix_b}}                  {{device xfix_a flip}}}
 }
 
@@ -60,9 +63,10 @@ set top_device {xload xcouple}
 # level, one on the bottom edge drops over the outer dummy on the side named,
 # and one on the top edge is labelled on the gate contact of the pull-up.
 set port_edges {
+    vdd_low left
     dp  {bottom left}
     dn  {bottom right}
-    vdd top
+    vdd left
     pg  right
     ng  right
 }
