@@ -66,7 +66,7 @@ set port_edges {
     vdd_low left
     dp  {bottom left}
     dn  {bottom right}
-    vdd left
+    vdd top
     pg  right
     ng  right
 }

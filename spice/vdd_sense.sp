@@ -2,8 +2,8 @@
 * vdd_sense.sp  core supply detector in the pin domain
 * ============================================================================
 * vdd_low is high while vdd is absent. The sense stacks are of the shifter
-* pull-downs' device on vdd and the load of the latch pmos's kind at full
-* gate drive, so the detector trips where a pull-down carries a fixed
+* pull-downs' device on vdd and the load is a long pmos on vddio, like the
+* latch it stands for, so the detector trips where a pull-down carries a set
 * multiple of the current that flips the latch, at every corner.
 
 .subckt vdd_sense vdd vdd_low vdd_low_b vddio vss
@@ -11,8 +11,9 @@
 * ----------------------------------------------------------------------------
 * Load
 * ----------------------------------------------------------------------------
-* The detector's only static current, 0.4 to 1.2 uA
-xload   det vss vddio vddio sg13_hv_pmos w=0.30u l=40.00u ng=1
+* The detector's only static current, 0.1 to 0.5 uA. Its gate on vdd makes it
+* strongest while vdd is absent and weakest once vdd is up.
+xload   det vdd vddio vddio sg13_hv_pmos w=0.30u l=40.00u ng=1
 
 * ----------------------------------------------------------------------------
 * Sense stacks
@@ -20,14 +21,14 @@ xload   det vss vddio vddio sg13_hv_pmos w=0.30u l=40.00u ng=1
 * Rising, the first stack alone must carry the load current. Once vdd is
 * seen the second stack, twice as wide, joins it, and vdd must fall until
 * both together carry it. A pull-down then still draws about five times the
-* current at which it flips the latch, 70 to 160 mV of vdd above the flip.
-xrise1  det   vdd rise1 vss sg13_hv_nmos w=0.50u l=0.45u ng=1
-xrise2  rise1 vdd rise2 vss sg13_hv_nmos w=0.50u l=0.45u ng=1
-xrise3  rise2 vdd vss   vss sg13_hv_nmos w=0.50u l=0.45u ng=1
+* current at which it flips the latch, 40 to 120 mV of vdd above the flip.
+xrise1  det   vdd rise1 vss sg13_hv_nmos w=0.35u l=0.45u ng=1
+xrise2  rise1 vdd rise2 vss sg13_hv_nmos w=0.35u l=0.45u ng=1
+xrise3  rise2 vdd vss   vss sg13_hv_nmos w=0.35u l=0.45u ng=1
 
-xhold1  det   vdd hold1 vss sg13_hv_nmos w=1.00u l=0.45u ng=1
-xhold2  hold1 vdd hold2 vss sg13_hv_nmos w=1.00u l=0.45u ng=1
-xhold3  hold2 vdd hold3 vss sg13_hv_nmos w=1.00u l=0.45u ng=1
+xhold1  det   vdd hold1 vss sg13_hv_nmos w=0.70u l=0.45u ng=1
+xhold2  hold1 vdd hold2 vss sg13_hv_nmos w=0.70u l=0.45u ng=1
+xhold3  hold2 vdd hold3 vss sg13_hv_nmos w=0.70u l=0.45u ng=1
 xhold_s hold3 vdd_low_b vss vss sg13_hv_nmos w=2.00u l=0.45u ng=1
 
 * A fast vddio ramp outruns the load, so det is coupled to vddio by a gate
