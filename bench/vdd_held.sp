@@ -55,14 +55,14 @@ xesdn2  vddio2 pad2 0 diodevss_2kv
 * Run
 * ----------------------------------------------------------------------------
 * The pin of 1 flips part way up and down. The currents are means over the
-* last 400 ns of each level, so the step is capped only at 10 ns. The
+* last 400 ns of each level, so the step is capped only at 5 ns. The
 * tolerances are those of the brown-out benches, and trtol=1 keeps the step
 * short ahead of the flip. With the default of 7 the run stopped on a
 * timestep too small at ss_cold.
 .option abstol=1e-10 vntol=1e-4 itl4=100 trtol=1
 
 .control
-tran 1u 85u 0 10n uic
+tran 1u 85u 0 5n uic
 let ivddio1 = i(vvddio1)
 let ivddio2 = i(vvddio2)
 set wr_singlescale

@@ -48,7 +48,7 @@ xesdn2  vddio pad2 0 diodevss_2kv
 .option abstol=1e-10 vntol=1e-4 itl4=100 trtol=1
 
 .control
-tran 1u 256u 0 10n uic
+tran 1u 256u 0 5n uic
 let sa1 = v(xdut1.xcore.sa)
 let sb1 = v(xdut1.xcore.sb)
 let hold_a1 = v(xdut1.xcore.xlvl_hold_a)

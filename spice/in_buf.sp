@@ -9,11 +9,14 @@
 * ----------------------------------------------------------------------------
 * vdd seen by the pin domain
 * ----------------------------------------------------------------------------
-* Thick oxide, because vdd_low swings to vddio. vdd_ok falls at once when
-* vdd_low rises and rises only slowly at low vdd, so in_buf lets go after the
-* shifter's forcing devices and takes hold as they do.
-xok_p   vdd_ok vdd_low vdd vdd sg13_hv_pmos w=1.00u l=0.40u ng=1
-xok_n   vdd_ok vdd_low vss vss sg13_hv_nmos w=0.50u l=0.45u ng=1
+* Thick oxide, because vdd_low swings to vddio. vdd_ok moves tens of
+* nanoseconds after vdd_low both ways, so the shifter's forcing devices take
+* hold before in_buf does and let go before it, in that order at every
+* corner. With vdd_ok fast, a falling vdd at ff, 105 C flipped the shifter
+* through in_buf before the NOR took hold, and hold_b pulsed.
+xok_p   vdd_ok vdd_low vdd vdd sg13_hv_pmos w=1.00u l=0.40u  ng=1   $ weak at low vdd
+xok_n   vdd_ok vdd_low vss vss sg13_hv_nmos w=0.30u l=10.00u ng=1
+xok_c   vdd_ok vss cap_cmim w=6.00u l=6.00u
 xhold_p hold   vdd_ok  vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
 xhold_n hold   vdd_ok  vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 
@@ -26,15 +29,15 @@ xhold_n hold   vdd_ok  vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 xen_p   ring_en_n ring_en vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
 xen_n   ring_en_n ring_en vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 
-xeb_p1  eb_mid    ring_en vdd    vdd sg13_lv_pmos w=1.20u l=0.13u ng=1   $ static, size free
-xeb_p2  ring_en_b hold    eb_mid vdd sg13_lv_pmos w=1.20u l=0.13u ng=1
+xeb_p1  eb_mid    ring_en vdd    vdd sg13_lv_pmos w=2.40u l=0.13u ng=1   $ holds the xmux_ne gate against its drain
+xeb_p2  ring_en_b hold    eb_mid vdd sg13_lv_pmos w=2.40u l=0.13u ng=1
 xeb_n1  ring_en_b ring_en vss    vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 xeb_n2  ring_en_b hold    vss    vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 cw_eb   ring_en_b vss 2f
 
-xei_p1  ei_mid    ring_en_n vdd    vdd sg13_lv_pmos w=2.00u l=0.13u ng=1   $ drives the 20 um xmux_pf gate
+xei_p1  ei_mid    ring_en_n vdd    vdd sg13_lv_pmos w=2.00u l=0.13u ng=1
 xei_p2  ring_en_i hold      ei_mid vdd sg13_lv_pmos w=2.00u l=0.13u ng=1
-xei_n1  ring_en_i ring_en_n vss    vss sg13_lv_nmos w=0.50u l=0.13u ng=1
+xei_n1  ring_en_i ring_en_n vss    vss sg13_lv_nmos w=4.00u l=0.13u ng=1   $ holds the 20 um xmux_pf gate against dn
 xei_n2  ring_en_i hold      vss    vss sg13_lv_nmos w=0.50u l=0.13u ng=1
 cw_ei   ring_en_i vss 2f
 

@@ -22,9 +22,9 @@ xload   det vdd vddio vddio sg13_hv_pmos w=0.30u l=40.00u ng=1
 * seen the second stack, twice as wide, joins it, and vdd must fall until
 * both together carry it. A pull-down then still draws about five times the
 * current at which it flips the latch, 40 to 120 mV of vdd above the flip.
-xrise1  det   vdd rise1 vss sg13_hv_nmos w=0.35u l=0.45u ng=1
-xrise2  rise1 vdd rise2 vss sg13_hv_nmos w=0.35u l=0.45u ng=1
-xrise3  rise2 vdd vss   vss sg13_hv_nmos w=0.35u l=0.45u ng=1
+xrise1  det   vdd rise1 vss sg13_hv_nmos w=0.25u l=0.45u ng=1
+xrise2  rise1 vdd rise2 vss sg13_hv_nmos w=0.25u l=0.45u ng=1
+xrise3  rise2 vdd vss   vss sg13_hv_nmos w=0.25u l=0.45u ng=1
 
 xhold1  det   vdd hold1 vss sg13_hv_nmos w=0.70u l=0.45u ng=1
 xhold2  hold1 vdd hold2 vss sg13_hv_nmos w=0.70u l=0.45u ng=1

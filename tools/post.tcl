@@ -480,54 +480,42 @@ proc post::power {wave params} {
 
 # Trip levels are the vdd at which vdd_low first crosses vddio/2 once vddio is
 # up, falling on the way up to the top of the ramp and rising on the way down.
-# The worse of the two devices is reported. Crossings beyond one each way are
-# counted, and in_buf's outputs are read against vdd at the release.
+# Crossings beyond one each way are counted. At the release vdd_low_b must
+# follow at once, in_buf's outputs must sit at a rail, and in_buf's own
+# vdd_ok rises through half of vdd only after it.
 proc post::vdd_trip {wave params} {
     lassign [rails $params] vdd vddio
-    set mid [expr {$vddio / 2.0}]
+    set mid  [expr {$vddio / 2.0}]
     set from [expr {[measure::param $params from_ns] * 1e-9}]
     set top  [expr {[measure::param $params top_ns] * 1e-9}]
-    set rise -Inf
-    set fall Inf
-    set hysteresis Inf
-    set skew 0.0
-    set extra 0
-    set level_error 0.0
-    foreach k {1 2} {
-        set releases [measure::crossings $wave vdd_low$k $mid fall $from $top]
-        set returns  [measure::crossings $wave vdd_low$k $mid rise $top Inf]
-        if {[llength $releases] == 0 || [llength $returns] == 0} {
-            error "vdd_low$k: [llength $releases] falls up the ramp and [llength $returns] rises down it, need one of each"
-        }
-        set moves [llength [concat \
-            [measure::crossings $wave vdd_low$k $mid rise $from Inf] \
-            [measure::crossings $wave vdd_low$k $mid fall $from Inf]]]
-        incr extra [expr {$moves - 2}]
-        set release [lindex $releases 0]
-        set up   [measure::value_at $wave vdd $release]
-        set down [measure::value_at $wave vdd [lindex $returns 0]]
-        set rise [expr {max($rise, $up)}]
-        set fall [expr {min($fall, $down)}]
-        set hysteresis [expr {min($hysteresis, $up - $down)}]
-
-        # vdd_low_b must follow at once, so the forcing devices let go together
-        set follow [measure::cross $wave vdd_low_b$k $mid rise [expr {$release - 1e-6}]]
-        set skew [expr {max($skew, abs($follow - $release))}]
-
-        # input low on 1 (dn high, dp low), high on 2 (dp high, dn low)
-        set high [expr {$k == 1 ? "dn$k" : "dp$k"}]
-        set low  [expr {$k == 1 ? "dp$k" : "dn$k"}]
-        set short [expr {$up - [measure::value_at $wave $high $release]}]
-        set over  [measure::value_at $wave $low $release]
-        set level_error [expr {max($level_error, 100.0 * max(abs($short), abs($over)) / $up)}]
+    set releases [measure::crossings $wave vdd_low $mid fall $from $top]
+    set returns  [measure::crossings $wave vdd_low $mid rise $top Inf]
+    if {[llength $releases] == 0 || [llength $returns] == 0} {
+        error "vdd_low: [llength $releases] falls up the ramp and [llength $returns] rises down it, need one of each"
     }
+    set moves [llength [concat \
+        [measure::crossings $wave vdd_low $mid rise $from Inf] \
+        [measure::crossings $wave vdd_low $mid fall $from Inf]]]
+    set release [lindex $releases 0]
+    set rise [measure::value_at $wave vdd $release]
+    set fall [measure::value_at $wave vdd [lindex $returns 0]]
+
+    set follow [measure::cross $wave vdd_low_b $mid rise [expr {$release - 1e-6}]]
+    set level_error 0.0
+    foreach name {dn dp} {
+        set value [measure::value_at $wave $name $release]
+        set off [expr {min(abs($value), abs($rise - $value))}]
+        set level_error [expr {max($level_error, 100.0 * $off / $rise)}]
+    }
+    set ok [measure::cross $wave vdd_ok [expr {$rise / 2.0}] rise [expr {$release - 1e-6}]]
     return [list \
-        trip_rise       $rise \
-        trip_fall       $fall \
-        hysteresis_mv   [expr {1000.0 * $hysteresis}] \
-        extra_crossings $extra \
-        release_skew_ns [expr {1e9 * $skew}] \
-        inbuf_error_pct $level_error]
+        trip_rise        $rise \
+        trip_fall        $fall \
+        hysteresis_mv    [expr {1000.0 * ($rise - $fall)}] \
+        extra_crossings  [expr {$moves - 2}] \
+        release_skew_ns  [expr {1e9 * abs($follow - $release)}] \
+        inbuf_error_pct  $level_error \
+        inbuf_release_ns [expr {1e9 * ($ok - $release)}]]
 }
 
 # Crossings of vddio/2 expected on each ramp up and down, for pin 1 (input

@@ -743,51 +743,48 @@ check "brownout_loss passes a pin that falls after the loss" {expr {[figure $fig
 # ----------------------------------------------------------------------------
 
 # vdd rises at 0.12 V/us to 1.2 V at 10 us and falls from 12 us at the same
-# rate. Detector 1 releases at 5 us (0.60 V) and returns at 17.5 us (0.54 V),
-# detector 2 at 5.5 us (0.66 V) and 18 us (0.48 V), so the worst rising trip
-# is 2's and the smallest hysteresis 1's. vdd_low_b follows 1 ns and 3 ns
-# later. in_buf is 30 mV short on 1 and 6.6 mV over on 2. The 1 ns edges
-# put each crossing 0.5 ns late, so the hysteresis read is 60.12 mV.
-proc trip_columns {low1} {
+# rate. The detector releases at 5 us (0.60 V) and returns at 17.5 us
+# (0.54 V). vdd_low_b follows 3 ns later. At the release dn is 30 mV short of
+# vdd, and vdd_ok rises through half of vdd 500 ns later. The 1 ns edges put
+# each crossing 0.5 ns late, so the hysteresis read is 60.12 mV.
+proc trip_columns {low} {
     return [list \
-        vdd        {0 0 10e-6 1.2 12e-6 1.2 22e-6 0} \
-        vdd_low1   $low1 \
-        vdd_low2   {0 3.3 5.5e-6 3.3 5.501e-6 0 18e-6 0 18.001e-6 3.3} \
-        vdd_low_b1 {0 0 5.001e-6 0 5.002e-6 3.3 17.5e-6 3.3 17.501e-6 0} \
-        vdd_low_b2 {0 0 5.503e-6 0 5.504e-6 3.3 18e-6 3.3 18.001e-6 0} \
-        dn1        {0 0 10e-6 1.14} \
-        dp1        {0 0} \
-        dp2        {0 0 5.5e-6 0.66} \
-        dn2        {0 0.0066} \
-        pad1       {0 0} \
-        pad2       {0 0}]
+        vdd       {0 0 10e-6 1.2 12e-6 1.2 22e-6 0} \
+        vdd_low   $low \
+        vdd_low_b {0 0 5.003e-6 0 5.004e-6 3.3 17.5e-6 3.3 17.501e-6 0} \
+        vdd_ok    {0 0 5.5e-6 0 5.501e-6 0.66} \
+        dn        {0 0 10e-6 1.14} \
+        dp        {0 0} \
+        pad       {0 0}]
 }
-set clean_low1 {0 3.3 5e-6 3.3 5.001e-6 0 17.5e-6 0 17.501e-6 3.3}
+set clean_low {0 3.3 5e-6 3.3 5.001e-6 0 17.5e-6 0 17.501e-6 3.3}
+set trip_params {vdd 1.2 vddio 3.3 from_ns 1000 top_ns 11000}
 set path [folder vdd_trip]
-write_waves [file join $path vdd_trip.dat] [trip_columns $clean_low1] 100e-9
-write_params [file join $path vdd_trip.par] {vdd 1.2 vddio 3.3 from_ns 1000 top_ns 11000}
+write_waves [file join $path vdd_trip.dat] [trip_columns $clean_low] 100e-9
+write_params [file join $path vdd_trip.par] $trip_params
 set figures [post::run vdd_trip $path]
-near  "vdd_trip trip_rise worst of two"   {figure $figures trip_rise}       0.66 1e-4
-near  "vdd_trip trip_fall lowest of two"  {figure $figures trip_fall}       0.48 1e-4
-near  "vdd_trip hysteresis smallest"      {figure $figures hysteresis_mv}   60.12 0.01
-near  "vdd_trip release_skew_ns"          {figure $figures release_skew_ns} 3.0  0.05
-near  "vdd_trip inbuf_error_pct"          {figure $figures inbuf_error_pct} 5.0  0.01
-check "vdd_trip extra_crossings"          {expr {[figure $figures extra_crossings] == 0}}
+near  "vdd_trip trip_rise"        {figure $figures trip_rise}        0.60006 1e-5
+near  "vdd_trip trip_fall"        {figure $figures trip_fall}        0.53994 1e-5
+near  "vdd_trip hysteresis_mv"    {figure $figures hysteresis_mv}    60.12 0.01
+near  "vdd_trip release_skew_ns"  {figure $figures release_skew_ns}  3.0  0.05
+near  "vdd_trip inbuf_error_pct"  {figure $figures inbuf_error_pct}  5.0  0.01
+near  "vdd_trip inbuf_release_ns" {figure $figures inbuf_release_ns} 500.0 1.0
+check "vdd_trip extra_crossings"  {expr {[figure $figures extra_crossings] == 0}}
 
-# Detector 1 chatters at its release. The trip is read at the first crossing.
+# The detector chatters at its release. The trip is read at the first crossing.
 set path [folder vdd_trip_chatter]
 write_waves [file join $path vdd_trip.dat] [trip_columns {
     0 3.3 5e-6 3.3 5.001e-6 0 5.1e-6 0 5.101e-6 3.3 5.2e-6 3.3 5.201e-6 0
     17.5e-6 0 17.501e-6 3.3}] 100e-9
-write_params [file join $path vdd_trip.par] {vdd 1.2 vddio 3.3 from_ns 1000 top_ns 11000}
+write_params [file join $path vdd_trip.par] $trip_params
 set figures [post::run vdd_trip $path]
 check "vdd_trip counts chatter" {expr {[figure $figures extra_crossings] == 2}}
 near  "vdd_trip reads the first release" {figure $figures hysteresis_mv} 60.12 0.01
 
 set path [folder vdd_trip_stuck]
 write_waves [file join $path vdd_trip.dat] [trip_columns {0 3.3 22e-6 3.3}] 100e-9
-write_params [file join $path vdd_trip.par] {vdd 1.2 vddio 3.3 from_ns 1000 top_ns 11000}
-fails "vdd_trip needs a release" {post::run vdd_trip $path} "vdd_low1: 0 falls up the ramp*"
+write_params [file join $path vdd_trip.par] $trip_params
+fails "vdd_trip needs a release" {post::run vdd_trip $path} "vdd_low: 0 falls up the ramp*"
 
 # One ramp up from 1 us to 10 us and down to 20 us. Pin 1 (input high)
 # flips at 3 us and back at 15 us, with hold_b dipping at its release. Pin 2
