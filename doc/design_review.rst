@@ -329,9 +329,8 @@ datasheet was read by one reviewer with the specification, the plan and the
 project, and its benches were run outside the project on the extracted core
 at the eight crossing corners. Delay, edges, dead time, PRBS7 at 400 Mb/s,
 runt pulses, `ring_en` bursts and vddio ramps without vdd held there. Seven
-findings remained, numbered after the table above. Findings 35, 37, 38 and
-39 are acted on in this version. Findings 34, 36 and 40 are planned next,
-and their items stand in signoff/pending.
+findings remained, numbered after the table above. Findings 34 to 39 are
+acted on. Finding 40 is planned after the specification.
 
 .. list-table::
    :header-rows: 1
@@ -345,8 +344,8 @@ and their items stand in signoff/pending.
    * - 34
      - serious
      - The vdd detector is ratioed and has no hysteresis. With vdd held still inside its trip band under a standing vddio, a pin drew a steady 135 to 153 uA from vddio at sf, -40 C, 3.6 V, 163 uA at ff, -40 C and 129 uA at ff, 105 C. On slow vdd ramps the inner nodes chatter (finding 31).
-     - Not changed yet. A regenerated, hysteretic `vdd_low` that releases the forcing devices and the NOR together is the next change of the core, with its own review before it is drawn.
-     - Not covered by a bench yet. Listed in signoff/pending as vdd_detector_hysteresis, beside ramp_chatter.
+     - A new detector, reviewed twice before it was drawn (section 8). Its load is a long pmos on vddio and its sense devices stacks of the pull-downs' device, so both trips follow the vdd at which a pull-down flips the latch. A second stack joins once vdd is seen, which gives the hysteresis, and a Schmitt trigger makes `vdd_low_b` and an inverter `vdd_low`, which release the forcing devices and the NOR together. in_buf holds the state of a low input while `vdd_low` is high, so the forced state has no contention.
+     - The project rows vdd_trip_rise (at most 0.95 V), vdd_hysteresis (at least 50 mV, and with 10 mismatch samples at ff_cold), vdd_trip_inbuf_level, vdd_ramp_crossings and vdd_ramp_errors (ramps of 1, 10 and 100 us both ways, input high and low), vdd_held_current (at most 100 uA, vdd at 0 to 1.0 V in 50 mV steps up and down) and vdd_held_errors, at every corner. The planted fault hysteresis_open fails vdd_hysteresis.
    * - 35
      - serious
      - The timed model delayed the pin inertially by the whole path delay, so it dropped every pulse shorter than 1.06 ns at tt and 1.65 ns at ss_hot, while the transistors passed a 0.8 ns pulse to 2.98 V at tt. Its comment claimed the opposite.

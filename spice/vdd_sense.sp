@@ -22,9 +22,9 @@ xload   det vdd vddio vddio sg13_hv_pmos w=0.30u l=40.00u ng=1
 * seen the second stack, twice as wide, joins it, and vdd must fall until
 * both together carry it. A pull-down then still draws about five times the
 * current at which it flips the latch, 40 to 120 mV of vdd above the flip.
-xrise1  det   vdd rise1 vss sg13_hv_nmos w=0.25u l=0.45u ng=1
-xrise2  rise1 vdd rise2 vss sg13_hv_nmos w=0.25u l=0.45u ng=1
-xrise3  rise2 vdd vss   vss sg13_hv_nmos w=0.25u l=0.45u ng=1
+xrise1  det   vdd rise1 vss sg13_hv_nmos w=0.30u l=0.45u ng=1
+xrise2  rise1 vdd rise2 vss sg13_hv_nmos w=0.30u l=0.45u ng=1
+xrise3  rise2 vdd vss   vss sg13_hv_nmos w=0.30u l=0.45u ng=1
 
 xhold1  det   vdd hold1 vss sg13_hv_nmos w=0.70u l=0.45u ng=1
 xhold2  hold1 vdd hold2 vss sg13_hv_nmos w=0.70u l=0.45u ng=1
@@ -38,17 +38,18 @@ xcouple vddio det vddio vddio sg13_hv_pmos w=4.00u l=2.00u ng=1
 * ----------------------------------------------------------------------------
 * Schmitt trigger
 * ----------------------------------------------------------------------------
-* det moves at the pace of a sub-microamp load. The trigger's own feedback
-* turns vdd_low_b over in nanoseconds wherever det crosses, so the second
-* stack lets go at once on a falling vdd. The feedback devices return to the
-* output rather than to the rails, which keeps every nmos off vddio in the
-* drawn rows.
+* det moves at the pace of a sub-microamp load. The trigger's feedback turns
+* vdd_low_b over in nanoseconds wherever det crosses, so the holding stack
+* lets go at once on a falling vdd and vdd_low follows. The feedback devices
+* are driven from vdd_low, inverted, which keeps every nmos off vddio in the
+* drawn rows. Wired from vdd_low_b with gate and drain together they gave no
+* feedback at all, and vdd_low_b took up to 384 ns to turn over at ff, 105 C.
 xst_p1  st_p      det       vddio     vddio sg13_hv_pmos w=1.00u l=0.40u ng=1
 xst_p2  vdd_low_b det       st_p      vddio sg13_hv_pmos w=1.00u l=0.40u ng=1
-xst_pf  st_p      vdd_low_b vdd_low_b vddio sg13_hv_pmos w=0.30u l=0.40u ng=1
+xst_pf  st_p      vdd_low   vss       vss   sg13_hv_nmos w=0.30u l=1.00u ng=1
 xst_n1  st_n      det       vss       vss   sg13_hv_nmos w=0.50u l=0.45u ng=1
 xst_n2  vdd_low_b det       st_n      vss   sg13_hv_nmos w=0.50u l=0.45u ng=1
-xst_nf  st_n      vdd_low_b vdd_low_b vss   sg13_hv_nmos w=0.30u l=0.45u ng=1
+xst_nf  st_n      vdd_low   vddio     vddio sg13_hv_pmos w=0.30u l=1.00u ng=1
 
 xinv_p  vdd_low   vdd_low_b vddio vddio sg13_hv_pmos w=1.00u l=0.40u ng=1
 xinv_n  vdd_low   vdd_low_b vss   vss   sg13_hv_nmos w=0.50u l=0.45u ng=1

@@ -119,6 +119,57 @@ proc plots::delay_waves {run} {
     return $waves
 }
 
+# vdd_low of the trip bench at each corner, with the gnuplot columns of vdd
+# and vdd_low and the corner's vddio
+proc plots::trip_waves {run} {
+    variable corners
+    set waves {}
+    foreach corner $corners {
+        set path [file join $run spec vdd_trip $corner vdd_trip.dat]
+        set wave [measure::read_waves $path]
+        set names [dict keys [dict get $wave columns]]
+        foreach name {vdd vdd_low} {
+            measure::column $wave $name
+            dict set wave index $name [expr {[lsearch -exact $names $name] + 1}]
+        }
+        set params [measure::read_params [file join [file dirname $path] vdd_trip.par]]
+        dict set wave vddio [measure::param $params vddio]
+        dict set waves $corner $wave
+    }
+    return $waves
+}
+
+# Settled vddio current of the held bench's pin with its input high, as vdd
+# and current pairs for each level, up the staircase and down it
+proc plots::held_points {run} {
+    variable corners
+    set points {}
+    foreach corner $corners {
+        set folder [file join $run spec vdd_held $corner]
+        set wave   [measure::read_waves [file join $folder vdd_held.dat]]
+        set params [measure::read_params [file join $folder vdd_held.par]]
+        set start   [expr {[measure::param $params start_ns] * 1e-9}]
+        set step    [expr {[measure::param $params step_ns] * 1e-9}]
+        set settled [expr {[measure::param $params settled_ns] * 1e-9}]
+        set steps   [measure::param $params steps]
+        set up {}
+        set down {}
+        for {set j 0} {$j < $steps} {incr j} {
+            set to [expr {$start + ($j + 1) * $step}]
+            set level [measure::value_at $wave vdd $to]
+            set current [expr {-1e6 * [measure::average $wave ivddio1 [expr {$to - $settled}] $to]}]
+            set pair [format "%.3f %.6g" $level [expr {max($current, 1e-4)}]]
+            if {$j <= $steps / 2} {
+                lappend up $pair
+            } else {
+                lappend down $pair
+            }
+        }
+        dict set points $corner [list $up $down]
+    }
+    return $points
+}
+
 # Each nominal run folder must have its figure in values.csv. The mismatch
 # samples, in folders ending _sample_N, fall outside the pattern and are left
 # out.
@@ -311,6 +362,55 @@ proc plots::dcd_bitrate {terminal output points kind} {
     draw $terminal $output $body
 }
 
+proc plots::vdd_detector {terminal output waves kind} {
+    variable corners
+    set curves {}
+    set type 0
+    foreach corner $corners {
+        set wave [dict get $waves $corner]
+        set x [dict get $wave index vdd]
+        set y [dict get $wave index vdd_low]
+        lappend curves "'[dict get $wave file]' skip 1 using $x:(\$$y/[dict get $wave vddio])\
+            with lines lt [incr type] title '$corner'"
+    }
+    set body [join [list \
+        "set title \"vdd_trip bench: vdd_low on a slow vdd ramp up and down\\n$kind\"" \
+        "set xrange \[0.4:1.0\]" \
+        "set yrange \[-0.1:1.1\]" \
+        "set xlabel 'vdd (V)'" \
+        "set ylabel 'vdd_low / vddio'" \
+        "set key bottom left" \
+        "set arrow from 0.95,-0.1 to 0.95,1.1 nohead dt 2 lw 2 lc rgb '#c00000'" \
+        "set label 'rising trip limit' at 0.945,0.5 right tc rgb '#c00000'" \
+        "plot [join $curves {, }]"] "\n"]
+    draw $terminal $output $body
+}
+
+proc plots::vdd_held {terminal output points kind} {
+    variable corners
+    set blocks {}
+    set curves {}
+    set type 0
+    foreach corner $corners {
+        lassign [dict get $points $corner] up down
+        lappend blocks [datablock up_$corner $up] [datablock down_$corner $down]
+        incr type
+        lappend curves "\$up_$corner using 1:2 with linespoints lt $type ps 0.8 title '$corner, vdd stepped up'"
+        lappend curves "\$down_$corner using 1:2 with linespoints lt $type dt 3 pt 6 ps 0.8 title '$corner, stepped down'"
+    }
+    set body [join [list {*}$blocks \
+        "set title \"vdd_held bench: settled vddio current, input high, vdd held in 50 mV steps\\n$kind\"" \
+        "set logscale y" \
+        "set xrange \[0:1.0\]" \
+        "set yrange \[1e-4:300\]" \
+        "set xlabel 'vdd (V)'" \
+        "set ylabel 'vddio current (uA)'" \
+        "set key top left maxrows 6 samplen 2" \
+        "plot [join $curves {, }],\
+            100 with lines dt 2 lw 2 lc rgb '#c00000' title 'limit 100 uA'"] "\n"]
+    draw $terminal $output $body
+}
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -344,15 +444,21 @@ proc plots::main {arguments} {
     set kind     [kind $run]
     set waves    [delay_waves $run]
     set points   [dcd_points $run $rows]
+    set trips    [trip_waves $run]
+    set held     [held_points $run]
     set terminal [terminal]
 
     # pictures
     file mkdir $out
-    set paths [lmap name {pin_waveforms delay_corners dcd_bitrate} {file join $out $name.png}]
+    set paths [lmap name {pin_waveforms delay_corners dcd_bitrate vdd_detector vdd_held} {
+        file join $out $name.png
+    }]
     try {
         pin_waveforms $terminal [lindex $paths 0] $waves  $kind
         delay_corners $terminal [lindex $paths 1] $rows   $kind
         dcd_bitrate   $terminal [lindex $paths 2] $points $kind
+        vdd_detector  $terminal [lindex $paths 3] $trips  $kind
+        vdd_held      $terminal [lindex $paths 4] $held   $kind
     } on error {message} {
         foreach path $paths {
             file delete -force $path.part
