@@ -11,13 +11,14 @@
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
-* vddio is up by 2 us. vdd then rises to its corner level over 3 to 503 us
-* and falls back over 508 to 1008 us, about 2.4 mV/us. The detector's load
+* vddio rises over 1 to 11 us, since a 1 us ramp stopped the run on a
+* timestep too small at ff_cold. vdd then rises to its corner level over 13
+* to 513 us and falls back over 518 to 1018 us, about 2.4 mV/us. The detector's load
 * charges det in some 200 ns on a falling vdd, which moves the falling trip
 * by under a millivolt at this pace. A ramp of 20 us read 30 to 40 mV more
 * hysteresis than this one.
-vvdd    vdd   0 pwl(0 0 3u 0 503u {vdd} 508u {vdd} 1008u 0)
-vvddio  vddio 0 pwl(0 0 1u 0 2u {vddio})
+vvdd    vdd   0 pwl(0 0 13u 0 513u {vdd} 518u {vdd} 1018u 0)
+vvddio  vddio 0 pwl(0 0 1u 0 11u {vddio})
 
 * ----------------------------------------------------------------------------
 * Device
@@ -38,7 +39,7 @@ xesdn   vddio pad 0 diodevss_2kv
 .option abstol=1e-10 vntol=1e-4 itl4=100 trtol=1
 
 .control
-tran 10u 1010u 0 50n uic
+tran 10u 1020u 0 50n uic
 let vdd_low   = v(xdut.vdd_low)
 let vdd_low_b = v(xdut.xcore.vdd_low_b)
 let vdd_ok    = v(xdut.xin.vdd_ok)
@@ -49,7 +50,7 @@ set wr_vecnames
 wrdata vdd_trip.dat vdd vdd_low vdd_low_b vdd_ok dn dp pad
 echo "vdd $&vdd_level" > vdd_trip.par
 echo "vddio $&vddio_level" >> vdd_trip.par
-echo "from_ns 2500" >> vdd_trip.par
-echo "top_ns 505000" >> vdd_trip.par
+echo "from_ns 12000" >> vdd_trip.par
+echo "top_ns 515000" >> vdd_trip.par
 .endc
 .end
