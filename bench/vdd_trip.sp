@@ -13,11 +13,11 @@
 * ----------------------------------------------------------------------------
 * vddio rises over 1 to 11 us, since a 1 us ramp stopped the run on a
 * timestep too small at ff_cold. vdd then rises to its corner level over 13
-* to 513 us and falls back over 518 to 1018 us, about 2.4 mV/us. The detector's load
-* charges det in some 200 ns on a falling vdd, which moves the falling trip
-* by under a millivolt at this pace. A ramp of 20 us read 30 to 40 mV more
-* hysteresis than this one.
-vvdd    vdd   0 pwl(0 0 13u 0 513u {vdd} 518u {vdd} 1018u 0)
+* to 263 us and falls back over 268 to 518 us, about 5 mV/us. The detector's
+* load charges det in some 200 ns on a falling vdd, which moves the falling
+* trip by about a millivolt at this pace. A ramp of 20 us read 30 to 40 mV
+* more hysteresis than this one.
+vvdd    vdd   0 pwl(0 0 13u 0 263u {vdd} 268u {vdd} 518u 0)
 vvddio  vddio 0 pwl(0 0 1u 0 11u {vddio})
 
 * ----------------------------------------------------------------------------
@@ -34,12 +34,13 @@ xesdn   vddio pad 0 diodevss_2kv
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* Nothing moves between the trips, so the step is capped at 50 ns, 0.12 mV of
-* vdd. The tolerances are those of the brown-out benches.
-.option abstol=1e-10 vntol=1e-4 itl4=100 trtol=1
+* The step is capped at 10 ns, 0.05 mV of vdd. With a 50 ns cap two of ten
+* mismatch samples at ff_cold stopped on a timestep too small near the
+* release. The tolerances are those of the brown-out benches.
+.option abstol=1e-10 vntol=1e-4 itl4=500 trtol=1
 
 .control
-tran 10u 1020u 0 50n uic
+tran 10u 520u 0 10n uic
 let vdd_low   = v(xdut.vdd_low)
 let vdd_low_b = v(xdut.xcore.vdd_low_b)
 let vdd_ok    = v(xdut.xin.vdd_ok)
@@ -51,6 +52,6 @@ wrdata vdd_trip.dat vdd vdd_low vdd_low_b vdd_ok dn dp pad
 echo "vdd $&vdd_level" > vdd_trip.par
 echo "vddio $&vddio_level" >> vdd_trip.par
 echo "from_ns 12000" >> vdd_trip.par
-echo "top_ns 515000" >> vdd_trip.par
+echo "top_ns 265000" >> vdd_trip.par
 .endc
 .end

@@ -44,12 +44,15 @@ xcouple vddio det vddio vddio sg13_hv_pmos w=4.00u l=2.00u ng=1
 * are driven from vdd_low, inverted, which keeps every nmos off vddio in the
 * drawn rows. Wired from vdd_low_b with gate and drain together they gave no
 * feedback at all, and vdd_low_b took up to 384 ns to turn over at ff, 105 C.
-xst_p1  st_p      det       vddio     vddio sg13_hv_pmos w=1.00u l=0.40u ng=1
-xst_p2  vdd_low_b det       st_p      vddio sg13_hv_pmos w=1.00u l=0.40u ng=1
-xst_pf  st_p      vdd_low   vss       vss   sg13_hv_nmos w=0.30u l=1.00u ng=1
-xst_n1  st_n      det       vss       vss   sg13_hv_nmos w=0.50u l=0.45u ng=1
-xst_n2  vdd_low_b det       st_n      vss   sg13_hv_nmos w=0.50u l=0.45u ng=1
-xst_nf  st_n      vdd_low   vddio     vddio sg13_hv_pmos w=0.30u l=1.00u ng=1
+* With short devices the trigger drew up to 180 uA from vddio while det
+* crossed, so every device is long. It still draws 40 to 130 uA for a few
+* hundred nanoseconds at each trip.
+xst_p1  st_p      det       vddio     vddio sg13_hv_pmos w=0.50u l=1.00u ng=1
+xst_p2  vdd_low_b det       st_p      vddio sg13_hv_pmos w=0.50u l=1.00u ng=1
+xst_pf  st_p      vdd_low   vss       vss   sg13_hv_nmos w=0.30u l=8.00u ng=1   $ long, for a small crowbar while det crosses
+xst_n1  st_n      det       vss       vss   sg13_hv_nmos w=0.30u l=1.00u ng=1
+xst_n2  vdd_low_b det       st_n      vss   sg13_hv_nmos w=0.30u l=1.00u ng=1
+xst_nf  st_n      vdd_low   vddio     vddio sg13_hv_pmos w=0.30u l=8.00u ng=1
 
 xinv_p  vdd_low   vdd_low_b vddio vddio sg13_hv_pmos w=1.00u l=0.40u ng=1
 xinv_n  vdd_low   vdd_low_b vss   vss   sg13_hv_nmos w=0.50u l=0.45u ng=1
