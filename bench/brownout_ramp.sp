@@ -49,7 +49,9 @@ xesdn2  vddio2 pad2 0 diodevss_2kv
 * steps. At fs, 1.32 V, -40 C and 3.6 V the vdd loss stopped with a 5 ns cap
 * and ran with 10 and 20 ns, the ramp stopped with 20 ns, and at ss_cold the
 * ramp stopped with 10 ns. The levels judged here are hundreds of millivolts.
-.option abstol=1e-10 vntol=1e-4 itl4=100
+* With the hysteretic detector the ramp stopped at ff_cold, and trtol=1,
+* which keeps the step short ahead of the flip, lets it run.
+.option abstol=1e-10 vntol=1e-4 itl4=100 trtol=1
 
 .control
 tran 1u 121u 0 2n uic
