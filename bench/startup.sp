@@ -91,7 +91,7 @@ xesdn8  vddio8  pad8  0 diodevss_2kv
 * diode at fs, -40 C. The tolerances are 0.1 nA and 0.1 mV, and every node
 * has 1 Tohm to ground, which carries 3.6 pA at most. Each time point may
 * take 500 Newton iterations (ngspice's itl4, 10 by default).
-.option abstol=1e-10 vntol=1e-4 rshunt=1e12 itl4=500
+.option abstol=1e-10 vntol=1e-4 rshunt=1e12 itl4=500 trtol=1
 
 * The step is capped at 80 ns. With a cap of 1 us, events inside the slow
 * ramps arrived within one long step and the run stopped on a timestep too
