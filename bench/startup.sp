@@ -90,7 +90,10 @@ xesdn8  vddio8  pad8  0 diodevss_2kv
 * With the default tolerances runs stopped on a timestep too small in a pad
 * diode at fs, -40 C. The tolerances are 0.1 nA and 0.1 mV, and every node
 * has 1 Tohm to ground, which carries 3.6 pA at most. Each time point may
-* take 500 Newton iterations (ngspice's itl4, 10 by default).
+* take 500 Newton iterations (ngspice's itl4, 10 by default). With the
+* hysteretic detector the planted fault nor_series_missing stopped at tt and
+* ss_cold again, and trtol=1, which keeps the step short ahead of a flip,
+* lets it run.
 .option abstol=1e-10 vntol=1e-4 rshunt=1e12 itl4=500 trtol=1
 
 * The step is capped at 80 ns. With a cap of 1 us, events inside the slow
