@@ -376,3 +376,57 @@ acted on. Finding 40 is planned after the specification.
      - gpio_out has no output enable, yet quad-SPI data pins and general-purpose pins are bidirectional.
      - Planned after the specification, with slew-rate control.
      - To be planned at the next review.
+
+8. Review of the vdd detector
+=============================
+
+The detector of finding 34 was read twice before it was drawn, each time by
+one reviewer who had not designed it, with the specification, the plan and
+the netlists, and with runs of the reviewer's own on the schematic. The first
+reading took a detector whose hysteresis came from a second sense device
+joining a single one, against the old 0.3/40 um load. Its four findings are
+numbered 41 to 44. The second reading took the revision below, and its
+finding is numbered 45.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 25 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Action
+     - Covered by
+   * - 41
+     - serious
+     - With vdd brought down into the hysteresis band and the input toggled there, the forcing was released at a vdd where the pull-downs could not flip the latch. The pin kept its old level at every corner run, and at ff, 105 C and 0.40 V `sb` parked at 1.68 V while the pin drew 843 uA from vddio.
+     - Both trips now lie above the vdd at which a pull-down flips the latch, by 40 to 120 mV. The load is a long pmos on vddio and the sense devices are stacks of the pull-downs' device, so the trips follow the flip over process and temperature. Because the pull-downs then fight the forcing pmos below the rising trip, in_buf holds the state of a low input while `vdd_low` is high (failure notes "The vdd detector let go of the pin below the vdd where the shifter works" and "in_buf holds the input low while the core is forced").
+     - vdd_held bench, vdd stepped up and down, input high and low (vdd_held_current, vdd_held_errors). The second reading ran levels entered both ways with the input toggled at each, at tt, ss_cold, ff_hot, fs_hot and ff_cold, and the pin followed its input wherever the forcing was released.
+   * - 42
+     - serious
+     - DC hysteresis of 56 mV at the cold corners, and 5 to 6 of 20 mismatch samples under 50 mV.
+     - The holding stack is twice as wide as the rising stack, and the trigger adds its own. The trips are read on a 250 us ramp, where a 20 us ramp read 30 to 40 mV more.
+     - vdd_hysteresis at every corner and vdd_hysteresis_mismatch with 10 samples at ff_cold. The second reading gave 75 to 103 mV at ss_cold and 70 to 97 mV at ff, -40 C, 3.0 V over 16 samples of the detector alone. The planted fault hysteresis_open fails vdd_hysteresis.
+   * - 43
+     - moderate
+     - On a falling vdd, `vdd_low_b` took 100 to 200 ns to turn over, so `vdd_low` and `vdd_low_b` disagreed, `sa` was pulled high 46 ns before `sb` fell and `hold_b` pulsed.
+     - A Schmitt trigger makes `vdd_low_b`, and an inverter `vdd_low` (see 45 for its first form).
+     - vdd_ramp bench, ramps of 1, 10 and 100 us both ways, every move of `sa`, `sb`, `hold_a` and `hold_b` counted against the expected ones (vdd_ramp_crossings). vdd_trip prints the skew between `vdd_low` and `vdd_low_b` at the release.
+   * - 44
+     - moderate
+     - Right after the release at hot fast corners the latch flipped over 100 ns, with `sa` near mid-rail and `hold_a` pulsing.
+     - Covered by 41, since the release now lies above the flip.
+     - vdd_ramp_crossings at every corner.
+   * - 45
+     - serious
+     - The first Schmitt trigger had its feedback devices wired with gate and drain both on `vdd_low_b`. They gave no feedback, the trigger had no hysteresis and a gain of about 4, and on a falling vdd `vdd_low_b` took 384 ns to turn over at ff, 105 C. `xfix_a` was then half on against the pull-down until in_buf's hold arrived, `sa` crept to mid-rail for up to 48 ns and `hold_b` pulsed at ff and fs at 105 C.
+     - The feedback devices return to the rails, an nmos to vss and a pmos to vddio, both gated by `vdd_low`. With short devices the trigger then drew 150 uA from vddio while `det` crossed, so every device of the trigger is long, and it draws 40 to 130 uA for a few hundred nanoseconds at each trip (detector alone, schematic, 100 us ramps).
+     - vdd_ramp_crossings and vdd_trip at every corner on the extracted core. The second reading found the trips within 1 mV of the designer's, the rising trip at most 0.886 V over eleven corners, the static current at 0.12 to 0.48 uA, and the settled current with vdd held at most 9.9 uA.
+
+The second reading did not run the level bench at sf_cold, fs_cold, ss_hot,
+ss at -40 C with 3.6 V or sf at 105 C, ramps at tt, ff_cold and the cold sf
+and fs corners, mismatch on the whole pin, vddio ramps with vdd held inside
+the band, or the corrected trigger in the whole circuit. The project's
+benches above ran the corrected trigger at the sign-off corners on the
+extracted core. The crossing corners, mismatch on the whole pin and vddio
+ramps with vdd inside the band were not run by the project either.

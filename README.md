@@ -10,8 +10,10 @@ alone, and a node that has fallen is restored strongly as soon as the
 opposite node falls, even after an aborted transition. A break-before-make
 pre-driver (`ng = AND(sa, pg)`, `pg = OR(sb_b, ng)`) drives the separate
 gates of a plain thick-oxide output inverter into the pin. A vdd detector in
-the vddio domain holds the shifter in the pin-low state while vdd is absent,
-so the pin stays low through any vddio ramp. For production test a
+the vddio domain, with hysteresis, holds the shifter in the pin-low state and
+in_buf in the state of a low input while vdd is too low for the shifter to
+work, so the pin stays low through any vddio ramp and draws little while vdd
+rises, falls or stands still below its range. For production test a
 thick-oxide inverter on the core supply returns the inverted pin level as
 `ret` through a series resistor and clamps, `ring_en` closes the path into a
 ring oscillator, and a SystemVerilog counter reports the ring period as a
@@ -31,7 +33,9 @@ The signal path is shown below.
                  |
  a --50 ohm--> in_buf --dn,dp--> lvl_up --sa,sb--> predrv --pg,ng--> out_stage --> pad --+-- 2 pF
  (1.2 V)       (vdd)     vdd --> vdd_sense --^       (vddio)          (vddio)    |         +-- ESD diodes
-                 ^               |<------------ ls_core ------------>|           |         |
+                 ^  ^ vdd_low       |                                            |         |
+                 |  +---------------+                                            |         |
+                 |               |<------------ ls_core ------------>|           |         |
                  |                                                               |         |
                 ret <---------------- ret_stage (thick oxide, on vdd) <-- rppd --+---------+
                  |                         (clamps to vddio, vss)

@@ -14,8 +14,9 @@ soon as the opposite node falls, even after an aborted transition.
 A break-before-make pre-driver (`ng = AND(sa, pg)`, `pg = OR(sb_b, ng)`)
 drives the separate gates of a plain thick-oxide output inverter into the
 pin, so no output device turns on before the other gate has crossed its
-feedback threshold. A vdd detector in the vddio domain holds the shifter and
-the pre-driver in the pin-low state while vdd is absent. A thick-oxide
+feedback threshold. A vdd detector in the vddio domain, with hysteresis, holds
+the shifter and the pre-driver in the pin-low state, and in_buf in the state
+of a low input, while vdd is too low for the shifter to work. A thick-oxide
 inverter on vdd returns the inverted pin level as `ret` through a series
 resistor and clamps. With `ring_en` high the path closes into a ring
 oscillator, and a SystemVerilog counter reports the ring period as a delay
@@ -380,8 +381,12 @@ thick-oxide clamps to vddio and vss. There is no clamp to vdd, which the
 - The extracted core with wire resistance. Only capacitance is extracted.
 - Layouts of in_buf, out_stage, ret_stage and the counter. These blocks are
   schematics with estimated wire loads.
-- A vddio loss with vdd up, vdd losses slower than 10 us in a bench, and vdd
-  parked near the detector's trip point.
+- A vddio loss with vdd up, and vddio ramps with vdd held inside the
+  detector's hysteresis band.
+- vdd held within a few millivolts of a detector trip, where the Schmitt
+  trigger draws up to 130 uA. The held bench steps vdd by 50 mV.
+- The vdd benches at the crossing corners, and mismatch on them other than
+  the hysteresis at ff_cold.
 - Noise, and slew-rate control.
 - The kit-cell counter with the present fastest ring (1.901 ns at ff_cold),
   and the band at any condition other than the tester's.
