@@ -597,7 +597,43 @@ runs sharing the machine.
      - 9.397
      - 0.05
 
-6. Whole CI run
+6. Benches of the vdd detector
+==============================
+
+The three benches of the vdd detector came with it, and their steps were set
+from their figures. Each run below is one corner's time in the sign-off run
+of the version with the hysteretic detector, taken from the file times of
+its run folder, with other runs sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 40 16
+
+   * - Bench
+     - Length and step
+     - Reason
+     - Time a run
+   * - vdd_trip
+     - 520 us, cap 10 ns
+     - vdd moves 5 mV/us, so 10 ns is 0.05 mV. With a 50 ns cap two of ten mismatch samples at ff_cold stopped on a timestep too small at the release.
+     - 50 s
+   * - vdd_ramp
+     - 256 us, cap 5 ns
+     - Every crossing of four shifter nodes is counted, and a 10 ns cap stopped once at ff_cold.
+     - 111 to 116 s
+   * - vdd_held
+     - 85 us, cap 5 ns
+     - Currents are means over the last 400 ns of each 2 us level.
+     - 38 to 42 s
+
+The vdd_trip bench also runs 10 mismatch samples at ff_cold (489 s in all)
+and once more at each corner for the planted fault hysteresis_open, so the
+three benches add about 29 CPU minutes to a CI run. The brownout_ramp and
+startup benches were given trtol=1 in the same version, after the ramp
+stopped at ff_cold and the start-up bench under the fault nor_series_missing
+stopped at tt and ss_cold.
+
+7. Whole CI run
 ===============
 
 `.ci/run` was run on clean clones with an empty HOME, under
@@ -611,7 +647,7 @@ iterations a point (section 5) cost about 35 s a run more, over ten runs
 with the fault nor_series_missing. On a 2-core machine the same work needs
 about 45 minutes of wall time at best, inside CI's 120 minutes.
 
-7. Not run
+8. Not run
 ==========
 
 Figures before and after a change of step were compared at tt and at the

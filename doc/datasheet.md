@@ -218,21 +218,75 @@ on the extracted core. The extremes are given below.
 
 ## 6 Power-up, brown-out and short pulses
 
-While vdd is absent, the vdd detector holds `sa` high, `sb` low and `pg` at
-vddio. The output PMOS is then held off and the NMOS pulls the pin low,
-whatever the order and speed of the supplies. Once settled in that
-state a pin draws at most 13 nA from vddio. The figures below come from the
-sign-off run, on the extracted core, with the input high and low on each
-sequence. An error is a pin in the wrong state after both supplies are up,
-or a pin above 0.8 V at any time while its input is low.
+### 6.1 vdd detector
+
+The vdd detector in ls_core compares vdd with the current of a long pmos on
+vddio through stacks of the shifter pull-downs' device. While vdd is low the
+stacks lose and `vdd_low` is high. The shifter is then held with `sa` high
+and `sb` low, `sb`'s restore assist is cut, `pg` is held at vddio, and in_buf
+presents the state of a low input, so the output PMOS is off, the NMOS pulls
+the pin low and no pull-down fights a forcing device. Rising, the detector
+lets go once the rising stack alone carries the load current. A second stack
+then joins, and vdd must fall until both together carry it. A Schmitt trigger
+turns each trip over in nanoseconds, and the forcing devices and the NOR on
+`sb_n` are released together from it. in_buf lets go some tens of
+nanoseconds later and takes hold again after the core. Both trips lie 40 to
+120 mV above the vdd at which a pull-down flips the shifter's latch, so the
+pin follows its input wherever the forcing is released.
+
+The table below gives the detector's figures from the sign-off run on the
+extracted core. Trips are read on a 250 us ramp of vdd under a standing
+vddio. The ramp figures count every vddio/2 crossing of `sa`, `sb`, `hold_a`
+and `hold_b` over ramps of 1, 10 and 100 us up and down, with the input high
+and low, against the moves the design makes (`hold_b` is held high while vdd
+is absent, so it moves once more at the release). The held current is the
+mean vddio current of a pin over the last 400 ns of each of 41 levels of vdd,
+0 to 1.0 V and back in 50 mV steps, 2 us each.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Rising trip (V) | P 0.95 max | 0.780 | 0.864 | 0.763 | 0.764 | 0.672 |
+| Falling trip (V) |  | 0.679 | 0.772 | 0.662 | 0.663 | 0.562 |
+| Hysteresis (mV) | P 50 min | 100.3 | 92.5 | 101.4 | 101.3 | 110.6 |
+| in_buf outputs off their rails at the release (%) | P 10 | 0.021 | 0.015 | 0.017 | 0.030 | 0.027 |
+| vdd_low_b after vdd_low at the release (ns) |  | 1.22 | 1.24 | 2.15 | 0.82 | 1.33 |
+| in_buf lets go after the release (ns) |  | 28.3 | 35.8 | 33.7 | 24.2 | 24.9 |
+| Crossings of vdd_low beyond one each way |  | 0 | 0 | 0 | 0 | 0 |
+| vdd ramps of 1, 10 and 100 us: crossings beyond the expected ones | P 0 | 0 | 0 | 0 | 0 | 0 |
+| vdd ramps: pin errors | P 0 | 0 | 0 | 0 | 0 | 0 |
+| vdd held: largest settled vddio current (uA) | P 100 | 0.54 | 0.34 | 1.53 | 5.77 | 4.06 |
+| vdd held: vdd of that current (V) |  | 0.75 | 0.85 | 0.75 | 0.75 | 0.65 |
+| vdd held: levels with the pin above 0.8 V, input low | P 0 | 0 | 0 | 0 | 0 | 0 |
+
+The plots below show `vdd_low` over the trip bench's ramp and the settled
+vddio current of the pin with its input high against the held vdd.
+
+![vdd detector](plots/vdd_detector.png)
+
+![vddio current with vdd held](plots/vdd_held.png)
+
+The trigger draws 40 to 130 uA from vddio for a few hundred nanoseconds at
+each trip while `det` crosses it (detector alone, schematic, 100 us ramps),
+so a vdd held within a few millivolts of a trip can draw that much. The
+held bench's 50 mV steps do not land there.
+
+### 6.2 Supply sequences
+
+The pin stays low whatever the order and speed of the supplies. Once settled
+in the forced state a pin draws at most 13 nA from vddio. The figures
+below come from the sign-off run, on the extracted core, with the input high
+and low on each sequence. An error is a pin in the wrong state after both
+supplies are up, or a pin above 0.8 V at any time while its input is low.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Start-up errors, eight supply sequences (50 ns ramps in every order, vddio over 10 us and 1 ms with vdd at 0) | P 0 | 0 | 0 | 0 | 0 | 0 |
-| Highest pin with its input low (mV) | P 800 | 37 | 41 | 40 | 35 | 61 |
+| Highest pin with its input low (mV) | P 800 | 50 | 48 | 49 | 51 | 65 |
 | vddio current of a pin without vdd (nA) | P 2000 | 0.7 | 0.6 | 2.5 | 0.9 | 13.4 |
 | Errors, vdd ramp over 10 us under vddio | P 0 | 0 | 0 | 0 | 0 | 0 |
 | Errors, vdd loss over 10 us under vddio | P 0 | 0 | 0 | 0 | 0 | 0 |
+
+### 6.3 Short pulses
 
 The glitch bench drives pulses of 0.1 to 1.5 ns of both polarities from
 both base states through 50 ohm with 100 ps edges. The pin returns to its
@@ -254,11 +308,7 @@ that node's restore, and the node climbs back on its latch pmos alone. The
 settling time therefore depends on where a pulse width lands, and the bench
 samples fixed widths. During the resize for the stretch delay one width gave
 4.72 ns at ss_hot before the latch was widened (failure note "Slow settling
-after a short pulse with wider pull-downs"). On
-a slow vdd ramp at ff and fs at 105 C the shifter's inner nodes chatter for
-about 55 ns near 0.52 V of vdd and draw up to 0.96 mA from vddio, while the
-pin moves once (reviewer's run on the schematic, finding 31). This stands as
-an open item.
+after a short pulse with wider pull-downs").
 
 ## 7 Production test
 
