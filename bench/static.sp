@@ -69,6 +69,11 @@ xiso_high   0 hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hi8 hi9 hi10 hi11 done_high
 +           hc0 hc1 hc2 hc3 hc4 hc5 hc6 hc7 hc8 hc9 hc10 hc11 hdone vdd_high 0 count_iso
 xrcv_high   hc0 hc1 hc2 hc3 hc4 hc5 hc6 hc7 hc8 hc9 hc10 hc11 hdone vdd_high 0 receivers
 
+* Both supplies rise within 10 ns, and the vdd detector's trigger turns over
+* on the way. With the default trtol the run at tt stopped on a timestep too
+* small at 28 ns, and trtol=1 keeps the step short ahead of the turn.
+.option trtol=1
+
 .control
 tran 1n 211n 0 2n uic
 let ivdd_low    = i(vvdd_low)
