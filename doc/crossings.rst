@@ -11,10 +11,11 @@ figure below comes from `make crossings`, which runs `signoff sim
 records/crossings.toml BENCH` for each of those benches. The core is the
 extraction of its drawn layout (build/layout/ls_core.gds), and in_buf,
 out_stage and ret_stage are their schematics, as in the sign-off run. The
-figures are those of the core resized for the stretch delay ("gpio_out
-stretch delay"), run with the bench steps of "gpio_out bench steps and CI
-time" and the start-up bench's earlier 100 ns step cap. `make crossings`
-took 6 min 26 s of wall time and 47 CPU minutes on 8 cores.
+figures are those of the core with the hysteretic vdd detector and the
+guard ring, run with the bench steps of "gpio_out bench steps and CI time".
+`make crossings` took 13 min 50 s of wall time and 66 CPU minutes, with
+other runs sharing the machine. The vdd detector's own benches (vdd_trip,
+vdd_ramp and vdd_held) were not run at these corners.
 
 1. Corners
 ==========
@@ -84,11 +85,11 @@ other.
 2. Results
 ==========
 
-Every row is met at every crossing corner. The longest delay is 1.335 ns
+Every row is met at every crossing corner. The longest delay is 1.340 ns
 falling at ss_hot_hv, so the stretch target of 1.5 ns holds there too. The
 shortest dead time is 63 ps falling at fs_cold, the longest undriven time
-717 ps at ss_hot_hv, the longest settling 3.97 ns at ss_hot_hv, and the
-highest pin with its input low 69 mV, on the start-up bench at ff_hot_lv.
+625 ps at ss_hot_hv, the longest settling 3.90 ns at ss_hot_hv, and the
+highest pin with its input low 72 mV, on the start-up bench at ff_hot_lv.
 
 The delay bench gives the figures below. The specification's limits are 2.0
 ns on tpd, 1.0 ns on each edge and at least 40 ps of dead time. The assist
@@ -107,69 +108,69 @@ own pull-down is on.
      - Dead fall (ps)
      - Assist overlap (ps)
    * - tt
-     - 0.888
-     - 0.944
-     - 0.315
-     - 0.314
-     - 169
-     - 83
+     - 0.890
+     - 0.947
+     - 0.319
+     - 0.318
+     - 168
+     - 82
      - 88
    * - sf_cold_hv
-     - 0.870
-     - 0.943
-     - 0.236
-     - 0.286
+     - 0.874
+     - 0.947
+     - 0.239
+     - 0.290
      - 119
-     - 68
+     - 67
      - 55
    * - ss_cold_hv
-     - 1.080
-     - 1.134
-     - 0.339
-     - 0.313
-     - 162
-     - 71
+     - 1.085
+     - 1.139
+     - 0.343
+     - 0.317
+     - 161
+     - 70
      - 98
    * - ss_hot_hv
-     - 1.261
-     - 1.335
-     - 0.423
-     - 0.393
+     - 1.267
+     - 1.340
+     - 0.429
+     - 0.398
      - 197
-     - 103
-     - 111
+     - 102
+     - 112
    * - fs_cold
-     - 0.747
-     - 0.780
-     - 0.294
-     - 0.262
+     - 0.750
+     - 0.782
+     - 0.298
+     - 0.265
      - 147
      - 63
      - 92
    * - ff_hot_lv
-     - 0.972
-     - 1.038
-     - 0.331
-     - 0.351
-     - 179
-     - 104
-     - 86
+     - 0.975
+     - 1.041
+     - 0.335
+     - 0.355
+     - 178
+     - 103
+     - 84
    * - ss_cold_fast_rc
-     - 1.158
-     - 1.194
-     - 0.379
-     - 0.338
+     - 1.163
+     - 1.198
+     - 0.384
+     - 0.342
      - 207
-     - 89
-     - 112
-   * - ff_hot_slow_rc
-     - 0.776
-     - 0.847
-     - 0.279
-     - 0.312
-     - 144
      - 88
-     - 68
+     - 113
+   * - ff_hot_slow_rc
+     - 0.777
+     - 0.848
+     - 0.283
+     - 0.317
+     - 143
+     - 87
+     - 67
 
 The glitch bench drives pulses of 0.1 to 1.5 ns of both polarities from both
 base states. The project's rows allow no pin error, at most 1000 ps with
@@ -186,44 +187,44 @@ is summed over every pulse of the run.
      - Assist overlap (ps)
    * - tt
      - 0
-     - 491
-     - 3.23
-     - 6745
+     - 430
+     - 3.15
+     - 6538
    * - sf_cold_hv
      - 0
-     - 448
-     - 2.63
-     - 4666
+     - 424
+     - 2.52
+     - 4353
    * - ss_cold_hv
      - 0
-     - 487
-     - 2.62
-     - 6207
+     - 462
+     - 2.66
+     - 6102
    * - ss_hot_hv
      - 0
-     - 717
-     - 3.97
-     - 10444
+     - 625
+     - 3.90
+     - 9884
    * - fs_cold
      - 0
-     - 344
-     - 2.85
-     - 5594
+     - 317
+     - 2.76
+     - 5114
    * - ff_hot_lv
      - 0
-     - 507
-     - 3.54
-     - 9250
+     - 479
+     - 3.44
+     - 8872
    * - ss_cold_fast_rc
      - 0
-     - 534
-     - 2.88
-     - 7592
+     - 488
+     - 2.91
+     - 7390
    * - ff_hot_slow_rc
      - 0
-     - 428
-     - 2.13
-     - 4795
+     - 418
+     - 2.04
+     - 4534
 
 The start-up bench runs eight supply orders, and the two brown-out benches a
 10 us vdd ramp and a 10 us vdd loss under a standing vddio, each with the
@@ -245,68 +246,68 @@ too.
      - Loss pin max (mV)
    * - tt
      - 0
-     - 37
+     - 50
      - 0.7
      - 0
      - 24
      - 0
-     - 38
+     - 41
    * - sf_cold_hv
      - 0
-     - 38
-     - 0.7
+     - 48
+     - 0.8
      - 0
      - 26
      - 0
-     - 38
+     - 41
    * - ss_cold_hv
      - 0
-     - 42
-     - 0.7
+     - 49
+     - 0.8
      - 0
-     - 29
+     - 28
      - 0
-     - 42
+     - 45
    * - ss_hot_hv
      - 0
-     - 41
-     - 2.7
+     - 50
+     - 2.8
      - 0
      - 25
      - 0
-     - 41
+     - 44
    * - fs_cold
      - 0
-     - 38
-     - 0.7
+     - 52
+     - 0.8
      - 0
-     - 27
+     - 26
      - 0
-     - 38
+     - 42
    * - ff_hot_lv
      - 0
-     - 69
+     - 72
      - 11.1
      - 0
      - 20
      - 0
-     - 34
+     - 37
    * - ss_cold_fast_rc
      - 0
-     - 41
+     - 48
      - 0.6
      - 0
-     - 29
+     - 27
      - 0
-     - 41
+     - 45
    * - ff_hot_slow_rc
      - 0
-     - 61
+     - 65
      - 13.4
      - 0
      - 20
      - 0
-     - 35
+     - 38
 
 3. Cases that broke and were mended
 ===================================

@@ -354,8 +354,8 @@ acted on. Finding 40 is planned after the specification.
    * - 36
      - serious
      - The production-test code band (959 to 2258) spans the five sign-off corners, not the tester's one condition. An output PMOS with 7 of its 15 fingers misses 2.0 ns at ss_hot, yet moves the code at tt only from 1516 to 1472, inside the band. ret_stage's rising delay is a large share of the ring period and hides the path.
-     - The return inverter's pmos is 24 um wide in place of 2 um, and its nmos stays at 1 um so that a slow pin rise still reaches the ring. ret_stage's share of the period fell from 29 to 33 % to 21 to 23 % over the sign-off corners. The band is set at 25 C, 1.2 V and 3.3 V over tt, ss, ff, sf and fs with 14 mismatch samples each, at 1567 to 2198. The 7-finger pull-up moves the code from 1575 to 1484 on an ss part, caught, and from 1871 to 1773 on a tt part, still inside the band.
-     - The func bench prints ret_share_pct, held under 25 % at every corner by the project row ret_share. `make band` writes records/band.rst outside CI. The miss on a tt part stays listed in signoff/pending as test_band.
+     - The return inverter's pmos is 24 um wide in place of 2 um, and its nmos stays at 1 um so that a slow pin rise still reaches the ring. ret_stage's share of the period fell from 29 to 33 % to 21 to 23 % over the sign-off corners. The band is set at 25 C, 1.2 V and 3.3 V over tt, ss, ff, sf and fs with 14 mismatch samples each, at 1558 to 2200. The 7-finger pull-up moves the code from 1574 to 1483 on an ss part, caught, and from 1871 to 1772 on a tt part, still inside the band.
+     - The func bench prints ret_share_pct, held under 25 % at every corner by the project row ret_share. `make band` writes records/band.rst outside CI. The miss on a tt part is written beside weak_pullup in signoff/pending.
    * - 37
      - moderate
      - No circuit fault that moves a figure of the model was caught. weak_pullup gave a model tpd_rise of 1.981 ns at ss_hot, inside 2.0 ns.

@@ -76,49 +76,60 @@ rises.
 
 Every figure below comes from one run of `.ci/run` on a clean clone of this
 version (`signoff run signoff/gpio_out.toml`). The core ls_core is simulated
-from the extraction of its drawn layout (126.6 fF of wiring capacitance,
-1946 um2), and in_buf, out_stage, ret_stage and the counter's cells from
+from the extraction of its drawn layout (141.8 fF of extracted
+capacitance, 2615 um2), and in_buf, out_stage, ret_stage and the counter's cells from
 their schematics, with estimated wire loads between the blocks. Limits are
 the specification's, and rows marked with an asterisk are stated by the
 specification at one corner only and printed at the others for information.
-The glitch, power-up, brown-out and forced-state rows are the project's
-own, and so are the rows on the model's own delays and pin width.
+The glitch, power-up, brown-out, forced-state, vdd detector and return
+stage rows are the project's own, and so are the rows on the model's own
+delays and pin width.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Function, pattern and ring errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| Return stage share of the ring period (%) | 25 | 22.0 | 21.5 | 21.3 | 22.5 | 22.3 |
 | Start-up errors, eight supply sequences | 0 | 0 | 0 | 0 | 0 | 0 |
-| Highest pin with its input low during start-up (mV) | 800 | 37 | 41 | 40 | 35 | 61 |
+| Highest pin with its input low during start-up (mV) | 800 | 50 | 48 | 49 | 51 | 65 |
 | vddio current of a pin without vdd (nA) | 2000 | 0.7 | 0.6 | 2.5 | 0.9 | 13.4 |
 | Brown-out errors, vdd ramp / vdd loss | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| Propagation delay, pin rising (ns) | 2.0 (1.5 at tt) | 0.888 | 1.158 | 1.366 | 0.616 | 0.776 |
-| Propagation delay, pin falling (ns) | 2.0 (1.5 at tt) | 0.944 | 1.194 | 1.436 | 0.670 | 0.847 |
-| Pin rise time, 20 to 80 % (ns) | 1.0 | 0.315 | 0.379 | 0.477 | 0.215 | 0.279 |
-| Pin fall time, 80 to 20 % (ns) | 1.0 | 0.314 | 0.338 | 0.441 | 0.241 | 0.312 |
-| Dead time before the PMOS turns on (ps) * | 40 min at ff_cold | 169 | 207 | 247 | 114 | 144 |
-| Dead time before the NMOS turns on (ps) * | 40 min at ff_cold | 83 | 89 | 127 | 61 | 88 |
-| Duty-cycle distortion, 200 Mb/s (%) | +-10 | 1.21 | 0.88 | 1.31 | 1.12 | 1.38 |
-| Static current, input low (uA) * | 2.0 at ff_hot | 0.256 | 0.209 | 0.157 | 0.437 | 0.766 |
-| Static current, input high (uA) * | 2.0 at ff_hot | 0.258 | 0.211 | 0.161 | 0.438 | 0.783 |
-| Power, 100 MHz into 2 pF (mW) * | 7.0 at tt | 3.47 | 2.83 | 2.84 | 4.18 | 4.21 |
+| vdd detector: rising trip (V) | 0.95 | 0.780 | 0.864 | 0.763 | 0.764 | 0.672 |
+| vdd detector: falling trip (V) |  | 0.679 | 0.772 | 0.662 | 0.663 | 0.562 |
+| vdd detector: hysteresis (mV) | 50 min | 100 | 93 | 101 | 101 | 111 |
+| vdd detector: in_buf off its rails at the release (%) | 10 | 0.02 | 0.02 | 0.02 | 0.03 | 0.03 |
+| vdd ramps: crossings beyond the expected ones | 0 | 0 | 0 | 0 | 0 | 0 |
+| vdd ramps: pin errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| vdd held: largest settled vddio current (uA) | 100 | 0.5 | 0.3 | 1.5 | 5.8 | 4.1 |
+| vdd held: pin errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| Propagation delay, pin rising (ns) | 2.0 (1.5 at tt) | 0.890 | 1.163 | 1.371 | 0.618 | 0.777 |
+| Propagation delay, pin falling (ns) | 2.0 (1.5 at tt) | 0.947 | 1.198 | 1.440 | 0.671 | 0.848 |
+| Pin rise time, 20 to 80 % (ns) | 1.0 | 0.319 | 0.384 | 0.483 | 0.218 | 0.283 |
+| Pin fall time, 80 to 20 % (ns) | 1.0 | 0.318 | 0.342 | 0.446 | 0.244 | 0.316 |
+| Dead time before the PMOS turns on (ps) * | 40 min at ff_cold | 168 | 207 | 247 | 113 | 143 |
+| Dead time before the NMOS turns on (ps) * | 40 min at ff_cold | 82 | 88 | 126 | 60 | 87 |
+| Duty-cycle distortion, 200 Mb/s (%) | +-10 | 1.21 | 0.86 | 1.29 | 1.12 | 1.38 |
+| Static current, input low (uA) * | 2.0 at ff_hot | 0.263 | 0.210 | 0.160 | 0.463 | 0.862 |
+| Static current, input high (uA) * | 2.0 at ff_hot | 0.266 | 0.213 | 0.165 | 0.464 | 0.878 |
+| Power, 100 MHz into 2 pF (mW) * | 7.0 at tt | 3.51 | 2.29 | 2.31 | 4.23 | 4.25 |
 | Glitch: pin errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| Glitch: longest time with both output devices off (ps) | 1000 | 491 | 534 | 778 | 306 | 428 |
-| Glitch: time to settle under 10 uA (ns) | 5 | 3.23 | 2.88 | 3.37 | 2.35 | 2.13 |
-| Stretch: propagation delay, pin rising (ns) | 1.5 | 0.888 | 1.158 | 1.366 | 0.616 | 0.776 |
-| Stretch: propagation delay, pin falling (ns) | 1.5 | 0.944 | 1.194 | 1.436 | 0.670 | 0.847 |
-| Stretch: duty-cycle distortion, 400 Mb/s (%) | +-10 | 2.44 | 1.78 | 2.67 | 2.25 | 2.77 |
-| Timed model delay, pin rising (ns), model | 2.0 | 0.872 | 1.130 | 1.341 | 0.608 | 0.767 |
-| Timed model delay, pin falling (ns), model | 2.0 | 0.910 | 1.130 | 1.378 | 0.652 | 0.827 |
-| Model against transistors, rising (%) | +-15 | -1.79 | -2.45 | -1.82 | -1.37 | -1.11 |
-| Model against transistors, falling (%) | +-15 | -3.65 | -5.33 | -4.02 | -2.67 | -2.31 |
-| Model pin width for a 1.0 ns pulse against transistors (%), model | +-15 | -1.90 | -4.59 | -2.21 | 1.24 | 1.74 |
+| Glitch: longest time with both output devices off (ps) | 1000 | 430 | 488 | 755 | 291 | 418 |
+| Glitch: time to settle under 10 uA (ns) | 5 | 3.15 | 2.91 | 3.20 | 2.24 | 2.04 |
+| Stretch: propagation delay, pin rising (ns) | 1.5 | 0.890 | 1.163 | 1.371 | 0.618 | 0.777 |
+| Stretch: propagation delay, pin falling (ns) | 1.5 | 0.947 | 1.198 | 1.440 | 0.671 | 0.848 |
+| Stretch: duty-cycle distortion, 400 Mb/s (%) | +-10 | 2.44 | 1.75 | 2.62 | 2.25 | 2.78 |
+| Timed model delay, pin rising (ns), model | 2.0 | 0.875 | 1.135 | 1.345 | 0.609 | 0.768 |
+| Timed model delay, pin falling (ns), model | 2.0 | 0.912 | 1.134 | 1.382 | 0.653 | 0.829 |
+| Model against transistors, rising (%) | +-15 | -1.74 | -2.42 | -1.89 | -1.45 | -1.19 |
+| Model against transistors, falling (%) | +-15 | -3.68 | -5.34 | -4.01 | -2.75 | -2.27 |
+| Model pin width for a 1.0 ns pulse against transistors (%), model | +-15 | -2.50 | -6.92 | 1.65 | 1.26 | 1.87 |
 
 The stretch target of 1.5 ns at every corner is met, on both edges, with
-1.366 ns rising and 1.436 ns falling at ss_hot. The shifter's pull-downs,
+1.371 ns rising and 1.440 ns falling at ss_hot. The shifter's pull-downs,
 the input buffer and the pre-driver were widened for it, with the dead time
 at ff_cold, power, edges, duty-cycle distortion, glitch, static, start-up
 and brown-out rows all held. Power at 100 MHz rose from 3.21 mW to 3.47 mW
-at tt. The steps are recorded in doc/stretch_delay.rst.
+at tt with that resize, and is 3.51 mW in this version. The steps are
+recorded in doc/stretch_delay.rst.
 
 The logic bench around the timed model and the counter (Icarus) gave 0
 failures in 283 checks, and the reset test 0 unknown outputs. The counter
@@ -135,31 +146,44 @@ The timed model passes pulses as the transistors do. Its pin follows the
 input through transport delays, a pulse shorter than the rejection width of
 its level is dropped, and a pulse a little longer is shortened along a
 fitted ramp. The model bench takes the rejection widths at each corner from
-a sweep of pulses on the transistor path, 0.39 to 0.85 ns over the corners.
+a sweep of pulses on the transistor path, 0.31 to 0.86 ns over the corners.
 
-The mismatch rows, each of 20 fixed-seed samples, gave the figures below.
+The mismatch rows, of 20 fixed-seed samples and of 10 for the hysteresis,
+gave the figures below.
 
 | Row | Limit | Corner | Worst sample |
 |---|---|---|---|
-| Dead time before the PMOS turns on (ps) | 40 min | ff_cold | 111.8 |
-| Dead time before the NMOS turns on (ps) | 40 min | ff_cold | 59.6 |
-| Propagation delay, pin rising (ns) | 2.0, stretch 1.5 | ss_hot | 1.375 |
-| Propagation delay, pin falling (ns) | 2.0, stretch 1.5 | ss_hot | 1.444 |
-| Duty-cycle distortion, 200 Mb/s, 3 sigma (%) | +-10 | every corner | 1.79 at ss_hot |
+| Dead time before the PMOS turns on (ps) | 40 min | ff_cold | 110.8 |
+| Dead time before the NMOS turns on (ps) | 40 min | ff_cold | 59.4 |
+| Propagation delay, pin rising (ns) | 2.0, stretch 1.5 | ss_hot | 1.379 |
+| Propagation delay, pin falling (ns) | 2.0, stretch 1.5 | ss_hot | 1.453 |
+| Duty-cycle distortion, 200 Mb/s, 3 sigma (%) | +-10 | every corner | 1.63 at ss_hot |
+| vdd detector hysteresis (mV) | 50 min | ff_cold | 90.5 |
 
-The same run printed the ring period `t_ret` of 3.39 ns at tt, 5.22 ns at
-ss_cold, 5.32 ns at ss_hot, 2.27 ns at ff_cold and 2.78 ns at ff_hot, with
-codes of 47, 31, 30, 70 and 58 in the bench's 32-cycle window. The crossing
-corners are recorded in doc/crossings.rst, where every row is met.
+The same run printed the ring period `t_ret` of 2.73 ns at tt, 3.61 ns at
+ss_cold, 4.21 ns at ss_hot, 1.90 ns at ff_cold and 2.38 ns at ff_hot, with
+codes of 59, 44, 38, 84 and 67 in the bench's 32-cycle window. The return
+stage takes 21 to 23 % of the period. The production-test band, set at the
+tester's condition by `make band`, is given in the datasheet, section 7. The
+crossing corners are recorded in doc/crossings.rst.
+
+The vdd detector releases the pin's forced state at 0.67 to 0.86 V of vdd
+and takes hold again 92 to 111 mV lower. Over vdd ramps of 1 to 100 us the
+shifter nodes make only the moves the design makes, and with vdd held
+anywhere from 0 to 1.0 V a pin draws at most 5.8 uA from vddio. The
+datasheet, section 6, gives its figures and plots.
 
 Two planted faults are listed misses in signoff/pending: bbm_feedback_early,
-which the dead_time_rise row does not catch (114 ps falls to 94 ps), and
+which the dead_time_rise row does not catch (113 ps falls to 96 ps), and
 weak_pullup, under which the model's own tpd_rise at ss_hot reaches only
-1.683 ns against 2.0 ns while the transistor path gives 1.708 ns. The
+1.692 ns against 2.0 ns while the transistor path gives 1.718 ns. The
 circuit fault pullup_width_per_finger, the output PMOS typed with the width
-of one finger, moves the model's tpd_rise to 3.5 to 5.4 ns and is caught by
-that row. The other faults (bbm_feedback_from_sb_b, nor_series_missing,
-window_off_by_one and the layout fault missing_tie) are caught too. The
+of one finger, moves the model's tpd_rise to 2.5 to 5.5 ns and is caught by
+that row. hysteresis_open, the detector's holding stack switched from vdd
+instead of vdd_low_b, leaves 9 to 17 mV of hysteresis and is caught by the
+vdd_hysteresis row. The other faults (bbm_feedback_from_sb_b,
+nor_series_missing, window_off_by_one and the layout fault missing_tie) are
+caught too. The
 last line of the gpio_out run was `SIGNOFF OPEN`, and that of ls_core
 `SIGNOFF PASS`. The whole `.ci/run` took 20 min 0 s of wall time and
 89.2 CPU minutes (user and system) on 8 cores. doc/ci_time.rst gives the step of each

@@ -23,8 +23,8 @@ oscillator, and a SystemVerilog counter reports the ring period as a delay
 code.
 
 The shifter, the pre-driver and the vdd detector form the drawn core
-ls_core, shown below. Its area is 1872 um2, and its extraction in
-`signoff run signoff/ls_core.toml` holds 120.2 fF of wiring capacitance. The
+ls_core, shown below. Its area is 2615 um2, and the capacitors of its
+extracted netlist in the sign-off run add up to 141.8 fF. The
 shifter's pull-downs stand in a p+ guard ring tied to vss, because their
 drains undershoot to about -0.5 V on every edge.
 
@@ -88,23 +88,23 @@ except on the rows marked P, which are the project's own.
 
 | Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Propagation delay, pin rising (ns) | extracted | 2.0 (1.5 at tt) | 0.888 | 1.158 | 1.366 | 0.616 | 0.776 |
-| Propagation delay, pin falling (ns) | extracted | 2.0 (1.5 at tt) | 0.944 | 1.194 | 1.436 | 0.670 | 0.847 |
-| Pin rise time, 20 to 80 % (ns) | extracted | 1.0 | 0.315 | 0.379 | 0.477 | 0.215 | 0.279 |
-| Pin fall time, 80 to 20 % (ns) | extracted | 1.0 | 0.314 | 0.338 | 0.441 | 0.241 | 0.312 |
-| Dead time before the PMOS turns on (ps) | extracted | 40 min at ff_cold | 169 | 207 | 247 | 114 | 144 |
-| Dead time before the NMOS turns on (ps) | extracted | 40 min at ff_cold | 83 | 89 | 127 | 61 | 88 |
-| Duty-cycle distortion, 200 Mb/s (%) | extracted | +-10 | 1.21 | 0.88 | 1.31 | 1.12 | 1.38 |
-| Duty-cycle distortion, 400 Mb/s (%) | extracted | stretch +-10 | 2.44 | 1.78 | 2.67 | 2.25 | 2.77 |
-| Static current, input low (uA) | extracted | 2.0 at ff_hot | 0.256 | 0.209 | 0.157 | 0.437 | 0.766 |
-| Static current, input high (uA) | extracted | 2.0 at ff_hot | 0.258 | 0.211 | 0.161 | 0.438 | 0.783 |
-| Power, 100 MHz into 2 pF (mW) | extracted | 7.0 at tt | 3.47 | 2.83 | 2.84 | 4.18 | 4.21 |
+| Propagation delay, pin rising (ns) | extracted | 2.0 (1.5 at tt) | 0.890 | 1.163 | 1.371 | 0.618 | 0.777 |
+| Propagation delay, pin falling (ns) | extracted | 2.0 (1.5 at tt) | 0.947 | 1.198 | 1.440 | 0.671 | 0.848 |
+| Pin rise time, 20 to 80 % (ns) | extracted | 1.0 | 0.319 | 0.384 | 0.483 | 0.218 | 0.283 |
+| Pin fall time, 80 to 20 % (ns) | extracted | 1.0 | 0.318 | 0.342 | 0.446 | 0.244 | 0.316 |
+| Dead time before the PMOS turns on (ps) | extracted | 40 min at ff_cold | 168 | 207 | 247 | 113 | 143 |
+| Dead time before the NMOS turns on (ps) | extracted | 40 min at ff_cold | 82 | 88 | 126 | 60 | 87 |
+| Duty-cycle distortion, 200 Mb/s (%) | extracted | +-10 | 1.21 | 0.86 | 1.29 | 1.12 | 1.38 |
+| Duty-cycle distortion, 400 Mb/s (%) | extracted | stretch +-10 | 2.44 | 1.75 | 2.62 | 2.25 | 2.78 |
+| Static current, input low (uA) | extracted | 2.0 at ff_hot | 0.263 | 0.210 | 0.160 | 0.463 | 0.862 |
+| Static current, input high (uA) | extracted | 2.0 at ff_hot | 0.266 | 0.213 | 0.165 | 0.464 | 0.878 |
+| Power, 100 MHz into 2 pF (mW) | extracted | 7.0 at tt | 3.51 | 2.29 | 2.31 | 4.23 | 4.25 |
 | Function, pattern and ring errors | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
-| Model delay, pin rising (ns) | model | P 2.0 | 0.872 | 1.130 | 1.341 | 0.608 | 0.767 |
-| Model delay, pin falling (ns) | model | P 2.0 | 0.910 | 1.130 | 1.378 | 0.652 | 0.827 |
-| Model against transistors, rising (%) | model | +-15 | -1.79 | -2.45 | -1.82 | -1.37 | -1.11 |
-| Model against transistors, falling (%) | model | +-15 | -3.65 | -5.33 | -4.02 | -2.67 | -2.31 |
-| Model pin width against transistors, 1.0 ns pulse (%) | model | P +-15 | -1.90 | -4.59 | -2.21 | 1.24 | 1.74 |
+| Model delay, pin rising (ns) | model | P 2.0 | 0.875 | 1.135 | 1.345 | 0.609 | 0.768 |
+| Model delay, pin falling (ns) | model | P 2.0 | 0.912 | 1.134 | 1.382 | 0.653 | 0.829 |
+| Model against transistors, rising (%) | model | +-15 | -1.74 | -2.42 | -1.89 | -1.45 | -1.19 |
+| Model against transistors, falling (%) | model | +-15 | -3.68 | -5.34 | -4.01 | -2.75 | -2.27 |
+| Model pin width against transistors, 1.0 ns pulse (%) | model | P +-15 | -2.50 | -6.92 | 1.65 | 1.26 | 1.87 |
 
 The timed model (model/gpio_out_model.sv) delays each pin edge by the sum
 of the in_buf, core turn-on and out_stage delays, and `ret` by the ret_stage
@@ -119,16 +119,16 @@ loaded by its next stage, with the core driven by edges of the in_buf's own
 
 | Block delay (ns) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| in_buf, rising | 0.107 | 0.148 | 0.153 | 0.083 | 0.090 |
-| in_buf, falling | 0.069 | 0.096 | 0.098 | 0.049 | 0.051 |
+| in_buf, rising | 0.109 | 0.151 | 0.156 | 0.084 | 0.091 |
+| in_buf, falling | 0.070 | 0.099 | 0.101 | 0.050 | 0.052 |
 | Core turn-off, pin rising | 0.253 | 0.379 | 0.439 | 0.166 | 0.215 |
-| Core turn-on, pin rising | 0.507 | 0.676 | 0.803 | 0.346 | 0.445 |
-| Core turn-off, pin falling | 0.341 | 0.475 | 0.556 | 0.232 | 0.297 |
-| Core turn-on, pin falling | 0.542 | 0.696 | 0.852 | 0.378 | 0.494 |
-| out_stage into 2 pF, rising | 0.258 | 0.306 | 0.385 | 0.179 | 0.232 |
-| out_stage into 2 pF, falling | 0.299 | 0.338 | 0.428 | 0.225 | 0.283 |
-| ret_stage, ret rising | 0.748 | 1.455 | 1.148 | 0.500 | 0.528 |
-| ret_stage, ret falling | 0.080 | 0.086 | 0.118 | 0.050 | 0.081 |
+| Core turn-on, pin rising | 0.506 | 0.675 | 0.801 | 0.345 | 0.443 |
+| Core turn-off, pin falling | 0.340 | 0.474 | 0.555 | 0.231 | 0.296 |
+| Core turn-on, pin falling | 0.539 | 0.694 | 0.849 | 0.375 | 0.491 |
+| out_stage into 2 pF, rising | 0.260 | 0.308 | 0.388 | 0.180 | 0.234 |
+| out_stage into 2 pF, falling | 0.302 | 0.341 | 0.432 | 0.227 | 0.286 |
+| ret_stage, ret rising | 0.265 | 0.387 | 0.334 | 0.219 | 0.220 |
+| ret_stage, ret falling | 0.156 | 0.162 | 0.209 | 0.114 | 0.159 |
 
 The model bench also drives high pulses from low and low pulses from high,
 0.3 to 1.3 ns wide in 0.1 ns steps, through the transistor path. The
@@ -150,15 +150,15 @@ of 0 means the pin did not reach vddio/2.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Rejection width, high pulse (ns) | 0.394 | 0.391 | 0.513 | 0.302 | 0.396 |
-| Rejection width, low pulse (ns) | 0.587 | 0.658 | 0.854 | 0.423 | 0.551 |
-| Deficit at rejection, high / low (ns) | 0.196 / 0.203 | 0.105 / 0.144 | 0.186 / 0.303 | 0.146 / 0.137 | 0.219 / 0.174 |
-| Recovery width, high / low (ns) | 0.409 / 0.442 | 0.552 / 0.586 | 0.801 / 0.453 | 0.256 / 0.233 | 0.445 / 0.357 |
-| Pin width, 0.7 ns high pulse, model / transistors (ns) | 0.688 / 0.713 | 0.654 / 0.677 | 0.594 / 0.696 | 0.744 / 0.753 | 0.691 / 0.742 |
-| Pin width, 1.0 ns high pulse, model / transistors (ns) | 1.038 / 1.058 | 1.000 / 1.048 | 0.964 / 0.986 | 1.044 / 1.057 | 1.060 / 1.067 |
-| Pin width, 0.7 ns low pulse, model / transistors (ns) | 0.511 / 0.519 | 0.566 / 0.422 | 0.000 / 0.000 | 0.656 / 0.637 | 0.538 / 0.547 |
-| Pin width, 1.0 ns low pulse, model / transistors (ns) | 0.949 / 0.932 | 0.940 / 0.939 | 0.757 / 0.744 | 0.956 / 0.944 | 0.940 / 0.924 |
-| Model against transistors, 1.0 ns pulse, worse level (%) | -1.90 | -4.59 | -2.21 | 1.24 | 1.74 |
+| Rejection width, high pulse (ns) | 0.399 | 0.387 | 0.513 | 0.308 | 0.400 |
+| Rejection width, low pulse (ns) | 0.589 | 0.657 | 0.855 | 0.425 | 0.553 |
+| Deficit at rejection, high / low (ns) | 0.270 / 0.193 | 0.071 / 0.154 | 0.167 / 0.314 | 0.161 / 0.105 | 0.350 / 0.179 |
+| Recovery width, high / low (ns) | 0.383 / 0.523 | 0.956 / 0.597 | 0.895 / 0.458 | 0.247 / 0.373 | 0.348 / 0.362 |
+| Pin width, 0.7 ns high pulse, model / transistors (ns) | 0.679 / 0.709 | 0.651 / 0.646 | 0.604 / 0.615 | 0.744 / 0.757 | 0.713 / 0.739 |
+| Pin width, 1.0 ns high pulse, model / transistors (ns) | 1.037 / 1.064 | 0.974 / 1.046 | 0.960 / 0.974 | 1.044 / 1.056 | 1.061 / 1.069 |
+| Pin width, 0.7 ns low pulse, model / transistors (ns) | 0.511 / 0.514 | 0.558 / 0.413 | 0.000 / 0.000 | 0.629 / 0.634 | 0.533 / 0.543 |
+| Pin width, 1.0 ns low pulse, model / transistors (ns) | 0.922 / 0.929 | 0.935 / 0.935 | 0.749 / 0.737 | 0.956 / 0.944 | 0.939 / 0.922 |
+| Model against transistors, 1.0 ns pulse, worse level (%) | -2.50 | -6.92 | 1.65 | 1.26 | 1.87 |
 
 On the core before its resize for the stretch delay, transport delays and
 rejection alone gave the model 1.0 ns pin widths of 0.933 ns high and
@@ -177,7 +177,7 @@ below, from the delay bench.
 ![Pin waveforms](plots/pin_waveforms.png)
 
 The propagation delay over the corners is plotted below. The stretch target
-of 1.5 ns at every corner is met, with 1.366 ns rising and 1.436 ns falling
+of 1.5 ns at every corner is met, with 1.371 ns rising and 1.440 ns falling
 at ss_hot, the slowest corner. The sizes that reach it are recorded in
 "gpio_out stretch delay".
 
@@ -191,16 +191,18 @@ limit of the specification, and 400 Mb/s is its stretch target.
 
 ## 5 Crossing corners and mismatch
 
-The mismatch rows of the sign-off run, each of 20 fixed-seed samples, gave
-the worst samples below, all from the extracted core.
+The mismatch rows of the sign-off run, of 20 fixed-seed samples and of 10
+for the hysteresis, gave the worst samples below, all from the extracted
+core.
 
 | Figure | Limit | Corner | Worst sample |
 |---|---|---|---|
-| Dead time before the PMOS turns on (ps) | 40 min | ff_cold | 111.8 |
-| Dead time before the NMOS turns on (ps) | 40 min | ff_cold | 59.6 |
-| Propagation delay, pin rising (ns) | 2.0, stretch 1.5 | ss_hot | 1.375 |
-| Propagation delay, pin falling (ns) | 2.0, stretch 1.5 | ss_hot | 1.444 |
-| Duty-cycle distortion, 200 Mb/s, 3 sigma (%) | +-10 | every corner | 1.79 at ss_hot |
+| Dead time before the PMOS turns on (ps) | 40 min | ff_cold | 110.8 |
+| Dead time before the NMOS turns on (ps) | 40 min | ff_cold | 59.4 |
+| Propagation delay, pin rising (ns) | 2.0, stretch 1.5 | ss_hot | 1.379 |
+| Propagation delay, pin falling (ns) | 2.0, stretch 1.5 | ss_hot | 1.453 |
+| Duty-cycle distortion, 200 Mb/s, 3 sigma (%) | +-10 | every corner | 1.63 at ss_hot |
+| vdd detector hysteresis (mV) | P 50 min | ff_cold | 90.5 |
 
 The delay, glitch, start-up and brown-out benches were also run once at
 eight corners that cross process, temperature and both supplies, and put
@@ -210,11 +212,11 @@ on the extracted core. The extremes are given below.
 
 | Figure | Worst | Corner |
 |---|---|---|
-| Propagation delay (ns) | 1.335 | ss, 105 C, 1.08 V, 3.6 V |
+| Propagation delay (ns) | 1.340 | ss, 105 C, 1.08 V, 3.6 V |
 | Dead time (ps) | 63 | fs, -40 C, 1.32 V, 3.6 V |
-| Both output devices off after a short pulse (ps) | 717 | ss, 105 C, 1.08 V, 3.6 V |
-| Time to settle after a short pulse (ns) | 3.97 | ss, 105 C, 1.08 V, 3.6 V |
-| Pin with its input low during supply ramps (mV) | 69 | ff, 105 C, 1.08 V, 3.0 V |
+| Both output devices off after a short pulse (ps) | 625 | ss, 105 C, 1.08 V, 3.6 V |
+| Time to settle after a short pulse (ns) | 3.90 | ss, 105 C, 1.08 V, 3.6 V |
+| Pin with its input low during supply ramps (mV) | 72 | ff, 105 C, 1.08 V, 3.0 V |
 
 ## 6 Power-up, brown-out and short pulses
 
@@ -296,8 +298,8 @@ both output devices off and the time until both supplies draw under 10 uA.
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Pin errors | P 0 | 0 | 0 | 0 | 0 | 0 |
-| Longest time with both output devices off (ps) | P 1000 | 491 | 534 | 778 | 306 | 428 |
-| Time to settle (ns) | P 5 | 3.23 | 2.88 | 3.37 | 2.35 | 2.13 |
+| Longest time with both output devices off (ps) | P 1000 | 430 | 488 | 755 | 291 | 418 |
+| Time to settle (ns) | P 5 | 3.15 | 2.91 | 3.20 | 2.24 | 2.04 |
 
 A pulse shorter than about 0.6 ns can leave a runt on the pin. A reviewer's
 run on the schematic gave 1.76 V for a 0.5 ns pulse at sf, -40 C, 1.08 V and
@@ -318,17 +320,16 @@ code of 10.24 us / (2 T). The ring is the path from `ret` through in_buf,
 the core and out_stage to the pin, closed by ret_stage. The table below
 gives the ring period and code at each sign-off corner from the timed model
 and from the transistors, with ret_stage's share of the transistor ring.
-The figures come from `signoff sim signoff/gpio_out.toml func` and `model`
-at each corner with `--samples 0` on this version, with the extracted
-ls_core and the schematics of the other blocks.
+The figures come from the func and model benches of the sign-off run, with
+the extracted ls_core and the schematics of the other blocks.
 
 | Corner | Ring period, model (ns) | Code, model | Ring period, transistors (ns) | Code, transistors | ret_stage share (%) |
 |---|---|---|---|---|---|
-| tt | 2.210 | 2316 | 2.734 | 1872 | 22.0 |
-| ss_cold | 2.817 | 1817 | 3.602 | 1421 | 21.6 |
-| ss_hot | 3.271 | 1565 | 4.207 | 1217 | 21.3 |
-| ff_cold | 1.598 | 3204 | 1.901 | 2693 | 22.5 |
-| ff_hot | 1.980 | 2586 | 2.386 | 2146 | 22.3 |
+| tt | 2.208 | 2318 | 2.735 | 1872 | 22.0 |
+| ss_cold | 2.818 | 1817 | 3.612 | 1417 | 21.5 |
+| ss_hot | 3.270 | 1565 | 4.211 | 1215 | 21.3 |
+| ff_cold | 1.595 | 3209 | 1.900 | 2695 | 22.5 |
+| ff_hot | 1.976 | 2591 | 2.383 | 2148 | 22.3 |
 
 The model's ring period is the sum of its rise, fall and two return delays,
 since every pulse in the ring is longer than the rejection and recovery
@@ -365,29 +366,30 @@ other blocks and typical passives, and are given below.
 
 | Process | Code | Code over 14 samples |
 |---|---|---|
-| tt | 1871 | 1862 to 1882 |
-| ss | 1575 | 1568 to 1582 |
-| ff | 2183 | 2171 to 2197 |
-| sf | 1879 | 1869 to 1889 |
-| fs | 1850 | 1842 to 1861 |
+| tt | 1871 | 1852 to 1884 |
+| ss | 1574 | 1559 to 1583 |
+| ff | 2183 | 2159 to 2199 |
+| sf | 1878 | 1859 to 1891 |
+| fs | 1850 | 1831 to 1863 |
 
-A part passes when its code lies between 1567 and 2198, the lowest and the
+A part passes when its code lies between 1558 and 2200, the lowest and the
 highest code over corners and samples with one count on each side for the
 counter's own uncertainty.
 
 The band's edges come from the spread of good parts, not from the 2.0 ns
 limit, and the mapping between the two is loose. A part at the low edge by
 process alone is an ss part, whose delays at ss_hot are 1.371 ns rising and
-1.440 ns falling (`signoff sim signoff/gpio_out.toml delay --corner ss_hot`,
-this version, extracted core). The planted fault weak_pullup, the output
-PMOS with 7 of its 15 fingers, raises tpd_rise at ss_hot to 1.718 ns. At the
-tester's condition it lowers the code from 1575 to 1484 on an ss part and
-from 1871 to 1773 on a tt part (`make band`, on a copy of the sources). The
-band thus catches it on an ss part and misses it on a tt part, which stays
-206 counts inside. The fault costs about 3.7 ps of tpd_rise at ss_hot per
-count, so the 0.63 ns that the limit leaves at ss_hot is worth about 170
-counts. An ss part that used it up would read near 1400 and fail, but a tt
-part can lose 304 counts and an ff part 616 before it leaves the band. The
+1.440 ns falling (the sign-off run, extracted core). The planted fault
+weak_pullup, the output PMOS with 7 of its 15 fingers, raises the path's
+tpd_rise at ss_hot to 1.718 ns (the model bench in the sign-off run's fault
+check). At the tester's condition it lowers the code from 1574 to 1483 on an
+ss part and from 1871 to 1772 on a tt part (`make band`, on a copy of the
+sources). The band thus catches it on an ss part and misses it on a tt part,
+which stays 214 counts inside. The fault costs about 3.8 ps of tpd_rise at
+ss_hot per count, so the 0.63 ns that the limit leaves at ss_hot is worth
+about 165 counts. An ss part that used it up would read near 1410 and fail,
+but a tt part can lose 313 counts and an ff part 625 before it leaves the
+band. The
 ratio holds for this fault alone, since the ring sees each pin edge through
 ret_stage rather than at its midpoint, at 25 C and 3.3 V rather than at
 105 C and 3.0 V.
@@ -398,8 +400,8 @@ The band cannot see the faults below.
   tester holds 25 C, 1.2 V and 3.3 V. The 2.0 ns limit at 105 C and 3.0 V,
   the vdd detector and the power-up state are not exercised.
 - A fault that moves the ring less than the distance from the part's own
-  process to the band's edge. The band is 631 counts wide, nearly all of it
-  from process, while mismatch spreads one corner over 26 counts at most.
+  process to the band's edge. The band is 642 counts wide, nearly all of it
+  from process, while mismatch spreads one corner over 40 counts at most.
   The weak pull-up on a tt part is one such fault.
 - A fault in the devices that carry no current in ring mode: the AOI22
   devices that conduct in data mode alone (xmux_pf, xmux_na and xmux_ne).
