@@ -637,15 +637,18 @@ stopped at tt and ss_cold.
 ===============
 
 `.ci/run` was run on clean clones with an empty HOME, under
-`/usr/bin/time -v`. On the final version it exited 0 after 20 min 0 s of
-wall time and 5290 s of user and 62 s of system CPU time, 89.2 CPU minutes
-in all, against 185 CPU minutes before the steps were changed. A run one
-change earlier, whose figures were identical, took 92.5 CPU minutes, so the
-aim of 90 CPU minutes is met by less than the spread between two runs. The
-resized core made the start-up bench slower, and its 80 ns cap and 500
-iterations a point (section 5) cost about 35 s a run more, over ten runs
-with the fault nor_series_missing. On a 2-core machine the same work needs
-about 45 minutes of wall time at best, inside CI's 120 minutes.
+`/usr/bin/time -v`. Before the vdd detector it exited 0 after 20 min 0 s of
+wall time and 89.2 CPU minutes in all, against 185 CPU minutes before the
+steps were changed. With the hysteretic detector, its three benches and the
+resized return stage, the final version exited 0 after 33 min 28 s of wall
+time and 8727 s of user and 88 s of system CPU time, 146.9 CPU minutes in
+all. `make band` and `make crossings` ran beside it for its first 15
+minutes, so its wall time is longer than on an idle machine. An earlier run
+of nearly the same version, with less beside it, took 23 min 43 s and 133.9
+CPU minutes. The vdd benches add about 29 CPU minutes (section 6), and the
+aim of 90 CPU minutes is no longer met. On a 2-core machine the final
+version needs about 74 minutes of wall time at best, inside CI's 120
+minutes.
 
 8. Not run
 ==========
