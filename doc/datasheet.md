@@ -233,8 +233,10 @@ then joins, and vdd must fall until both together carry it. A Schmitt trigger
 turns each trip over in nanoseconds, and the forcing devices and the NOR on
 `sb_n` are released together from it. in_buf lets go some tens of
 nanoseconds later and takes hold again after the core. Both trips lie 40 to
-120 mV above the vdd at which a pull-down flips the shifter's latch, so the
-pin follows its input wherever the forcing is released.
+120 mV above the vdd at which a pull-down flips the shifter's latch (the
+detector alone and the shifter alone on their schematics, on slow ramps at
+the sign-off and crossing corners), so the pin follows its input wherever
+the forcing is released.
 
 The table below gives the detector's figures from the sign-off run on the
 extracted core. Trips are read on a 250 us ramp of vdd under a standing
