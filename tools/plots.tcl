@@ -4,7 +4,7 @@
 # ============================================================================
 
 package require csv
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] post.tcl]
 
 namespace eval plots {
     variable corners   {tt ss_cold ss_hot ff_cold ff_hot}
@@ -98,42 +98,26 @@ proc plots::kind {run} {
     return "$run_kind, core on its schematic"
 }
 
-proc plots::delay_waves {run} {
+# Waveforms of one bench at each corner, with the gnuplot column number of
+# each named column and the named parameters of the corner's run
+proc plots::bench_waves {run bench names keys} {
     variable corners
     set waves {}
     foreach corner $corners {
-        set path [file join $run spec delay $corner delay.dat]
+        set path [file join $run spec $bench $corner $bench.dat]
         set wave [measure::read_waves $path]
 
         # gnuplot column numbers
-        set names [dict keys [dict get $wave columns]]
-        foreach name {a pad} {
+        set columns [dict keys [dict get $wave columns]]
+        foreach name $names {
             measure::column $wave $name
-            dict set wave index $name [expr {[lsearch -exact $names $name] + 1}]
+            dict set wave index $name [expr {[lsearch -exact $columns $name] + 1}]
         }
 
-        set params [measure::read_params [file join [file dirname $path] delay.par]]
-        dict set wave vdd [measure::param $params vdd]
-        dict set waves $corner $wave
-    }
-    return $waves
-}
-
-# vdd_low of the trip bench at each corner, with the gnuplot columns of vdd
-# and vdd_low and the corner's vddio
-proc plots::trip_waves {run} {
-    variable corners
-    set waves {}
-    foreach corner $corners {
-        set path [file join $run spec vdd_trip $corner vdd_trip.dat]
-        set wave [measure::read_waves $path]
-        set names [dict keys [dict get $wave columns]]
-        foreach name {vdd vdd_low} {
-            measure::column $wave $name
-            dict set wave index $name [expr {[lsearch -exact $names $name] + 1}]
+        set params [measure::read_params [file join [file dirname $path] $bench.par]]
+        foreach key $keys {
+            dict set wave $key [measure::param $params $key]
         }
-        set params [measure::read_params [file join [file dirname $path] vdd_trip.par]]
-        dict set wave vddio [measure::param $params vddio]
         dict set waves $corner $wave
     }
     return $waves
@@ -148,24 +132,11 @@ proc plots::held_points {run} {
         set folder [file join $run spec vdd_held $corner]
         set wave   [measure::read_waves [file join $folder vdd_held.dat]]
         set params [measure::read_params [file join $folder vdd_held.par]]
-        set start   [expr {[measure::param $params start_ns] * 1e-9}]
-        set step    [expr {[measure::param $params step_ns] * 1e-9}]
-        set settled [expr {[measure::param $params settled_ns] * 1e-9}]
-        set steps   [measure::param $params steps]
-        set up {}
-        set down {}
-        for {set j 0} {$j < $steps} {incr j} {
-            set to [expr {$start + ($j + 1) * $step}]
-            set level [measure::value_at $wave vdd $to]
-            set current [expr {-1e6 * [measure::average $wave ivddio1 [expr {$to - $settled}] $to]}]
-            set pair [format "%.3f %.6g" $level [expr {max($current, 1e-4)}]]
-            if {$j <= $steps / 2} {
-                lappend up $pair
-            } else {
-                lappend down $pair
-            }
-        }
-        dict set points $corner [list $up $down]
+        set pairs [lmap level [post::held_levels $wave $params] {
+            format "%.3f %.6g" [dict get $level vdd] [expr {max([dict get $level current1], 1e-4)}]
+        }]
+        set top [expr {[llength $pairs] / 2}]
+        dict set points $corner [list [lrange $pairs 0 $top] [lrange $pairs $top+1 end]]
     }
     return $points
 }
@@ -442,9 +413,9 @@ proc plots::main {arguments} {
 
     # inputs checked before drawing
     set kind     [kind $run]
-    set waves    [delay_waves $run]
+    set waves    [bench_waves $run delay {a pad} vdd]
     set points   [dcd_points $run $rows]
-    set trips    [trip_waves $run]
+    set trips    [bench_waves $run vdd_trip {vdd vdd_low} vddio]
     set held     [held_points $run]
     set terminal [terminal]
 

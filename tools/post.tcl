@@ -478,6 +478,12 @@ proc post::power {wave params} {
 # vdd detector
 # ----------------------------------------------------------------------------
 
+# Crossings of level either way later than from and not later than to
+proc post::Moves {wave name level from to} {
+    return [expr {[llength [measure::crossings $wave $name $level rise $from $to]]
+        + [llength [measure::crossings $wave $name $level fall $from $to]]}]
+}
+
 # Trip levels are the vdd at which vdd_low first crosses vddio/2 once vddio is
 # up, falling on the way up to the top of the ramp and rising on the way down.
 # Crossings beyond one each way are counted. At the release vdd_low_b must
@@ -493,9 +499,7 @@ proc post::vdd_trip {wave params} {
     if {[llength $releases] == 0 || [llength $returns] == 0} {
         error "vdd_low: [llength $releases] falls up the ramp and [llength $returns] rises down it, need one of each"
     }
-    set moves [llength [concat \
-        [measure::crossings $wave vdd_low $mid rise $from Inf] \
-        [measure::crossings $wave vdd_low $mid fall $from Inf]]]
+    set moves [Moves $wave vdd_low $mid $from Inf]
     set release [lindex $releases 0]
     set rise [measure::value_at $wave vdd $release]
     set fall [measure::value_at $wave vdd [lindex $returns 0]]
@@ -554,9 +558,7 @@ proc post::vdd_ramp {wave params} {
         dict for {k nodes} $ramp_crossings {
             dict for {node expected} $nodes {
                 foreach {from to} [list $start $up $up $down] want $expected {
-                    set found [llength [concat \
-                        [measure::crossings $wave $node$k $mid rise $from $to] \
-                        [measure::crossings $wave $node$k $mid fall $from $to]]]
+                    set found [Moves $wave $node$k $mid $from $to]
                     incr extra [expr {max(0, $found - $want)}]
                 }
             }
@@ -568,9 +570,7 @@ proc post::vdd_ramp {wave params} {
                 }
             }
             foreach {from to} [list $start $up $up $down] {
-                set moves [llength [concat \
-                    [measure::crossings $wave pad$k $mid rise $from $to] \
-                    [measure::crossings $wave pad$k $mid fall $from $to]]]
+                set moves [Moves $wave pad$k $mid $from $to]
                 incr errors [expr {max(0, $moves - $high)}]
             }
         }
@@ -586,34 +586,50 @@ proc post::vdd_ramp {wave params} {
 # part of each vdd level. Pin 1 has its input high and pin 2 low, and pin 2
 # must stay under 0.8 V at every level.
 proc post::vdd_held {wave params} {
-    set start   [expr {[measure::param $params start_ns] * 1e-9}]
-    set step    [expr {[measure::param $params step_ns] * 1e-9}]
-    set settled [expr {[measure::param $params settled_ns] * 1e-9}]
-    set steps   [integer $params steps]
-    if {$steps < 1 || !($settled > 0) || !($settled < $step)} {
-        error "[dict get $params file]: need steps above 0 and settled_ns inside step_ns"
-    }
     set worst -Inf
     set worst_vdd 0.0
     set errors 0
     set highest -Inf
-    for {set j 0} {$j < $steps} {incr j} {
-        set to   [expr {$start + ($j + 1) * $step}]
-        set from [expr {$to - $settled}]
-        foreach k {1 2} {
-            set current [expr {-1e6 * [measure::average $wave ivddio$k $from $to]}]
+    foreach level [held_levels $wave $params] {
+        dict with level {}
+        foreach current [list $current1 $current2] {
             if {$current > $worst} {
                 set worst $current
-                set worst_vdd [measure::value_at $wave vdd $to]
+                set worst_vdd $vdd
             }
         }
-        set peak [measure::extreme $wave pad2 max [expr {$to - $step}] $to]
+        set peak [measure::extreme $wave pad2 max $start $end]
         set highest [expr {max($highest, $peak)}]
         if {$peak > 0.8} {
             incr errors
         }
     }
     return [list iddio_max $worst iddio_max_vdd $worst_vdd errors $errors pin_max_low $highest]
+}
+
+# Each level of the held bench as a dict of its span (start, end), its vdd
+# at the end, and the mean vddio current of pins 1 and 2 in uA over its
+# settled part. The datasheet's plot reads the same levels.
+proc post::held_levels {wave params} {
+    set first   [expr {[measure::param $params start_ns] * 1e-9}]
+    set step    [expr {[measure::param $params step_ns] * 1e-9}]
+    set settled [expr {[measure::param $params settled_ns] * 1e-9}]
+    set steps   [integer $params steps]
+    if {$steps < 1 || !($settled > 0) || !($settled < $step)} {
+        error "[dict get $params file]: need steps above 0 and settled_ns inside step_ns"
+    }
+    set levels {}
+    for {set j 0} {$j < $steps} {incr j} {
+        set end [expr {$first + ($j + 1) * $step}]
+        set level [dict create start [expr {$end - $step}] end $end \
+            vdd [measure::value_at $wave vdd $end]]
+        foreach k {1 2} {
+            dict set level current$k \
+                [expr {-1e6 * [measure::average $wave ivddio$k [expr {$end - $settled}] $end]}]
+        }
+        lappend levels $level
+    }
+    return $levels
 }
 
 # ----------------------------------------------------------------------------
