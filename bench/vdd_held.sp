@@ -14,6 +14,7 @@
 * vddio is up by 1.5 us. From 2 us vdd takes each level for 2 us, up from 0
 * to 1.0 V and down again, 41 levels in all, so both sides of the detector's
 * hysteresis are held. Each pin has its own vddio source.
+* The staircase's points below were typed out by bench/vdd_held_levels.tcl.
 vvddio1 vddio1 0 pwl(0 0 0.5u 0 1.5u {vddio})
 vvddio2 vddio2 0 pwl(0 0 0.5u 0 1.5u {vddio})
 vvdd    vdd    0 pwl(0 0 2u 0
