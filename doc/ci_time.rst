@@ -640,15 +640,14 @@ stopped at tt and ss_cold.
 `/usr/bin/time -v`. Before the vdd detector it exited 0 after 20 min 0 s of
 wall time and 89.2 CPU minutes in all, against 185 CPU minutes before the
 steps were changed. With the hysteretic detector, its three benches and the
-resized return stage, the final version exited 0 after 33 min 28 s of wall
-time and 8727 s of user and 88 s of system CPU time, 146.9 CPU minutes in
-all. `make band` and `make crossings` ran beside it for its first 15
-minutes, so its wall time is longer than on an idle machine. An earlier run
-of nearly the same version, with less beside it, took 23 min 43 s and 133.9
-CPU minutes. The vdd benches add about 29 CPU minutes (section 6), and the
-aim of 90 CPU minutes is no longer met. On a 2-core machine the final
-version needs about 74 minutes of wall time at best, inside CI's 120
-minutes.
+resized return stage, the final version exited 0 after 29 min 56 s of wall
+time and 8622 s of user and 85 s of system CPU time, 145.1 CPU minutes in
+all. A run one change earlier, with the same figures, took 33 min 28 s and
+146.9 CPU minutes with `make band` and `make crossings` beside it, and one
+before that, with less beside it, 23 min 43 s and 133.9 CPU minutes. The
+vdd benches add about 29 CPU minutes (section 6), and the aim of 90 CPU
+minutes is no longer met. On a 2-core machine the final version needs about
+73 minutes of wall time at best, inside CI's 120 minutes.
 
 8. Not run
 ==========

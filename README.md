@@ -185,9 +185,8 @@ vdd_hysteresis row. The other faults (bbm_feedback_from_sb_b,
 nor_series_missing, window_off_by_one and the layout fault missing_tie) are
 caught too. The
 last line of the gpio_out run was `SIGNOFF OPEN`, and that of ls_core
-`SIGNOFF PASS`. The whole `.ci/run` took 33 min 28 s of wall time and
-146.9 CPU minutes (user and system) on 8 cores, with other runs beside it
-for its first 15 minutes. doc/ci_time.rst gives the step of each bench and
+`SIGNOFF PASS`. The whole `.ci/run` took 29 min 56 s of wall time and
+145.1 CPU minutes (user and system) on 8 cores. doc/ci_time.rst gives the step of each bench and
 the cost of each.
 
 ## 4 Tools and use
