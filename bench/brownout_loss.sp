@@ -25,8 +25,8 @@ vvddio2  vddio2 0 pwl(0 0 10n 0 60n {vddio})
 rsrc1   a1 vdd1 50
 rsrc2   a2 0    50
 
-xdut1   a1 0 pad1 ret1 vdd1 vddio1 0 gpio_out
-xdut2   a2 0 pad2 ret2 vdd2 vddio2 0 gpio_out
+xdut1   a1 vdd1 0 pad1 ret1 vdd1 vddio1 0 gpio_out
+xdut2   a2 vdd2 0 pad2 ret2 vdd2 vddio2 0 gpio_out
 
 cpin1   pad1 0 2p
 cpin2   pad2 0 2p

@@ -25,7 +25,7 @@ ven     ring_en 0 0
 * ----------------------------------------------------------------------------
 * Device, pin load and counter input
 * ----------------------------------------------------------------------------
-xdut    a ring_en pad ret vdd vddio 0 gpio_out
+xdut    a vdd ring_en pad ret vdd vddio 0 gpio_out
 cpin    pad 0 2p
 xesd_p  vddio pad 0 diodevdd_2kv
 xesd_n  vddio pad 0 diodevss_2kv

@@ -23,7 +23,7 @@ ven     ring_en 0 0
 * ----------------------------------------------------------------------------
 * The pin carries the pad cell's ESD diodes besides the 2 pF load, and ret
 * the counter's first flip-flop on its switched-off supply.
-xdut    a ring_en pad ret vdd vddio 0 gpio_out
+xdut    a vdd ring_en pad ret vdd vddio 0 gpio_out
 cpin    pad 0 2p
 xesd_p  vddio pad 0 diodevdd_2kv
 xesd_n  vddio pad 0 diodevss_2kv

@@ -46,7 +46,7 @@ rstart  st_src  start 50
 * ----------------------------------------------------------------------------
 * The counter's logic runs in Icarus below, and ret also drives the first
 * flip-flop of the kit's cells behind the counter's supply header as its load.
-xdut    a ring_en pad ret vdd vddio 0 gpio_out
+xdut    a vdd ring_en pad ret vdd vddio 0 gpio_out
 cpin    pad 0 2p
 xesd_p  vddio pad 0 diodevdd_2kv
 xesd_n  vddio pad 0 diodevss_2kv

@@ -26,7 +26,7 @@ ven     ring_en 0 0
 * Outside test the counter's supply is switched off. Of the counter only the
 * prescaler flip-flop that ret clocks is kept, on that switched supply. The
 * other 142 cells see no ret edge, and with them the run took over 12 minutes.
-xdut    a ring_en pad ret vdd vddio 0 gpio_out
+xdut    a vdd ring_en pad ret vdd vddio 0 gpio_out
 cpin    pad 0 2p
 xesd_p  vddio pad 0 diodevdd_2kv
 xesd_n  vddio pad 0 diodevss_2kv

@@ -24,7 +24,7 @@ ren     en_src  ring_en 50
 * ----------------------------------------------------------------------------
 * Device, pin load and counter input
 * ----------------------------------------------------------------------------
-xdut    a ring_en pad ret vdd vddio 0 gpio_out
+xdut    a vdd ring_en pad ret vdd vddio 0 gpio_out
 cpin    pad 0 2p
 xesd_p  vddio pad 0 diodevdd_2kv
 xesd_n  vddio pad 0 diodevss_2kv

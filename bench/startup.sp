@@ -49,14 +49,14 @@ rsrc6   a6 0     50
 rsrc7   a7 0     50
 rsrc8   a8 0     50
 
-xdut1   a1  0 pad1  ret1  vdd1  vddio1  0 gpio_out
-xdut2   a2  0 pad2  ret2  vdd2  vddio2  0 gpio_out
-xdut3   a3  0 pad3  ret3  vdd3  vddio3  0 gpio_out
-xdut4   a4  0 pad4  ret4  vdd4  vddio4  0 gpio_out
-xdut5   a5  0 pad5  ret5  vdd5  vddio5  0 gpio_out
-xdut6   a6  0 pad6  ret6  vdd6  vddio6  0 gpio_out
-xdut7   a7  0 pad7  ret7  vdd7  vddio7  0 gpio_out
-xdut8   a8  0 pad8  ret8  vdd8  vddio8  0 gpio_out
+xdut1   a1 vdd1 0 pad1 ret1 vdd1 vddio1 0 gpio_out
+xdut2   a2 vdd2 0 pad2 ret2 vdd2 vddio2 0 gpio_out
+xdut3   a3 vdd3 0 pad3 ret3 vdd3 vddio3 0 gpio_out
+xdut4   a4 vdd4 0 pad4 ret4 vdd4 vddio4 0 gpio_out
+xdut5   a5 vdd5 0 pad5 ret5 vdd5 vddio5 0 gpio_out
+xdut6   a6 vdd6 0 pad6 ret6 vdd6 vddio6 0 gpio_out
+xdut7   a7 vdd7 0 pad7 ret7 vdd7 vddio7 0 gpio_out
+xdut8   a8 vdd8 0 pad8 ret8 vdd8 vddio8 0 gpio_out
 
 cpin1   pad1  0 2p
 cpin2   pad2  0 2p

@@ -39,7 +39,7 @@ xrd   rd  done vdd vss sg13g2_inv_1
 vvdd_low    vdd_low   0 pwl(0 0 10n {vdd})
 vvddio_low  vddio_low 0 pwl(0 0 10n {vddio})
 rsrc_low    a_low 0 50
-xdut_low    a_low 0 pad_low ret_low vdd_low vddio_low 0 gpio_out
+xdut_low a_low vdd_low 0 pad_low ret_low vdd_low vddio_low 0 gpio_out
 cpin_low    pad_low 0 2p
 xesdp_low   vddio_low pad_low 0 diodevdd_2kv
 xesdn_low   vddio_low pad_low 0 diodevss_2kv
@@ -57,7 +57,7 @@ xrcv_low    lc0 lc1 lc2 lc3 lc4 lc5 lc6 lc7 lc8 lc9 lc10 lc11 ldone vdd_low 0 re
 vvdd_high   vdd_high   0 pwl(0 0 10n {vdd})
 vvddio_high vddio_high 0 pwl(0 0 10n {vddio})
 rsrc_high   a_high vdd_high 50
-xdut_high   a_high 0 pad_high ret_high vdd_high vddio_high 0 gpio_out
+xdut_high a_high vdd_high 0 pad_high ret_high vdd_high vddio_high 0 gpio_out
 cpin_high   pad_high 0 2p
 xesdp_high  vddio_high pad_high 0 diodevdd_2kv
 xesdn_high  vddio_high pad_high 0 diodevss_2kv

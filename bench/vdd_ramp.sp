@@ -26,8 +26,8 @@ vvddio  vddio 0 pwl(0 0 0.5u 0 1.5u {vddio})
 rsrc1   a1 vdd 50
 rsrc2   a2 0   50
 
-xdut1   a1 0 pad1 ret1 vdd vddio 0 gpio_out
-xdut2   a2 0 pad2 ret2 vdd vddio 0 gpio_out
+xdut1   a1 vdd 0 pad1 ret1 vdd vddio 0 gpio_out
+xdut2   a2 vdd 0 pad2 ret2 vdd vddio 0 gpio_out
 
 cpin1   pad1 0 2p
 cpin2   pad2 0 2p

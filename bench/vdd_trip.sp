@@ -26,7 +26,7 @@ vvddio  vddio 0 pwl(0 0 1u 0 11u {vddio})
 * The input is low through 50 ohm, so the pin never flips and the run has no
 * fast edge. The pin's flip at the release is in the vdd_ramp bench.
 rsrc    a 0 50
-xdut    a 0 pad ret vdd vddio 0 gpio_out
+xdut    a vdd 0 pad ret vdd vddio 0 gpio_out
 cpin    pad 0 2p
 xesdp   vddio pad 0 diodevdd_2kv
 xesdn   vddio pad 0 diodevss_2kv

@@ -4,7 +4,7 @@
 * dn is the AOI22 output, antiphase to the selected input, and pulls sb down.
 * dp follows one inverter later, in phase, and pulls sa down.
 
-.subckt in_buf a ring_en ret vdd_low dn dp vdd vss
+.subckt in_buf a ring_en ret vdd_low hold dn dp vdd vss
 
 * ----------------------------------------------------------------------------
 * vdd seen by the pin domain

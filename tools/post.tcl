@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval post {
     variable benches {delay glitch dcd func ring startup brownout_ramp brownout_loss static power
-        vdd_trip vdd_ramp vdd_held}
+        vdd_trip vdd_ramp vdd_held oe_timing}
 }
 
 # ----------------------------------------------------------------------------
@@ -630,6 +630,37 @@ proc post::held_levels {wave params} {
         lappend levels $level
     }
     return $levels
+}
+
+# ----------------------------------------------------------------------------
+# Output enable
+# ----------------------------------------------------------------------------
+
+# Enable time from oe at vdd/2 to the pin at vddio/2, and disable time from
+# oe at vdd/2 to a 0.3 V move of the pin off the level it held then. pad1 is
+# driven high and pad2 low.
+proc post::oe_timing {wave params} {
+    lassign [rails $params] vdd vddio
+    set mid  [expr {$vdd / 2.0}]
+    set half [expr {$vddio / 2.0}]
+
+    set enable    [measure::cross $wave oe $mid rise]
+    set disable   [measure::cross $wave oe $mid fall $enable]
+    set highOn    [measure::cross $wave pad1 $half rise $enable]
+    set lowOn     [measure::cross $wave pad2 $half fall $enable]
+    set highLevel [measure::value_at $wave pad1 $disable]
+    set lowLevel  [measure::value_at $wave pad2 $disable]
+    if {!($highLevel > $half) || !($lowLevel < $half)} {
+        error "pins at [format %.3f $highLevel] V and [format %.3f $lowLevel] V when oe falls, not at their driven levels"
+    }
+    set highOff [measure::cross $wave pad1 [expr {$highLevel - 0.3}] fall $disable]
+    set lowOff  [measure::cross $wave pad2 [expr {$lowLevel + 0.3}] rise $disable]
+
+    return [list \
+        t_enable_high  [expr {($highOn - $enable) * 1e9}] \
+        t_enable_low   [expr {($lowOn - $enable) * 1e9}] \
+        t_disable_high [expr {($highOff - $disable) * 1e9}] \
+        t_disable_low  [expr {($lowOff - $disable) * 1e9}]]
 }
 
 # ----------------------------------------------------------------------------

@@ -335,7 +335,7 @@ vlow    vdd_low 0 0
 * ----------------------------------------------------------------------------
 * Shifter between its driver and its load
 * ----------------------------------------------------------------------------
-xin     a ring_en ret vdd_low dn dp vdd 0 in_buf
+xin     a ring_en ret vdd_low hold dn dp vdd 0 in_buf
 xlvl    dp dn vdd_low vddio sa sb vddio 0 lvl_up
 xpre    sa sb vddio pg ng vddio 0 predrv
 
