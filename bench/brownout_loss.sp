@@ -20,8 +20,9 @@ vvddio2  vddio2 0 pwl(0 0 10n 0 60n {vddio})
 * ----------------------------------------------------------------------------
 * Devices
 * ----------------------------------------------------------------------------
-* The input of 1 is high, tied to its own vdd, and that of 2 is low through
-* 50 ohm.
+* oe is tied to each pin's own vdd. The input of 1 is high with a pull-up
+* and that of 2 low with a pull-down, so a released pin stays where it was
+* driven, and an output device that turns on in the loss moves it.
 rsrc1   a1 vdd1 50
 rsrc2   a2 0    50
 
@@ -30,11 +31,23 @@ xdut2   a2 vdd2 0 pad2 ret2 vdd2 vddio2 0 gpio_out
 
 cpin1   pad1 0 2p
 cpin2   pad2 0 2p
+rpull1  pad1 vddio1 100k
+rpull2  pad2 0      100k
 
 xesdp1  vddio1 pad1 0 diodevdd_2kv
 xesdn1  vddio1 pad1 0 diodevss_2kv
 xesdp2  vddio2 pad2 0 diodevdd_2kv
 xesdn2  vddio2 pad2 0 diodevss_2kv
+
+* Reference nodes: the pin's pull, 2 pF, its 100 fF of wire and the diodes
+cref1   ref1 0 2.1p
+cref2   ref2 0 2.1p
+rref1   ref1 vddio1 100k
+rref2   ref2 0      100k
+xrefp1  vddio1 ref1 0 diodevdd_2kv
+xrefn1  vddio1 ref1 0 diodevss_2kv
+xrefp2  vddio2 ref2 0 diodevdd_2kv
+xrefn2  vddio2 ref2 0 diodevss_2kv
 
 * ----------------------------------------------------------------------------
 * Run
@@ -53,17 +66,33 @@ xesdn2  vddio2 pad2 0 diodevss_2kv
 
 .control
 tran 1u 121u 0 2n uic
+let pgdrop1 = v(vddio1) - v(xdut1.pg)
+let pgdrop2 = v(vddio2) - v(xdut2.pg)
+let ng1 = v(xdut1.ng)
+let ng2 = v(xdut2.ng)
+let dist1 = abs(v(pad1) - v(ref1))
+let dist2 = abs(v(pad2) - v(ref2))
+* A pin counts as released where vdd_low is high once vddio is up. Below
+* 90 % of vddio the detector's output does not yet follow vdd.
+let flag1 = v(xdut1.vdd_low) - v(vddio1) / 2
+let up1 = v(vddio1) - 0.9 * vddio_level
+let below1 = (flag1 + up1 - abs(flag1 - up1)) / 2
+let flag2 = v(xdut2.vdd_low) - v(vddio2) / 2
+let up2 = v(vddio2) - 0.9 * vddio_level
+let below2 = (flag2 + up2 - abs(flag2 - up2)) / 2
 set wr_singlescale
 set wr_vecnames
-wrdata brownout_loss.dat pad1 pad2
+wrdata brownout_loss.dat pad1 pgdrop1 ng1 dist1 below1 pad2 pgdrop2 ng2 dist2 below2
 echo "vdd $&vdd_level" > brownout_loss.par
 echo "vddio $&vddio_level" >> brownout_loss.par
 echo "n 2" >> brownout_loss.par
-echo "expect_1 0"    >> brownout_loss.par
-echo "at_1_ns 120000" >> brownout_loss.par
-echo "low_1 0"       >> brownout_loss.par
-echo "expect_2 0"    >> brownout_loss.par
-echo "at_2_ns 120000" >> brownout_loss.par
-echo "low_2 1"       >> brownout_loss.par
+echo "expect_1 1"      >> brownout_loss.par
+echo "at_1_ns 39000"   >> brownout_loss.par
+echo "released_1_from_ns 50000" >> brownout_loss.par
+echo "released_1_to_ns 121000" >> brownout_loss.par
+echo "expect_2 0"      >> brownout_loss.par
+echo "at_2_ns 39000"   >> brownout_loss.par
+echo "released_2_from_ns 50000" >> brownout_loss.par
+echo "released_2_to_ns 121000" >> brownout_loss.par
 .endc
 .end

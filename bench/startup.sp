@@ -37,9 +37,11 @@ vvddio8  vddio8 0 pwl(0 0 20u 0 1020u {vddio})
 * ----------------------------------------------------------------------------
 * Devices
 * ----------------------------------------------------------------------------
-* Inputs are tied low through 50 ohm, or high to their own vdd on 2 and 4.
-* Every pin carries the pad cell's ESD diodes and 2 pF. A vdd that moves while
-* vddio is up is in the brownout_ramp and brownout_loss benches.
+* Inputs are tied low through 50 ohm, or high to their own vdd on 2 and 4,
+* and oe is tied to the pin's own vdd. Every pin carries the pad cell's ESD
+* diodes, 2 pF and a board pull of 100 kohm, up on odd pins and down on even
+* ones. A vdd that moves while vddio is up is in the brownout_ramp and
+* brownout_loss benches.
 rsrc1   a1 0     50
 rsrc2   a2 vdd2  50
 rsrc3   a3 0     50
@@ -49,14 +51,17 @@ rsrc6   a6 0     50
 rsrc7   a7 0     50
 rsrc8   a8 0     50
 
-xdut1   a1 vdd1 0 pad1 ret1 vdd1 vddio1 0 gpio_out
-xdut2   a2 vdd2 0 pad2 ret2 vdd2 vddio2 0 gpio_out
-xdut3   a3 vdd3 0 pad3 ret3 vdd3 vddio3 0 gpio_out
-xdut4   a4 vdd4 0 pad4 ret4 vdd4 vddio4 0 gpio_out
-xdut5   a5 vdd5 0 pad5 ret5 vdd5 vddio5 0 gpio_out
-xdut6   a6 vdd6 0 pad6 ret6 vdd6 vddio6 0 gpio_out
-xdut7   a7 vdd7 0 pad7 ret7 vdd7 vddio7 0 gpio_out
-xdut8   a8 vdd8 0 pad8 ret8 vdd8 vddio8 0 gpio_out
+xdut1   a1 vdd1 0 pad1 ret1 vdd1 vddio1  0 gpio_out
+xdut2   a2 vdd2 0 pad2 ret2 vdd2 vddio2  0 gpio_out
+xdut3   a3 vdd3 0 pad3 ret3 vdd3 vddio3  0 gpio_out
+xdut4   a4 vdd4 0 pad4 ret4 vdd4 vddio4  0 gpio_out
+xdut5   a5 vdd5 0 pad5 ret5 vdd5 vddio5  0 gpio_out
+xdut6   a6 vdd6 0 pad6 ret6 vdd6 vddio6  0 gpio_out
+xdut7   a7 vdd7 0 pad7 ret7 vdd7 vddio7d 0 gpio_out
+xdut8   a8 vdd8 0 pad8 ret8 vdd8 vddio8  0 gpio_out
+
+* Pin 7's own vddio current, with its pull and diodes, is read here.
+vmeas7  vddio7 vddio7d 0
 
 cpin1   pad1  0 2p
 cpin2   pad2  0 2p
@@ -66,6 +71,15 @@ cpin5   pad5  0 2p
 cpin6   pad6  0 2p
 cpin7   pad7  0 2p
 cpin8   pad8  0 2p
+
+rpull1  pad1  vddio1  100k
+rpull2  pad2  0       100k
+rpull3  pad3  vddio3  100k
+rpull4  pad4  0       100k
+rpull5  pad5  vddio5  100k
+rpull6  pad6  0       100k
+rpull7  pad7  vddio7d 100k
+rpull8  pad8  0       100k
 
 xesdp1  vddio1  pad1  0 diodevdd_2kv
 xesdn1  vddio1  pad1  0 diodevss_2kv
@@ -79,10 +93,49 @@ xesdp5  vddio5  pad5  0 diodevdd_2kv
 xesdn5  vddio5  pad5  0 diodevss_2kv
 xesdp6  vddio6  pad6  0 diodevdd_2kv
 xesdn6  vddio6  pad6  0 diodevss_2kv
-xesdp7  vddio7  pad7  0 diodevdd_2kv
-xesdn7  vddio7  pad7  0 diodevss_2kv
+xesdp7  vddio7d pad7  0 diodevdd_2kv
+xesdn7  vddio7d pad7  0 diodevss_2kv
 xesdp8  vddio8  pad8  0 diodevdd_2kv
 xesdn8  vddio8  pad8  0 diodevss_2kv
+
+* ----------------------------------------------------------------------------
+* Reference nodes
+* ----------------------------------------------------------------------------
+* The pin's pull, 2 pF, its 100 fF of wire and the diodes, without the IP
+cref1   ref1  0 2.1p
+cref2   ref2  0 2.1p
+cref3   ref3  0 2.1p
+cref4   ref4  0 2.1p
+cref5   ref5  0 2.1p
+cref6   ref6  0 2.1p
+cref7   ref7  0 2.1p
+cref8   ref8  0 2.1p
+
+rref1   ref1  vddio1  100k
+rref2   ref2  0       100k
+rref3   ref3  vddio3  100k
+rref4   ref4  0       100k
+rref5   ref5  vddio5  100k
+rref6   ref6  0       100k
+rref7   ref7  vddio7  100k
+rref8   ref8  0       100k
+
+xrefp1  vddio1  ref1  0 diodevdd_2kv
+xrefn1  vddio1  ref1  0 diodevss_2kv
+xrefp2  vddio2  ref2  0 diodevdd_2kv
+xrefn2  vddio2  ref2  0 diodevss_2kv
+xrefp3  vddio3  ref3  0 diodevdd_2kv
+xrefn3  vddio3  ref3  0 diodevss_2kv
+xrefp4  vddio4  ref4  0 diodevdd_2kv
+xrefn4  vddio4  ref4  0 diodevss_2kv
+xrefp5  vddio5  ref5  0 diodevdd_2kv
+xrefn5  vddio5  ref5  0 diodevss_2kv
+xrefp6  vddio6  ref6  0 diodevdd_2kv
+xrefn6  vddio6  ref6  0 diodevss_2kv
+xrefp7  vddio7  ref7  0 diodevdd_2kv
+xrefn7  vddio7  ref7  0 diodevss_2kv
+xrefp8  vddio8  ref8  0 diodevdd_2kv
+xrefn8  vddio8  ref8  0 diodevss_2kv
 
 * ----------------------------------------------------------------------------
 * Run
@@ -111,39 +164,91 @@ set numdgt=15
 tran 1u 1200u 0 80n uic
 
 * vddio current of a pin left without vdd
-meas tran iq_vdd_off find i(vvddio7) at=1199u
+meas tran iq_vdd_off find i(vmeas7) at=1199u
 let iq_vdd_off_ua = -iq_vdd_off * 1e6
 print iq_vdd_off_ua
 
+let pgdrop1 = v(vddio1) - v(xdut1.pg)
+let pgdrop2 = v(vddio2) - v(xdut2.pg)
+let pgdrop3 = v(vddio3) - v(xdut3.pg)
+let pgdrop4 = v(vddio4) - v(xdut4.pg)
+let pgdrop5 = v(vddio5) - v(xdut5.pg)
+let pgdrop6 = v(vddio6) - v(xdut6.pg)
+let pgdrop7 = v(vddio7) - v(xdut7.pg)
+let pgdrop8 = v(vddio8) - v(xdut8.pg)
+let ng1 = v(xdut1.ng)
+let ng2 = v(xdut2.ng)
+let ng3 = v(xdut3.ng)
+let ng4 = v(xdut4.ng)
+let ng5 = v(xdut5.ng)
+let ng6 = v(xdut6.ng)
+let ng7 = v(xdut7.ng)
+let ng8 = v(xdut8.ng)
+let dist1 = abs(v(pad1) - v(ref1))
+let dist2 = abs(v(pad2) - v(ref2))
+let dist3 = abs(v(pad3) - v(ref3))
+let dist4 = abs(v(pad4) - v(ref4))
+let dist5 = abs(v(pad5) - v(ref5))
+let dist6 = abs(v(pad6) - v(ref6))
+let dist7 = abs(v(pad7) - v(ref7))
+let dist8 = abs(v(pad8) - v(ref8))
+* A pin counts as released where vdd_low is high once vddio is up. Below
+* 90 % of vddio the detector's output does not yet follow vdd.
+let flag1 = v(xdut1.vdd_low) - v(vddio1) / 2
+let up1 = v(vddio1) - 0.9 * vddio_level
+let below1 = (flag1 + up1 - abs(flag1 - up1)) / 2
+let flag2 = v(xdut2.vdd_low) - v(vddio2) / 2
+let up2 = v(vddio2) - 0.9 * vddio_level
+let below2 = (flag2 + up2 - abs(flag2 - up2)) / 2
+let flag3 = v(xdut3.vdd_low) - v(vddio3) / 2
+let up3 = v(vddio3) - 0.9 * vddio_level
+let below3 = (flag3 + up3 - abs(flag3 - up3)) / 2
+let flag4 = v(xdut4.vdd_low) - v(vddio4) / 2
+let up4 = v(vddio4) - 0.9 * vddio_level
+let below4 = (flag4 + up4 - abs(flag4 - up4)) / 2
+let flag5 = v(xdut5.vdd_low) - v(vddio5) / 2
+let up5 = v(vddio5) - 0.9 * vddio_level
+let below5 = (flag5 + up5 - abs(flag5 - up5)) / 2
+let flag6 = v(xdut6.vdd_low) - v(vddio6) / 2
+let up6 = v(vddio6) - 0.9 * vddio_level
+let below6 = (flag6 + up6 - abs(flag6 - up6)) / 2
+let flag7 = v(xdut7.vdd_low) - v(vddio7) / 2
+let up7 = v(vddio7) - 0.9 * vddio_level
+let below7 = (flag7 + up7 - abs(flag7 - up7)) / 2
+let flag8 = v(xdut8.vdd_low) - v(vddio8) / 2
+let up8 = v(vddio8) - 0.9 * vddio_level
+let below8 = (flag8 + up8 - abs(flag8 - up8)) / 2
+
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat pad1 pad2 pad3 pad4 pad5 pad6 pad7 pad8
+wrdata startup.dat pad1 pgdrop1 ng1 dist1 below1 pad2 pgdrop2 ng2 dist2 below2
++ pad3 pgdrop3 ng3 dist3 below3 pad4 pgdrop4 ng4 dist4 below4
++ pad5 pgdrop5 ng5 dist5 below5 pad6 pgdrop6 ng6 dist6 below6
++ pad7 pgdrop7 ng7 dist7 below7 pad8 pgdrop8 ng8 dist8 below8
 echo "vdd $&vdd_level" > startup.par
 echo "vddio $&vddio_level" >> startup.par
 echo "n 8" >> startup.par
 echo "expect_1 0"      >> startup.par
 echo "at_1_ns 260"     >> startup.par
-echo "low_1 1"         >> startup.par
 echo "expect_2 1"      >> startup.par
 echo "at_2_ns 260"     >> startup.par
-echo "low_2 0"         >> startup.par
 echo "expect_3 0"      >> startup.par
 echo "at_3_ns 260"     >> startup.par
-echo "low_3 1"         >> startup.par
+echo "released_3_from_ns 0" >> startup.par
+echo "released_3_to_ns 110" >> startup.par
+echo "moves_3 1"       >> startup.par
 echo "expect_4 1"      >> startup.par
 echo "at_4_ns 260"     >> startup.par
-echo "low_4 0"         >> startup.par
-echo "expect_5 0"      >> startup.par
-echo "at_5_ns 1199000" >> startup.par
-echo "low_5 1"         >> startup.par
-echo "expect_6 0"      >> startup.par
-echo "at_6_ns 1199000" >> startup.par
-echo "low_6 1"         >> startup.par
-echo "expect_7 0"      >> startup.par
-echo "at_7_ns 1199000" >> startup.par
-echo "low_7 1"         >> startup.par
+echo "released_4_from_ns 0" >> startup.par
+echo "released_4_to_ns 110" >> startup.par
+echo "moves_4 1"       >> startup.par
+echo "released_5_from_ns 0" >> startup.par
+echo "released_5_to_ns 1200000" >> startup.par
+echo "released_6_from_ns 0" >> startup.par
+echo "released_6_to_ns 1200000" >> startup.par
+echo "released_7_from_ns 0" >> startup.par
+echo "released_7_to_ns 1200000" >> startup.par
 echo "expect_8 0"      >> startup.par
 echo "at_8_ns 1199000" >> startup.par
-echo "low_8 1"         >> startup.par
 .endc
 .end

@@ -22,7 +22,8 @@ vvddio  vddio 0 pwl(0 0 0.5u 0 1.5u {vddio})
 * ----------------------------------------------------------------------------
 * Devices
 * ----------------------------------------------------------------------------
-* The input of 1 is high, tied to vdd, and that of 2 is low through 50 ohm.
+* oe is tied to vdd. The input of 1 is high with a pull-up and that of 2 low
+* with a pull-down, so neither pin may move as vdd comes and goes.
 rsrc1   a1 vdd 50
 rsrc2   a2 0   50
 
@@ -31,11 +32,23 @@ xdut2   a2 vdd 0 pad2 ret2 vdd vddio 0 gpio_out
 
 cpin1   pad1 0 2p
 cpin2   pad2 0 2p
+rpull1  pad1 vddio 100k
+rpull2  pad2 0     100k
 
 xesdp1  vddio pad1 0 diodevdd_2kv
 xesdn1  vddio pad1 0 diodevss_2kv
 xesdp2  vddio pad2 0 diodevdd_2kv
 xesdn2  vddio pad2 0 diodevss_2kv
+
+* Reference nodes: the pin's pull, 2 pF, its 100 fF of wire and the diodes
+cref1   ref1 0 2.1p
+cref2   ref2 0 2.1p
+rref1   ref1 vddio 100k
+rref2   ref2 0     100k
+xrefp1  vddio ref1 0 diodevdd_2kv
+xrefn1  vddio ref1 0 diodevss_2kv
+xrefp2  vddio ref2 0 diodevdd_2kv
+xrefn2  vddio ref2 0 diodevss_2kv
 
 * ----------------------------------------------------------------------------
 * Run
@@ -57,12 +70,31 @@ let sa2 = v(xdut2.xcore.sa)
 let sb2 = v(xdut2.xcore.sb)
 let hold_a2 = v(xdut2.xcore.xlvl_hold_a)
 let hold_b2 = v(xdut2.xcore.xlvl_hold_b)
+let pgdrop1 = v(vddio) - v(xdut1.pg)
+let pgdrop2 = v(vddio) - v(xdut2.pg)
+let ng1 = v(xdut1.ng)
+let ng2 = v(xdut2.ng)
+let dist1 = abs(v(pad1) - v(ref1))
+let dist2 = abs(v(pad2) - v(ref2))
+* A pin counts as released where vdd_low is high once vddio is up. Below
+* 90 % of vddio the detector's output does not yet follow vdd.
+let flag1 = v(xdut1.vdd_low) - v(vddio) / 2
+let up1 = v(vddio) - 0.9 * vddio_level
+let below1 = (flag1 + up1 - abs(flag1 - up1)) / 2
+let flag2 = v(xdut2.vdd_low) - v(vddio) / 2
+let up2 = v(vddio) - 0.9 * vddio_level
+let below2 = (flag2 + up2 - abs(flag2 - up2)) / 2
 set wr_singlescale
 set wr_vecnames
-wrdata vdd_ramp.dat vdd pad1 sa1 sb1 hold_a1 hold_b1 pad2 sa2 sb2 hold_a2 hold_b2
+wrdata vdd_ramp.dat vdd pad1 sa1 sb1 hold_a1 hold_b1 pgdrop1 ng1 dist1 below1
++ pad2 sa2 sb2 hold_a2 hold_b2 pgdrop2 ng2 dist2 below2
 echo "vdd $&vdd_level" > vdd_ramp.par
 echo "vddio $&vddio_level" >> vdd_ramp.par
 echo "ramps 3" >> vdd_ramp.par
+echo "released_1_from_ns 0" >> vdd_ramp.par
+echo "released_1_to_ns 3000" >> vdd_ramp.par
+echo "released_2_from_ns 0" >> vdd_ramp.par
+echo "released_2_to_ns 3000" >> vdd_ramp.par
 echo "start_1_ns 3000"   >> vdd_ramp.par
 echo "up_1_ns 9000"      >> vdd_ramp.par
 echo "down_1_ns 15000"   >> vdd_ramp.par

@@ -39,17 +39,30 @@ set shifter_plan {
     {tie}
 }
 
+# output enable shifter
+set enable_plan {
+    {stage {{device xocut_on} {device xopd_on}}
+           {{device xolat_a} {device xoas_a} {device xocut_a} {device xofix_a}}}
+    {stage {{device xopd_off} {device xofix_b}}
+           {{device xolat_b} {device xoas_b} {device xocut_b}}}
+    {stage {{device xoen_n} {device xoha_n}}  {{device xoen_p} {device xoha_p}}}
+    {stage {{device xoenb_n} {device xohb_n}} {{device xoenb_p} {device xohb_p}}}
+    {tie}
+}
+
 # pre-driver
 set predriver_plan {
     {stage {{device xsbb_n}}                  {{device xsbb_p}}}
-    {stage {{group 0 {xnd_na:d xnd_ng:d}}}    {{device xnd_pa flip} {device xnd_pg}}}
+    {stage {{group 0 {xnd_na:d xnd_ng:d}} {device xnd_ne}}
+           {{device xnd_pa flip} {device xnd_pg} {device xnd_pe} {device xfix_nd}}}
     {stage {{device xng_n}}                   {{device xng_p}}}
-    {stage {{group 0 {xnr_nb:s xnr_nn:d}}}    {{group 0 {xnr_pb:s xnr_pn:s xnr_pn:d xnr_pb:d}}}}
+    {stage {{group 0 {xnr_nb:s xnr_nn:d}} {device xnr_ne}}
+           {{group 0 {xnr_pb:s xnr_pn:s xnr_pn:d xnr_pb:d}} {device xnr_pe}}}
     {stage {{device xpg_n}}                   {{device xpg_p} {device xfix_pg}}}
     {tie}
 }
 
-set floorplan [list {tie} {*}$detector_plan {*}$shifter_plan {*}$predriver_plan]
+set floorplan [list {tie} {*}$detector_plan {*}$shifter_plan {*}$enable_plan {*}$predriver_plan]
 
 # The shifter nodes switch in opposite directions, so their jogs keep off
 # adjacent channel levels, where the coupling would count twice in the delay.
@@ -64,6 +77,8 @@ set top_device {xload xcouple}
 # and one on the top edge is labelled on the gate contact of the pull-up.
 set port_edges {
     vdd_low left
+    oe_p    left
+    oe_n    left
     dp  {bottom left}
     dn  {bottom right}
     vdd top

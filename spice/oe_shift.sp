@@ -10,9 +10,9 @@
 * ----------------------------------------------------------------------------
 * The enabling pull-down is cut while vdd is absent, so at a vdd just below
 * the falling trip it never fights the forced off state.
-xpd_on  oa   oe_p      cut vss sg13_hv_nmos w=20.00u l=0.45u ng=4
-xcut_on cut  vdd_low_b vss vss sg13_hv_nmos w=40.00u l=0.45u ng=4   $ twice the pull-down, little loss
-xpd_off ob   oe_n      vss vss sg13_hv_nmos w=20.00u l=0.45u ng=4
+xopd_on  oa   oe_p      ocut  vss   sg13_hv_nmos w=20.00u l=0.45u ng=4
+xocut_on ocut vdd_low_b vss   vss   sg13_hv_nmos w=40.00u l=0.45u ng=4   $ twice the pull-down, little loss
+xopd_off ob   oe_n      vss   vss   sg13_hv_nmos w=20.00u l=0.45u ng=4
 
 * ----------------------------------------------------------------------------
 * Latch and restore assists
@@ -21,30 +21,30 @@ xpd_off ob   oe_n      vss vss sg13_hv_nmos w=20.00u l=0.45u ng=4
 * the node is restored by an assist once the opposite node falls. Each cut
 * device follows its own node through two inverters, the first being the
 * node's output inverter, so it conducts only while that node has been low.
-xlat_a  oa ob vddio vddio sg13_hv_pmos w=1.00u l=1.00u ng=1
-xlat_b  ob oa vddio vddio sg13_hv_pmos w=1.00u l=1.00u ng=1
-xcut_a  ca ha   vddio vddio sg13_hv_pmos w=8.00u l=0.40u ng=1
-xas_a   oa ob   ca    vddio sg13_hv_pmos w=8.00u l=0.40u ng=1
-xcut_b  cb hb   vddio vddio sg13_hv_pmos w=8.00u l=0.40u ng=1
-xas_b   ob oa   cb    vddio sg13_hv_pmos w=8.00u l=0.40u ng=1
+xolat_a  oa   ob        vddio vddio sg13_hv_pmos w=1.00u  l=1.00u ng=1
+xolat_b  ob   oa        vddio vddio sg13_hv_pmos w=1.00u  l=1.00u ng=1
+xocut_a  oca  ha        vddio vddio sg13_hv_pmos w=8.00u  l=0.40u ng=1
+xoas_a   oa   ob        oca   vddio sg13_hv_pmos w=8.00u  l=0.40u ng=1
+xocut_b  ocb  hb        vddio vddio sg13_hv_pmos w=8.00u  l=0.40u ng=1
+xoas_b   ob   oa        ocb   vddio sg13_hv_pmos w=8.00u  l=0.40u ng=1
 
 * ----------------------------------------------------------------------------
 * Off while vdd is absent
 * ----------------------------------------------------------------------------
-xfix_a  oa vdd_low_b vddio vddio sg13_hv_pmos w=1.00u l=0.40u ng=1
-xfix_b  ob vdd_low   vss   vss   sg13_hv_nmos w=1.00u l=0.45u ng=1
+xofix_a  oa   vdd_low_b vddio vddio sg13_hv_pmos w=1.00u  l=0.40u ng=1
+xofix_b  ob   vdd_low   vss   vss   sg13_hv_nmos w=1.00u  l=0.45u ng=1
 
 * ----------------------------------------------------------------------------
 * Enable outputs
 * ----------------------------------------------------------------------------
-xen_p   en   oa vddio vddio sg13_hv_pmos w=4.00u l=0.40u ng=1   $ NAND3 series gate
-xen_n   en   oa vss   vss   sg13_hv_nmos w=2.00u l=0.45u ng=1
-xenb_p  en_b ob vddio vddio sg13_hv_pmos w=12.00u l=0.40u ng=2  $ NOR3 series gate
-xenb_n  en_b ob vss   vss   sg13_hv_nmos w=8.00u l=0.45u ng=2
+xoen_p   en   oa        vddio vddio sg13_hv_pmos w=4.00u  l=0.40u ng=1   $ NAND3 series gate
+xoen_n   en   oa        vss   vss   sg13_hv_nmos w=2.00u  l=0.45u ng=1
+xoenb_p  en_b ob        vddio vddio sg13_hv_pmos w=12.00u l=0.40u ng=2   $ NOR3 series gate
+xoenb_n  en_b ob        vss   vss   sg13_hv_nmos w=8.00u  l=0.45u ng=2
 
-xha_p   ha   en   vddio vddio sg13_hv_pmos w=1.00u l=0.40u ng=1   $ drives one cut gate
-xha_n   ha   en   vss   vss   sg13_hv_nmos w=0.50u l=0.45u ng=1
-xhb_p   hb   en_b vddio vddio sg13_hv_pmos w=1.00u l=0.40u ng=1
-xhb_n   hb   en_b vss   vss   sg13_hv_nmos w=0.50u l=0.45u ng=1
+xoha_p   ha   en        vddio vddio sg13_hv_pmos w=1.00u  l=0.40u ng=1   $ drives one cut gate
+xoha_n   ha   en        vss   vss   sg13_hv_nmos w=0.50u  l=0.45u ng=1
+xohb_p   hb   en_b      vddio vddio sg13_hv_pmos w=1.00u  l=0.40u ng=1
+xohb_n   hb   en_b      vss   vss   sg13_hv_nmos w=0.50u  l=0.45u ng=1
 
 .ends oe_shift

@@ -392,6 +392,33 @@ proc measure::longest {wave args} {
     return $best
 }
 
+# Gaps in which conduction passes from one device to the other: for every
+# interval of either list, the time from its end to the start of the next
+# interval of the other list, where no interval of its own list starts
+# first. Intervals are start and end pairs in time order.
+proc measure::handovers {first second} {
+    set events {}
+    foreach intervals [list $first $second] owner {0 1} {
+        foreach interval $intervals {
+            if {[llength $interval] != 2 || ![is_number [lindex $interval 0]]
+                    || ![is_number [lindex $interval 1]]} {
+                error "interval '$interval' is not a start and end pair"
+            }
+            lappend events [list {*}$interval $owner]
+        }
+    }
+    set events [lsort -real -index 0 $events]
+    set gaps {}
+    for {set i 1} {$i < [llength $events]} {incr i} {
+        lassign [lindex $events [expr {$i - 1}]] - end owner
+        lassign [lindex $events $i] start - next
+        if {$next != $owner} {
+            lappend gaps [expr {$start - $end}]
+        }
+    }
+    return $gaps
+}
+
 # ----------------------------------------------------------------------------
 # Pulses
 # ----------------------------------------------------------------------------

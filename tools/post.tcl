@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval post {
     variable benches {delay glitch dcd func ring startup brownout_ramp brownout_loss static power
-        vdd_trip vdd_ramp vdd_held oe_timing}
+        vdd_trip vdd_ramp vdd_held oe_timing oe_off oe_skew}
 }
 
 # ----------------------------------------------------------------------------
@@ -380,8 +380,50 @@ proc post::func {wave params} {
 # Pin state after power-up
 # ----------------------------------------------------------------------------
 
-# A pin whose input is tied low must stay under the LVTTL input-low level of
-# 0.8 V for the whole run, through every ramp.
+# A pin is released while its vdd is below the detector's release, which the
+# deck writes as below{k} (vdd_low less vddio/2, above 0 while released), and
+# from released_{k}_from_ns to released_{k}_to_ns (vdd known to be 0, or oe
+# low). The detector's spans start 2 ns late, the disable time's limit, since
+# the output gates follow vdd_low through the enable path. There, an output
+# device must stay off (pgdrop{k}, vddio less pg, at most
+# 0.3 V, and ng{k} at most 0.3 V), and the pin must stay within 0.8 V of its
+# reference node, which carries the same pull, load and diodes and no IP
+# (dist{k}). Returns the errors, the largest distance and the released spans.
+proc post::Released {wave params k} {
+    set spans [lmap span [measure::intervals $wave [list below$k above 0] [list below$k above 0]] {
+        list [expr {[lindex $span 0] + 2e-9}] [lindex $span 1]
+    }]
+    set end [lindex [dict get $wave time] end]
+    if {[dict exists $params released_${k}_from_ns]} {
+        set from [measure::param $params released_${k}_from_ns]
+        set to   [measure::param $params released_${k}_to_ns]
+        if {!($to > $from)} {
+            error "[dict get $params file]: pin $k is released from $from to $to ns, not a span"
+        }
+        lappend spans [list [expr {$from * 1e-9}] [expr {min($to * 1e-9, $end)}]]
+    }
+    set errors 0
+    set distance 0.0
+    set devices 0
+    foreach span $spans {
+        lassign $span from to
+        if {!($to > $from)} continue
+        set distance [expr {max($distance, [measure::extreme $wave dist$k max $from $to])}]
+        if {[measure::extreme $wave pgdrop$k max $from $to] > 0.3
+                || [measure::extreme $wave ng$k max $from $to] > 0.3} {
+            set devices 1
+        }
+    }
+    if {$distance > 0.8} {
+        incr errors
+    }
+    return [list [expr {$errors + $devices}] $distance $spans]
+}
+
+# Each pin is judged as released (above), and at its time at_{k}_ns, once
+# vdd is up with oe high, it must sit at its input level expect_{k}. With
+# moves_{k} set, the pin may cross vddio/2 at most once, toward its input,
+# from the last release of its vdd to that time.
 proc post::startup {wave params} {
     set vddio [measure::param $params vddio]
     set count [integer $params n]
@@ -389,37 +431,43 @@ proc post::startup {wave params} {
         error "[dict get $params file]: n is $count, need at least 1"
     }
     set errors 0
-    set highest -Inf
+    set distance 0.0
+    set judged 0
     for {set k 1} {$k <= $count} {incr k} {
+        lassign [Released $wave $params $k] wrong far spans
+        incr errors $wrong
+        set distance [expr {max($distance, $far)}]
+        incr judged [llength $spans]
+
+        if {![dict exists $params expect_$k]} {
+            continue
+        }
         set want [integer $params expect_$k]
         if {$want ni {0 1}} {
             error "[dict get $params file]: expect_$k is $want, not 0 or 1"
         }
-        set low [integer $params low_$k]
-        if {$low ni {0 1}} {
-            error "[dict get $params file]: low_$k is $low, not 0 or 1"
-        }
-
-        # state once both supplies are up
         set time  [expr {[measure::param $params at_${k}_ns] * 1e-9}]
         set value [measure::value_at $wave pad$k $time]
         if {$want ? !($value > 0.9 * $vddio) : !($value < 0.1 * $vddio)} {
             incr errors
         }
-
-        # pin over the whole run
-        if {$low} {
-            set peak [tcl::mathfunc::max {*}[measure::column $wave pad$k]]
-            set highest [expr {max($highest, $peak)}]
-            if {$peak > 0.8} {
+        if {[dict exists $params moves_$k] && [integer $params moves_$k]} {
+            set release [lindex [measure::crossings $wave below$k 0 fall 0 $time] end]
+            if {$release eq ""} {
+                error "pin $k: no release of vdd before [format %.0f [expr {$time * 1e9}]] ns"
+            }
+            set mid [expr {$vddio / 2.0}]
+            set moves [Moves $wave pad$k $mid $release $time]
+            set toward [llength [measure::crossings $wave pad$k $mid [expr {$want ? "rise" : "fall"}] $release $time]]
+            if {$moves > 1 || $moves != $toward} {
                 incr errors
             }
         }
     }
-    if {$highest == -Inf} {
-        error "[dict get $params file]: no device has its input tied low"
+    if {$judged == 0} {
+        error "[dict get $params file]: no pin was ever released"
     }
-    return [list errors $errors pin_max_low $highest]
+    return [list errors $errors pin_ref_max $distance]
 }
 
 # ----------------------------------------------------------------------------
@@ -534,9 +582,10 @@ namespace eval post {
     }
 }
 
-# Pin errors are a state other than the input's at the end of each ramp up,
-# a pin not low at the end of each ramp down, pin crossings beyond one each
-# way on pin 1, and pin 2 above 0.8 V at any time after vddio is up.
+# Each pin's pull agrees with its input, so a pin must never cross vddio/2:
+# pin 1 stays high and pin 2 low, driven while vdd is up and released while
+# it is down. Pin errors are also a state other than the input's at the end
+# of each ramp up, and the released-pin errors.
 proc post::vdd_ramp {wave params} {
     variable ramp_crossings
     lassign [rails $params] vdd vddio
@@ -547,7 +596,7 @@ proc post::vdd_ramp {wave params} {
     }
     set extra 0
     set errors 0
-    set highest -Inf
+    set distance 0.0
     for {set r 1} {$r <= $ramps} {incr r} {
         set start [expr {[measure::param $params start_${r}_ns] * 1e-9}]
         set up    [expr {[measure::param $params up_${r}_ns] * 1e-9}]
@@ -562,24 +611,22 @@ proc post::vdd_ramp {wave params} {
                     incr extra [expr {max(0, $found - $want)}]
                 }
             }
-            set high [expr {$k == 1}]
-            foreach {time level} [list $up $high $down 0] {
-                set value [measure::value_at $wave pad$k $time]
-                if {$level ? !($value > 0.9 * $vddio) : !($value < 0.1 * $vddio)} {
-                    incr errors
-                }
+            set value [measure::value_at $wave pad$k $up]
+            if {$k == 1 ? !($value > 0.9 * $vddio) : !($value < 0.1 * $vddio)} {
+                incr errors
             }
-            foreach {from to} [list $start $up $up $down] {
-                set moves [Moves $wave pad$k $mid $from $to]
-                incr errors [expr {max(0, $moves - $high)}]
-            }
+            incr errors [Moves $wave pad$k $mid $start $down]
         }
-        set highest [expr {max($highest, [measure::extreme $wave pad2 max $start $down])}]
     }
-    if {$highest > 0.8} {
-        incr errors
+    foreach k [dict keys $ramp_crossings] {
+        lassign [Released $wave $params $k] wrong far spans
+        if {[llength $spans] == 0} {
+            error "pin $k: never released"
+        }
+        incr errors $wrong
+        set distance [expr {max($distance, $far)}]
     }
-    return [list extra_crossings $extra errors $errors pin_max_low $highest]
+    return [list extra_crossings $extra errors $errors pin_ref_max $distance]
 }
 
 # The settled current of each pin is its mean vddio current over the last
@@ -661,6 +708,79 @@ proc post::oe_timing {wave params} {
         t_enable_low   [expr {($lowOn - $enable) * 1e9}] \
         t_disable_high [expr {($highOff - $disable) * 1e9}] \
         t_disable_low  [expr {($lowOff - $disable) * 1e9}]]
+}
+
+# Leakage into a disabled pin held at 0 V (ileak1) and at vddio (ileak2), the
+# larger magnitude of the input-low and input-high means, and the widest
+# excursion of the two pulled pins over the whole run.
+proc post::oe_off {wave params} {
+    set spans {}
+    foreach level {low high} {
+        lappend spans [expr {[measure::param $params ${level}_from_ns] * 1e-9}] \
+            [expr {[measure::param $params ${level}_to_ns] * 1e-9}]
+    }
+    set leak {}
+    foreach column {ileak1 ileak2} {
+        set worst 0.0
+        foreach {from to} $spans {
+            set worst [expr {max($worst, abs([measure::average $wave $column $from $to]))}]
+        }
+        lappend leak [expr {$worst * 1e6}]
+    }
+    set move 0.0
+    foreach column {pad3 pad4} {
+        set values [measure::column $wave $column]
+        set move [expr {max($move, [tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values])}]
+    }
+    return [list leak_low [lindex $leak 0] leak_high [lindex $leak 1] pin_move $move]
+}
+
+# Both output devices conducting (ng above 20 % of vddio, pg below 80 %) over
+# the whole run, the shortest handover from one device to the other, and the
+# pins that miss their level 3.5 ns after an event that leaves them
+# enabled. Pin 1 is enabled after its even events, pin 2 after its odd ones,
+# high and low.
+proc post::oe_skew {wave params} {
+    set vddio [measure::param $params vddio]
+    set low   [expr {0.2 * $vddio}]
+    set high  [expr {0.8 * $vddio}]
+    set first   [expr {[measure::param $params first_ns] * 1e-9}]
+    set spacing [expr {[measure::param $params spacing_ns] * 1e-9}]
+    set events  [integer $params events]
+    if {$events < 2} {
+        error "[dict get $params file]: events is $events, need at least 2"
+    }
+
+    set overlap 0.0
+    set gaps {}
+    foreach k {1 2} {
+        set nmos [list ng$k above $low]
+        set pmos [list pg$k below $high]
+        set overlap [expr {$overlap + [measure::overlap $wave $nmos $pmos]}]
+        lappend gaps {*}[measure::handovers \
+            [measure::intervals $wave $nmos $nmos] [measure::intervals $wave $pmos $pmos]]
+    }
+    if {[llength $gaps] == 0} {
+        error "no handover between the output devices in the run"
+    }
+
+    set errors 0
+    for {set event 0} {$event < $events} {incr event} {
+        set time [expr {$first + $event * $spacing + 3.5e-9}]
+        if {$event % 2 == 0} {
+            set ok [expr {[measure::value_at $wave pad1 $time] > 0.9 * $vddio}]
+        } else {
+            set ok [expr {[measure::value_at $wave pad2 $time] < 0.1 * $vddio}]
+        }
+        if {!$ok} {
+            incr errors
+        }
+    }
+    return [list \
+        overlap_ps  [expr {$overlap * 1e12}] \
+        dead_min_ps [expr {[tcl::mathfunc::min {*}$gaps] * 1e12}] \
+        handovers   [llength $gaps] \
+        errors      $errors]
 }
 
 # ----------------------------------------------------------------------------

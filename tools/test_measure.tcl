@@ -970,6 +970,102 @@ write_params [file join $path delay.par] {vdd 1.2 vddio 3.3}
 post_fails "post.tcl fails with no crossing" [list delay $path] "pad: no rise through 1.65*"
 
 # ----------------------------------------------------------------------------
+# Output enable
+# ----------------------------------------------------------------------------
+
+# Handovers between conduction intervals of two devices
+check "handover from the first device to the second" {
+    expr {[measure::handovers {{0 1}} {{1.25 2}}] eq {0.25}}
+}
+check "handovers both ways, in time order of the intervals" {
+    expr {[measure::handovers {{0 1} {3.5 4}} {{1.5 2}}] eq {0.5 1.5}}
+}
+check "no handover where one device turns on again" {
+    expr {[measure::handovers {{0 1} {2 3}} {}] eq {}}
+}
+fails "a garbled interval" {measure::handovers {{0 x}} {{1 2}}} "*not a start and end pair"
+
+# Enable and disable times: oe up at 2 ns and down at 12 ns, pin 1 high
+# 1.5 ns after the rise and off 0.3 V at 0.9 ns after the fall, pin 2 low
+# 1.0 ns after the rise and up 0.3 V at 1.2 ns after the fall.
+set path [folder oe_timing]
+set timing_params {vdd 1.2 vddio 3.3}
+write_waves [file join $path oe_timing.dat] {
+    oe   {0 0 1.95e-9 0 2.05e-9 1.2 11.95e-9 1.2 12.05e-9 0 20e-9 0}
+    pad1 {0 0 3.0e-9 0 4.0e-9 3.3 12.6e-9 3.3 13.2e-9 2.7 20e-9 0}
+    pad2 {0 3.3 2.5e-9 3.3 3.5e-9 0 12.8e-9 0 13.6e-9 0.6 20e-9 3.3}
+} 10e-12
+write_params [file join $path oe_timing.par] $timing_params
+set figures [post::run oe_timing $path]
+near "enable time, pin high"  {figure $figures t_enable_high}  1.5  0.01
+near "enable time, pin low"   {figure $figures t_enable_low}   1.0  0.01
+near "disable time, pin high" {figure $figures t_disable_high} 0.9  0.01
+near "disable time, pin low"  {figure $figures t_disable_low}  1.2  0.01
+
+set path [folder [file join oe_timing stuck]]
+write_waves [file join $path oe_timing.dat] {
+    oe   {0 0 1.95e-9 0 2.05e-9 1.2 11.95e-9 1.2 12.05e-9 0 20e-9 0}
+    pad1 {0 0 20e-9 0}
+    pad2 {0 3.3 20e-9 3.3}
+} 10e-12
+write_params [file join $path oe_timing.par] $timing_params
+post_fails "oe_timing fails on a pin that never enables" [list oe_timing $path] "pad1: no rise*"
+post_fails "oe_timing fails without its waves" [list oe_timing [folder oe_timing_empty]] "*oe_timing.dat*"
+
+# Disabled pin: 2 nA out of the pin at 0 V with the input low and 5 nA
+# with it high, 3 nA into the pin at vddio; pin 4 moves by 40 mV.
+set path [folder oe_off]
+write_waves [file join $path oe_off.dat] {
+    a      {0 0 30e-9 0 30.1e-9 1.2 70e-9 1.2}
+    ileak1 {0 2e-9 30e-9 2e-9 30.1e-9 5e-9 70e-9 5e-9}
+    ileak2 {0 -3e-9 70e-9 -3e-9}
+    pad3   {0 0.01 70e-9 0.01}
+    pad4   {0 3.3 40e-9 3.3 41e-9 3.26 42e-9 3.3 70e-9 3.3}
+}
+write_params [file join $path oe_off.par] \
+    {vdd 1.2 vddio 3.3 low_from_ns 20 low_to_ns 30 high_from_ns 50 high_to_ns 60}
+set figures [post::run oe_off $path]
+near "leakage at 0 V, the worse input level" {figure $figures leak_low}  0.005 1e-5
+near "leakage at vddio, as a magnitude"      {figure $figures leak_high} 0.003 1e-5
+near "widest pin move"                       {figure $figures pin_move}  0.04  1e-4
+write_params [file join $path oe_off.par] {vdd 1.2 vddio 3.3 low_from_ns 20 low_to_ns 30}
+post_fails "oe_off fails without the input-high span" [list oe_off $path] "*no parameter 'high_from_ns'"
+
+# Skew bench: pin 1 turns its pmos on 140 ps after its nmos turned off and
+# is then disabled high, pin 2 hands over from pmos to nmos after 60 ps, or
+# overlaps for 140 ps. Checks fall at 9.5, 14.5 and 19.5 ns.
+proc skew_columns {pad1 pg2} {
+    return [list \
+        pad1 $pad1 \
+        pad2 {0 3.3 11.5e-9 3.3 12.5e-9 0 20e-9 0} \
+        pg1  {0 3.3 5.9e-9 3.3 6.0e-9 0 11e-9 0 11.1e-9 3.3 20e-9 3.3} \
+        ng1  {0 3.3 5.7e-9 3.3 5.8e-9 0 20e-9 0} \
+        pg2  $pg2 \
+        ng2  {0 0 11.02e-9 0 11.12e-9 3.3 20e-9 3.3}]
+}
+set high_pin {0 0 6e-9 0 7e-9 3.3 20e-9 3.3}
+set skew_params {vdd 1.2 vddio 3.3 first_ns 5 spacing_ns 5 events 3}
+set path [folder oe_skew]
+write_waves [file join $path oe_skew.dat] \
+    [skew_columns $high_pin {0 0 10.9e-9 0 11.0e-9 3.3 20e-9 3.3}] 10e-12
+write_params [file join $path oe_skew.par] $skew_params
+set figures [post::run oe_skew $path]
+near "no overlap"             {figure $figures overlap_ps}  0    0.5
+near "shortest handover"      {figure $figures dead_min_ps} 60   2
+check "two handovers"         {expr {[figure $figures handovers] == 2}}
+check "pins at their levels"  {expr {[figure $figures errors] == 0}}
+set path [folder [file join oe_skew overlap]]
+write_waves [file join $path oe_skew.dat] \
+    [skew_columns {0 0 6e-9 0 7e-9 3.3 17e-9 3.3 18e-9 0 20e-9 0} \
+        {0 0 11.1e-9 0 11.2e-9 3.3 20e-9 3.3}] 10e-12
+write_params [file join $path oe_skew.par] $skew_params
+set figures [post::run oe_skew $path]
+near "overlap found" {figure $figures overlap_ps} 140 3
+check "a pin off its level after an event counts" {expr {[figure $figures errors] == 1}}
+write_params [file join $path oe_skew.par] [dict replace $skew_params events 1]
+post_fails "oe_skew fails with one event" [list oe_skew $path] "*events is 1*"
+
+# ----------------------------------------------------------------------------
 # Summary
 # ----------------------------------------------------------------------------
 
