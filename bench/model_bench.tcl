@@ -47,6 +47,11 @@ proc load {index} {
 # ----------------------------------------------------------------------------
 # Block decks
 # ----------------------------------------------------------------------------
+# The operating point takes up to 1000 Newton iterations a gmin step. Since
+# the oe gating entered the pre-driver, the core deck's operating point at
+# tt failed on the pin's ESD diode with the default 100, through gmin and
+# source stepping both.
+#
 # Each block is loaded by the stages after it. The core is driven by ramps
 # with the 20 to 80 % times that in_buf gives under the core's load, so the
 # decks run in signal order. With ideal 100 ps edges at every block input
@@ -56,6 +61,7 @@ proc header {title} {
 .include $::header
 .include $::netlist
 .include $::cells
+.option itl1=1000
 vvdd    vdd   0 {$::vdd}
 vvddio  vddio 0 {$::vddio}
 ven     ring_en 0 0
