@@ -1,25 +1,80 @@
 // ============================================================================
-// gpio_out_model.sv  timed model of the output path and ring
+// gpio_out_model.sv  timed model of the output path, output enable and ring
 // ============================================================================
 `timescale 1ns / 1ps
 
 module gpio_out_model #(
-    parameter realtime T_RISE        = 1.06,
-    parameter realtime T_FALL        = 1.03,
-    parameter realtime T_RET_RISE    = 0.76,
-    parameter realtime T_RET_FALL    = 0.08,
-    parameter realtime REJECT_HIGH   = 0.52,
-    parameter realtime REJECT_LOW    = 0.59,
-    parameter realtime DEFICIT_HIGH  = 0.25,
-    parameter realtime DEFICIT_LOW   = 0.21,
-    parameter realtime RECOVERY_HIGH = 0.32,
-    parameter realtime RECOVERY_LOW  = 0.61
+    parameter realtime T_RISE         = 0.976,
+    parameter realtime T_FALL         = 0.982,
+    parameter realtime T_RET_RISE     = 0.265,
+    parameter realtime T_RET_FALL     = 0.156,
+    parameter realtime REJECT_HIGH    = 0.492,
+    parameter realtime REJECT_LOW     = 0.649,
+    parameter realtime DEFICIT_HIGH   = 0.290,
+    parameter realtime DEFICIT_LOW    = 0.222,
+    parameter realtime RECOVERY_HIGH  = 0.350,
+    parameter realtime RECOVERY_LOW   = 0.685,
+    parameter realtime T_ENABLE_HIGH  = 1.100,
+    parameter realtime T_ENABLE_LOW   = 0.932,
+    parameter realtime T_DISABLE_HIGH = 1.059,
+    parameter realtime T_DISABLE_LOW  = 1.167
 ) (
     input  logic a,
+    input  logic oe,
     input  logic ring_en,
-    output logic pad,
-    output logic ret
+    inout  wire  pad,
+    output wire  ret
 );
+
+    // ------------------------------------------------------------------------
+    // Where the model departs from the transistors
+    // ------------------------------------------------------------------------
+    // The model bench fits every parameter at each corner, and the defaults
+    // above are those of tt.
+    //
+    // The pin is never between levels. Each pin edge is a step at the time
+    // the transistors cross vddio/2, and the pin is released in one step at
+    // the time the transistors have moved 0.3 V off the driven level. A pull
+    // on the pin then sets the net at once, where the transistors' pin moves
+    // with the time constant of the pull and the pin capacitance (2 ns for
+    // 1 kohm and 2 pF). ret follows that step, so in ring mode with oe low
+    // ret settles earlier in the model than on the transistors.
+    //
+    // Output enable. oe reaches the pin through a delay of the level the pin
+    // is to drive, enable or disable, each a single figure measured with the
+    // data path long settled. An oe pulse shorter than the delay of its
+    // level is dropped, where on the transistors it may move the pin part of
+    // the way. When an edge of a meets an edge of oe within the enable or
+    // disable delay, the model switches the pin with the delay of whichever
+    // level the data path holds at each moment: a data edge that lands
+    // between the disable delays of the two levels can drive the pin for a
+    // short time after the other level was released, and a data edge that
+    // lands within the enable delay is seen at its own pin time, where on the
+    // transistors the shifter and the enable gating race and the pin can
+    // start early, late or with a short glitch. The model's data path runs
+    // while oe is low, as the transistors' shifter does, so the pin follows
+    // the latest a once enabled. oe does not change the data delays; on the
+    // transistors a pin just enabled sees the pre-driver's gates settle for a
+    // few hundred ps.
+    //
+    // Unknown values. An unknown oe makes the pin unknown wherever the data
+    // path holds a level, and an unknown or released pin without a pull makes
+    // ret unknown, which in ring mode makes the data path unknown until the
+    // pin is driven from a known source again.
+    //
+    // Pulse law. A pulse just above the rejection width reaches the pin in
+    // the model with a pin width taken from the fitted squared ramp below;
+    // the transistors' pin width is not always monotonic in the input width
+    // there, and at some corners it is off by up to 50 ps or 15 % of the pin
+    // width (the model bench's rows). A dropped pulse still moves the
+    // transistors' pin part of the way (to 1.56 V for a 0.5 ns high pulse at
+    // tt), and it can leave a shifter node part-switched for a few ns, so a
+    // pulse that arrives then sees different delays. The model's delays do
+    // not depend on what went before beyond the last pulse width.
+    //
+    // Ring. ret keeps inertial delays, so it drops pin pulses shorter than
+    // its own delay. Short pulses through the return stage are not
+    // characterised.
 
     // ------------------------------------------------------------------------
     // Pin law
@@ -30,31 +85,25 @@ module gpio_out_model #(
     //   w >= REJECT_p   the edge reaches the pin T_edge - deficit_p(w) after
     //                   the input
     //
-    //   deficit_p(w) = DEFICIT_p * max(0, 1 - (w - REJECT_p) / RECOVERY_p)
+    //   deficit_p(w) = DEFICIT_p * max(0, 1 - (w - REJECT_p) / RECOVERY_p)^2
     //
     // An isolated pulse thus reaches the pin with the width
     // w + T_trail - T_lead - deficit_p(w), and a pulse longer than
     // REJECT_p + RECOVERY_p passes by transport delays alone. A pulse whose
     // pin width comes out at or below zero is dropped too. The model bench
     // fits the three figures of each polarity at each corner from a sweep of
-    // pulses on the transistor path.
+    // pulses on the transistor path: the deficit is taken against the
+    // model's own transport width, so the fitted law also takes up the small
+    // difference between the model's edge delays and the path's.
     //
-    // The ramp is a straight-line fit. On transistors the pin width rises
-    // steeply from zero just above the rejection width, and at the ss corners
-    // a high pulse that has started the level shifter's flip is carried
-    // through by its restore, so the pin width is not monotonic in w there
-    // (at ss, 105 C a 0.7 ns high pulse reaches the pin for 0.68 ns and a
-    // 0.8 ns one for 0.59 ns). Near the rejection width the model's pin width
-    // can be off by 0.1 ns or more, and a pulse the transistors pass can be
-    // dropped.
+    // On transistors the pin width rises steeply from zero just above the
+    // rejection width and then approaches the transport width slowly, which
+    // the squared ramp follows: a straight ramp was off by 0.08 ns for a
+    // 0.7 ns low pulse at tt and by 0.06 ns for a 0.5 ns low pulse at
+    // ff, -40 C.
     //
     // A pulse is dropped only while the edge that started it is still in
-    // flight, so REJECT must stay below T_RISE and T_FALL. On transistors a
-    // dropped pulse still moves the pin part of the way (to 1.56 V for a
-    // 0.5 ns high pulse at tt), and it can leave a shifter node part-switched
-    // for a few ns, so a pulse that arrives then sees different delays. The
-    // model's pin is never between levels, and its delays do not depend on
-    // what went before beyond the last pulse width.
+    // flight, so REJECT must stay below T_RISE and T_FALL.
     function automatic realtime deficit(input logic level, input realtime width);
         realtime reject   = level ? REJECT_HIGH : REJECT_LOW;
         realtime depth    = level ? DEFICIT_HIGH : DEFICIT_LOW;
@@ -63,28 +112,52 @@ module gpio_out_model #(
         if (recovery <= 0.0)
             return 0.0;
         fraction = 1.0 - (width - reject) / recovery;
-        return fraction > 0.0 ? depth * fraction : 0.0;
+        if (fraction > 1.0)
+            fraction = 1.0;
+        return fraction > 0.0 ? depth * fraction * fraction : 0.0;
     endfunction
 
     // ------------------------------------------------------------------------
     // Input mux and return
     // ------------------------------------------------------------------------
-    // ret keeps inertial delays, so it drops pin pulses shorter than its own
-    // delay. Short pulses through the return stage are not characterised.
+    // ret is taken from the resolved pin, so a pull on the pin gives it a
+    // value while the pin is released.
     logic source;
+    logic drive;
 
     assign source = ring_en ? ret : a;
     assign #(T_RET_RISE, T_RET_FALL) ret = ~pad;
 
     // ------------------------------------------------------------------------
-    // Pin edges
+    // Output enable
     // ------------------------------------------------------------------------
-    // Kept edges are listed by input time, pin time and level, newest last,
-    // and edges still in flight by pin time, oldest first. A dropped edge is
-    // taken off the end of both lists. Each kept edge also schedules a tick
-    // at its pin time, which drives every edge then due. A tick left behind
-    // by a dropped edge finds nothing due. Ticks land on the 1 ps grid, so a
-    // pin time within GRAIN of now counts as due.
+    // oe delayed by the enable and disable times of each driven level. The
+    // pin drives the data path's level while the gate of that level is open
+    // and is released (z) while it is shut.
+    logic gate_high, gate_low, pin;
+
+    assign #(T_ENABLE_HIGH, T_DISABLE_HIGH) gate_high = oe;
+    assign #(T_ENABLE_LOW, T_DISABLE_LOW) gate_low = oe;
+
+    always @*
+        case (drive)
+            1'b1:    pin = gate_high === 1'b1 ? 1'b1 : gate_high === 1'b0 ? 1'bz : 1'bx;
+            1'b0:    pin = gate_low  === 1'b1 ? 1'b0 : gate_low  === 1'b0 ? 1'bz : 1'bx;
+            default: pin = gate_high === 1'b0 && gate_low === 1'b0 ? 1'bz : 1'bx;
+        endcase
+
+    assign pad = pin;
+
+    // ------------------------------------------------------------------------
+    // Data path edges
+    // ------------------------------------------------------------------------
+    // drive is the level the pin takes while enabled. Kept edges are listed
+    // by input time, pin time and level, newest last, and edges still in
+    // flight by pin time, oldest first. A dropped edge is taken off the end
+    // of both lists. Each kept edge also schedules a tick at its pin time,
+    // which drives every edge then due. A tick left behind by a dropped edge
+    // finds nothing due. Ticks land on the 1 ps grid, so a pin time within
+    // GRAIN of now counts as due.
     localparam int      HISTORY = 8;
     localparam realtime GRAIN   = 0.0005;
 
@@ -99,10 +172,11 @@ module gpio_out_model #(
     always @(tick)
         while (due_time.size() > 0 && due_time[0] <= $realtime + GRAIN) begin
             void'(due_time.pop_front());
-            pad = due_level.pop_front();
+            drive = due_level.pop_front();
         end
 
-    // An unknown input clears every edge and makes the pin unknown at once.
+    // An unknown input clears every edge and makes the data path unknown at
+    // once.
     task automatic follow(input logic level);
         realtime now, width, delay, reject;
         logic    pulse;
@@ -115,7 +189,7 @@ module gpio_out_model #(
             kept_input.delete();
             kept_pin.delete();
             kept_level.delete();
-            pad = 1'bx;
+            drive = 1'bx;
             return;
         end
 

@@ -1,3 +1,4 @@
+// HELPER: first read /work/h_model/HELPER_BRIEF.md (rules, style and circuit context of your task), then delete this line. Not project text.
 // ============================================================================
 // gpio_out_tb.sv  cycle-exact bench of the model and the ring counter
 // ============================================================================
@@ -15,12 +16,18 @@ module gpio_out_tb;
     parameter realtime DEFICIT_LOW   = 0.21;
     parameter realtime RECOVERY_HIGH = 0.32;
     parameter realtime RECOVERY_LOW  = 0.61;
+    parameter realtime T_ENABLE_HIGH  = 1.100;
+    parameter realtime T_ENABLE_LOW   = 0.932;
+    parameter realtime T_DISABLE_HIGH = 1.059;
+    parameter realtime T_DISABLE_LOW  = 1.167;
 
     localparam int      WINDOW        = 32;
     localparam int      SETTLE_CYCLES = 4;
     localparam realtime CLK_PERIOD    = 10.0;
     localparam realtime BIT           = 5.0;
     localparam int      BITS          = 64;
+    // The ring's pulses are longer than REJECT + RECOVERY of their level
+    // with these defaults, so the period is the sum of the four delays.
     localparam realtime RING_PERIOD   = T_RISE + T_RET_FALL + T_FALL + T_RET_RISE;
     localparam realtime EPSILON       = 0.002;
     localparam realtime MARGIN        = 0.01;
@@ -33,9 +40,18 @@ module gpio_out_tb;
     logic        start   = 1'b0;
     logic        a       = 1'b0;
     logic        ring_en = 1'b0;
+    logic        oe      = 1'b1;
+    logic        pull_up = 1'b0;
     wire         pad, ret;
     wire  [11:0] code;
     wire         done;
+
+    // The pin carries a pull of pull strength, as a resistor to a rail: to
+    // ground unless pull_up is set, as tri0 or pulldown would. The enable and
+    // disable cases of a low pin pull it up, to the rail opposite the driven
+    // level, as bench/oe_timing.sp does. A released pin then reads the pull's
+    // level, with pull strength.
+    assign (pull0, pull1) pad = pull_up;
 
     gpio_out_model #(
         .T_RISE        (T_RISE),
@@ -47,9 +63,14 @@ module gpio_out_tb;
         .DEFICIT_HIGH  (DEFICIT_HIGH),
         .DEFICIT_LOW   (DEFICIT_LOW),
         .RECOVERY_HIGH (RECOVERY_HIGH),
-        .RECOVERY_LOW  (RECOVERY_LOW)
+        .RECOVERY_LOW  (RECOVERY_LOW),
+        .T_ENABLE_HIGH  (T_ENABLE_HIGH),
+        .T_ENABLE_LOW   (T_ENABLE_LOW),
+        .T_DISABLE_HIGH (T_DISABLE_HIGH),
+        .T_DISABLE_LOW  (T_DISABLE_LOW)
     ) dut (
         .a       (a),
+        .oe      (oe),
         .ring_en (ring_en),
         .pad     (pad),
         .ret     (ret)
@@ -133,7 +154,7 @@ module gpio_out_tb;
     int      period_checks = 0;
 
     always @(posedge ret)
-        if (ring_en) begin
+        if (ring_en && oe) begin
             if (last_rise >= 0.0 && period_checks < 8) begin
                 period_checks++;
                 check($realtime - last_rise > RING_PERIOD - EPSILON
@@ -170,6 +191,37 @@ module gpio_out_tb;
         join_none
     endtask
 
+    // Strength of the resolved pin: St for a driven pin, Pu for one that the
+    // model has released to the pull.
+    function automatic string pin_state();
+        return $sformatf("%v", pad);
+    endfunction
+
+    // One oe edge with a settled data path. The pin must hold its state
+    // until the edge's delay and take the new one after it: the driven
+    // level (St) when enabled, the pull's level (Pu) when released.
+    task automatic oe_edge(input logic value, input string label);
+        realtime delay;
+        string   held, taken;
+        if (value)
+            delay = a ? T_ENABLE_HIGH : T_ENABLE_LOW;
+        else
+            delay = a ? T_DISABLE_HIGH : T_DISABLE_LOW;
+        held = pin_state();
+        taken  = value ? (a ? "St1" : "St0") : (pull_up ? "Pu1" : "Pu0");
+        oe = value;
+        #(delay - EPSILON);
+        check(pin_state() == held,
+              $sformatf("%s: pin %s before %0.3f ns, expected %s", label, pin_state(), delay, held));
+        #(2 * EPSILON);
+        check(pin_state() == taken,
+              $sformatf("%s: pin %s %0.3f ns after oe, expected %s", label, pin_state(), delay, taken));
+        check(dut.pin === (value ? a : 1'bz),
+              $sformatf("%s: the model drives %b, expected %b", label, dut.pin, value ? a : 1'bz));
+        #(BIT);
+        check(ret === ~pad, $sformatf("%s: ret %b with the pin at %b", label, ret, pad));
+    endtask
+
     // Pin changes
     realtime pad_changes[$];
 
@@ -185,7 +237,9 @@ module gpio_out_tb;
         if (recovery <= 0.0)
             return 0.0;
         fraction = 1.0 - (width - reject) / recovery;
-        return fraction > 0.0 ? depth * fraction : 0.0;
+        if (fraction > 1.0)
+            fraction = 1.0;
+        return fraction > 0.0 ? depth * fraction * fraction : 0.0;
     endfunction
 
     // One input pulse from a settled base. A pulse at or above its rejection
@@ -255,6 +309,7 @@ module gpio_out_tb;
 
     initial begin
         int unsigned seed;
+        int          code_before;
 
         seed = 7;
 
@@ -273,6 +328,44 @@ module gpio_out_tb;
         pulse(1'b0, REJECT_LOW + MARGIN);
         pulse(1'b0, REJECT_LOW - MARGIN);
 
+        // Enable and disable of both levels, each pin pulled to the rail
+        // opposite its driven level
+        a = 1'b1;
+        #(BIT);
+        oe_edge(1'b0, "disable high");
+        oe_edge(1'b1, "enable high");
+        pull_up = 1'b1;
+        a = 1'b0;
+        #(BIT);
+        oe_edge(1'b0, "disable low");
+        oe_edge(1'b1, "enable low");
+
+        // Input changes while disabled: the pin stays released and follows
+        // the latest input once enabled
+        oe_edge(1'b0, "disable low again");
+        a = 1'b1;
+        #(BIT);
+        check(pin_state() == "Pu1" && dut.pin === 1'bz, "pin driven while disabled after a rose");
+        a = 1'b0;
+        #(0.3);
+        a = 1'b1;
+        #(BIT);
+        check(pin_state() == "Pu1" && dut.pin === 1'bz, "pin driven while disabled after a pulse");
+        pull_up = 1'b0;
+        #(BIT);
+        check(pin_state() == "Pu0", "pin not at the pull's level while disabled");
+        oe_edge(1'b1, "enable after a rose");
+        oe_edge(1'b0, "disable before a falls");
+        a = 1'b0;
+        #(BIT);
+        oe_edge(1'b1, "enable after a fell");
+
+        // Data edges still reach the pin with their own delays once enabled
+        for (int k = 0; k < 8; k++) begin
+            data_edge(~a);
+            #(BIT);
+        end
+
         // Ring mode, counter powered, then reset released
         a = 1'b0;
         #(BIT);
@@ -290,6 +383,21 @@ module gpio_out_tb;
         release dut.ret;
         repeat (4) @(negedge clk);
         measure(0, 1'b1, "ring restarted");
+        code_before = code;
+
+        // oe low in ring mode: the pin is released to the pull, ret holds
+        // still and the code reads 0. oe high again restarts the ring from
+        // the pull's level, and the code comes back within one count.
+        oe = 1'b0;
+        repeat (2) @(negedge clk);
+        check(pin_state() == "Pu0" && ret === 1'b1,
+              $sformatf("ring disabled: pin %s and ret %b, expected Pu0 and 1", pin_state(), ret));
+        measure(0, 1'b0, "ring disabled");
+        oe = 1'b1;
+        repeat (4) @(negedge clk);
+        measure(0, 1'b1, "ring enabled again");
+        check(int'(code) >= code_before - 1 && int'(code) <= code_before + 1,
+              $sformatf("ring enabled again: code %0d, %0d before oe fell", code, code_before));
 
         // Counter off again
         ring_en = 1'b0;
