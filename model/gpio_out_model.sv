@@ -63,14 +63,17 @@ module gpio_out_model #(
     // pin is driven from a known source again.
     //
     // Pulse law. A pulse just above the rejection width reaches the pin in
-    // the model with a pin width taken from the fitted squared ramp below;
-    // the transistors' pin width is not always monotonic in the input width
-    // there, and at some corners it is off by up to 50 ps or 15 % of the pin
-    // width (the model bench's rows). A dropped pulse still moves the
-    // transistors' pin part of the way (to 1.56 V for a 0.5 ns high pulse at
-    // tt), and it can leave a shifter node part-switched for a few ns, so a
-    // pulse that arrives then sees different delays. The model's delays do
-    // not depend on what went before beyond the last pulse width.
+    // the model with a pin width taken from the fitted squared ramp below,
+    // which follows the transistors only as far as a smooth curve can: the
+    // worst miss at 0.6, 0.8 and 1.0 ns over the five corners was 0.044 ns,
+    // a 0.6 ns high pulse at ss, -40 C (0.477 ns against 0.433 ns). The
+    // rejection width is interpolated between widths 0.1 ns apart, so a
+    // pulse within a few tens of ps of it can be passed by one and dropped
+    // by the other. A dropped pulse still moves the transistors' pin part of
+    // the way (to 1.0 V for a 0.4 ns high pulse at tt), and it can leave a
+    // shifter node part-switched for a few ns, so a pulse that arrives then
+    // sees different delays. The model's delays do not depend on what went
+    // before beyond the last pulse width.
     //
     // Ring. ret keeps inertial delays, so it drops pin pulses shorter than
     // its own delay. Short pulses through the return stage are not
@@ -98,9 +101,9 @@ module gpio_out_model #(
     //
     // On transistors the pin width rises steeply from zero just above the
     // rejection width and then approaches the transport width slowly, which
-    // the squared ramp follows: a straight ramp was off by 0.08 ns for a
-    // 0.7 ns low pulse at tt and by 0.06 ns for a 0.5 ns low pulse at
-    // ff, -40 C.
+    // the squared ramp follows: a straight ramp fitted the same way was off
+    // by 0.05 ns for a 0.7 ns low pulse at tt and by 0.06 ns for a 0.5 ns
+    // low pulse at ff, -40 C, where the squared ramp is within 0.02 ns.
     //
     // A pulse is dropped only while the edge that started it is still in
     // flight, so REJECT must stay below T_RISE and T_FALL.
