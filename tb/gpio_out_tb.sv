@@ -1,4 +1,3 @@
-// HELPER: first read /work/h_model/HELPER_BRIEF.md (rules, style and circuit context of your task), then delete this line. Not project text.
 // ============================================================================
 // gpio_out_tb.sv  cycle-exact bench of the model and the ring counter
 // ============================================================================
