@@ -393,14 +393,15 @@ proc post::Released {wave params k} {
     set spans [lmap span [measure::intervals $wave [list below$k above 0] [list below$k above 0]] {
         list [expr {[lindex $span 0] + 2e-9}] [lindex $span 1]
     }]
-    set end [lindex [dict get $wave time] end]
-    if {[dict exists $params released_${k}_from_ns]} {
+    set first [lindex [dict get $wave time] 0]
+    set end   [lindex [dict get $wave time] end]
+    if {[dict exists $params values released_${k}_from_ns]} {
         set from [measure::param $params released_${k}_from_ns]
         set to   [measure::param $params released_${k}_to_ns]
         if {!($to > $from)} {
             error "[dict get $params file]: pin $k is released from $from to $to ns, not a span"
         }
-        lappend spans [list [expr {$from * 1e-9}] [expr {min($to * 1e-9, $end)}]]
+        lappend spans [list [expr {max($from * 1e-9, $first)}] [expr {min($to * 1e-9, $end)}]]
     }
     set errors 0
     set distance 0.0
@@ -439,7 +440,7 @@ proc post::startup {wave params} {
         set distance [expr {max($distance, $far)}]
         incr judged [llength $spans]
 
-        if {![dict exists $params expect_$k]} {
+        if {![dict exists $params values expect_$k]} {
             continue
         }
         set want [integer $params expect_$k]
@@ -451,7 +452,7 @@ proc post::startup {wave params} {
         if {$want ? !($value > 0.9 * $vddio) : !($value < 0.1 * $vddio)} {
             incr errors
         }
-        if {[dict exists $params moves_$k] && [integer $params moves_$k]} {
+        if {[dict exists $params values moves_$k] && [integer $params moves_$k]} {
             set release [lindex [measure::crossings $wave below$k 0 fall 0 $time] end]
             if {$release eq ""} {
                 error "pin $k: no release of vdd before [format %.0f [expr {$time * 1e9}]] ns"

@@ -676,67 +676,87 @@ fails "ring fails with fewer than three ret rises" {
 # Startup bench
 # ----------------------------------------------------------------------------
 
-# Pin 2 sits at 0.4 V and pin 3 at 2.9 V, outside 10 percent of their
-# rails but inside 20 percent. Pin 4 ends low but rises to 1.0 V on the way,
-# with its input tied low.
+# Two pins over 30 ns. Pin 1 is released until 5 ns (read from 7 ns, 2 ns
+# after below1 rises), then driven high at 8 ns. Pin 2 is named released
+# throughout and comes 0.5 V off its reference.
+proc startup_columns {args} {
+    return [dict merge {
+        pad1    {0 0 8e-9 0 9e-9 3.3 30e-9 3.3}
+        pgdrop1 {0 0 30e-9 0}
+        ng1     {0 0 30e-9 0}
+        dist1   {0 0.1 30e-9 0.1}
+        below1  {0 1 5e-9 1 5.1e-9 -1 30e-9 -1}
+        pad2    {0 0 30e-9 0}
+        pgdrop2 {0 0 30e-9 0}
+        ng2     {0 0 30e-9 0}
+        dist2   {0 0.2 15e-9 0.5 30e-9 0.2}
+        below2  {0 -1 30e-9 -1}
+    } $args]
+}
+set startup_params {
+    vdd 1.2 vddio 3.3 n 2 expect_1 1 at_1_ns 20 moves_1 1
+    released_2_from_ns 0 released_2_to_ns 30
+}
 set path [folder startup]
-write_waves [file join $path startup.dat] {
-    pad1 {0 0 10e-9 3.3}
-    pad2 {0 0 10e-9 0.4}
-    pad3 {0 0 10e-9 2.9}
-    pad4 {0 0 5e-9 1.0 10e-9 0.2 30e-9 0.2}
-} 1e-9
-write_params [file join $path startup.par] {
-    vdd 1.2 vddio 3.3 n 4
-    expect_1 1 at_1_ns 20 low_1 0 expect_2 0 at_2_ns 20 low_2 0
-    expect_3 1 at_3_ns 20 low_3 0 expect_4 0 at_4_ns 20 low_4 1
-}
+write_waves [file join $path startup.dat] [startup_columns] 0.1e-9
+write_params [file join $path startup.par] $startup_params
 set figures [post::run startup $path]
-check "startup errors"      {expr {[figure $figures errors] == 3}}
-near  "startup pin_max_low" {figure $figures pin_max_low} 1.0 1e-9
+check "startup passes"      {expr {[figure $figures errors] == 0}}
+near  "startup pin_ref_max" {figure $figures pin_ref_max} 0.5 1e-6
 
-write_params [file join $path startup.par] {
-    vdd 1.2 vddio 3.3 n 2
-    expect_1 1 at_1_ns 20 low_1 0 expect_2 0 at_2_ns 2 low_2 1
-}
+# Pin 2 strays 0.9 V from its reference, and pin 1 is left low.
+write_waves [file join $path startup.dat] [startup_columns \
+    dist2 {0 0.2 15e-9 0.9 30e-9 0.2} pad1 {0 0 30e-9 0}] 0.1e-9
 set figures [post::run startup $path]
-check "startup passes"                 {expr {[figure $figures errors] == 0}}
-near  "startup pin_max_low of one pin" {figure $figures pin_max_low} 0.4 1e-9
+check "startup counts a stray pin and a pin off its input" {expr {[figure $figures errors] == 2}}
+near  "startup pin_ref_max of the stray pin" {figure $figures pin_ref_max} 0.9 1e-6
 
-write_params [file join $path startup.par] {
-    vdd 1.2 vddio 3.3 n 1 expect_1 1 at_1_ns 20
-}
-fails "startup needs low_k" {post::run startup $path} "*no parameter 'low_1'"
-write_params [file join $path startup.par] {
-    vdd 1.2 vddio 3.3 n 1 expect_1 1 at_1_ns 20 low_1 0
-}
-fails "startup needs a pin tied low" {post::run startup $path} "*no device has its input tied low"
+# Pin 1's ng rises while it is released, once inside the span that is read
+# and once in the 2 ns grace after below1 rises.
+write_waves [file join $path startup.dat] [startup_columns ng1 {0 0 3e-9 0 3.5e-9 1.0 4e-9 0}] 0.1e-9
+set figures [post::run startup $path]
+check "startup counts an output device on while released" {expr {[figure $figures errors] == 1}}
+write_waves [file join $path startup.dat] [startup_columns ng1 {0 0 0.5e-9 0 1e-9 1.0 1.5e-9 0}] 0.1e-9
+set figures [post::run startup $path]
+check "startup reads the detector's span 2 ns late" {expr {[figure $figures errors] == 0}}
+
+# Pin 1 dips after its release before it settles high, so it moves three
+# times; one move toward its input is allowed, one away from it is not.
+write_waves [file join $path startup.dat] [startup_columns \
+    pad1 {0 0 8e-9 0 9e-9 3.3 10e-9 0 11e-9 3.3 30e-9 3.3}] 0.1e-9
+set figures [post::run startup $path]
+check "startup counts extra moves at the release" {expr {[figure $figures errors] == 1}}
+write_waves [file join $path startup.dat] [startup_columns \
+    pad1 {0 3.3 8e-9 3.3 9e-9 0 30e-9 0}] 0.1e-9
+write_params [file join $path startup.par] [dict replace $startup_params expect_1 0]
+set figures [post::run startup $path]
+check "startup takes one move toward the input" {expr {[figure $figures errors] == 0}}
+write_params [file join $path startup.par] [dict replace $startup_params expect_1 1]
+set figures [post::run startup $path]
+check "startup counts a move away from the input" {expr {[figure $figures errors] >= 1}}
+
+write_params [file join $path startup.par] {vdd 1.2 vddio 3.3 n 1 released_1_from_ns 0}
+fails "startup needs both ends of a released span" {post::run startup $path} "*no parameter 'released_1_to_ns'"
+write_waves [file join $path startup.dat] [startup_columns below1 {0 -1 30e-9 -1}] 0.1e-9
+write_params [file join $path startup.par] {vdd 1.2 vddio 3.3 n 1 expect_1 1 at_1_ns 20}
+fails "startup needs a released pin" {post::run startup $path} "*no pin was ever released"
 
 # The brown-out benches are read as the start-up bench is.
-set path [folder brownout_ramp]
-write_waves [file join $path brownout_ramp.dat] {
-    pad1 {0 0 10e-9 3.3}
-    pad2 {0 0 5e-9 0.9 10e-9 0.0 30e-9 0.0}
-} 1e-9
-write_params [file join $path brownout_ramp.par] {
-    vdd 1.2 vddio 3.3 n 2
-    expect_1 1 at_1_ns 20 low_1 0 expect_2 0 at_2_ns 20 low_2 1
-}
-set figures [post::run brownout_ramp $path]
-check "brownout_ramp counts a pin over 0.8 V" {expr {[figure $figures errors] == 1}}
-near  "brownout_ramp pin_max_low" {figure $figures pin_max_low} 0.9 1e-9
-
 set path [folder brownout_loss]
-write_waves [file join $path brownout_loss.dat] {
-    pad1 {0 0 10e-9 3.3 20e-9 0.0}
-    pad2 {0 0 30e-9 0.0}
-} 1e-9
+write_waves [file join $path brownout_loss.dat] [startup_columns \
+    below1 {0 -1 20e-9 -1 20.1e-9 1 30e-9 1} \
+    pgdrop1 {0 3.3 21e-9 3.3 21.5e-9 0 30e-9 0}] 0.1e-9
 write_params [file join $path brownout_loss.par] {
-    vdd 1.2 vddio 3.3 n 2
-    expect_1 0 at_1_ns 25 low_1 0 expect_2 0 at_2_ns 25 low_2 1
+    vdd 1.2 vddio 3.3 n 2 expect_1 1 at_1_ns 15
+    released_2_from_ns 0 released_2_to_ns 30
 }
 set figures [post::run brownout_loss $path]
-check "brownout_loss passes a pin that falls after the loss" {expr {[figure $figures errors] == 0}}
+check "brownout_loss passes a pmos turned off within 2 ns of the loss" {expr {[figure $figures errors] == 0}}
+write_waves [file join $path brownout_loss.dat] [startup_columns \
+    below1 {0 -1 20e-9 -1 20.1e-9 1 30e-9 1} \
+    pgdrop1 {0 3.3 23e-9 3.3 23.5e-9 0 30e-9 0}] 0.1e-9
+set figures [post::run brownout_loss $path]
+check "brownout_loss counts a pmos on 3 ns after the loss" {expr {[figure $figures errors] == 1}}
 
 # ----------------------------------------------------------------------------
 # vdd detector benches
@@ -786,22 +806,31 @@ write_waves [file join $path vdd_trip.dat] [trip_columns {0 3.3 22e-6 3.3}] 100e
 write_params [file join $path vdd_trip.par] $trip_params
 fails "vdd_trip needs a release" {post::run vdd_trip $path} "vdd_low: 0 falls up the ramp*"
 
-# One ramp up from 1 us to 10 us and down to 20 us. Pin 1 (input high)
-# flips at 3 us and back at 15 us, with hold_b dipping at its release. Pin 2
-# (input low) moves only hold_b.
+# One ramp up from 1 us to 10 us and down to 20 us. Pin 1 (input high,
+# pulled up) stays high, with its shifter flipping at 3 us and back at
+# 15 us and hold_b dipping at its release. Pin 2 (input low, pulled down)
+# moves only hold_b. Both are released before 2 us and after 16 us.
 proc ramp_columns {args} {
     return [dict merge {
         vdd     {0 0 1e-6 0 5e-6 1.2 10e-6 1.2 19e-6 0 21e-6 0}
-        pad1    {0 0 3.1e-6 0 3.101e-6 3.3 15.1e-6 3.3 15.101e-6 0}
+        pad1    {0 3.3 21e-6 3.3}
         sa1     {0 3.3 3e-6 3.3 3.001e-6 0 15e-6 0 15.001e-6 3.3}
         sb1     {0 0 3e-6 0 3.001e-6 3.3 15e-6 3.3 15.001e-6 0}
         hold_a1 {0 3.3 3e-6 3.3 3.001e-6 0 15e-6 0 15.001e-6 3.3}
         hold_b1 {0 3.3 2.9e-6 3.3 2.901e-6 0 3e-6 0 3.001e-6 3.3}
+        pgdrop1 {0 0 21e-6 0}
+        ng1     {0 0 21e-6 0}
+        dist1   {0 0.01 21e-6 0.01}
+        below1  {0 1 2e-6 1 2.001e-6 -1 16e-6 -1 16.001e-6 1 21e-6 1}
         pad2    {0 0}
         sa2     {0 3.3}
         sb2     {0 0}
         hold_a2 {0 3.3}
         hold_b2 {0 3.3 2.9e-6 3.3 2.901e-6 0 15e-6 0 15.001e-6 3.3}
+        pgdrop2 {0 0 21e-6 0}
+        ng2     {0 0 21e-6 0}
+        dist2   {0 0.02 21e-6 0.02}
+        below2  {0 1 2e-6 1 2.001e-6 -1 16e-6 -1 16.001e-6 1 21e-6 1}
     } $args]
 }
 set ramp_params {vdd 1.2 vddio 3.3 ramps 1 start_1_ns 1000 up_1_ns 10000 down_1_ns 20000}
@@ -812,6 +841,7 @@ set figures [post::run vdd_ramp $path]
 check "vdd_ramp passes the expected moves" {
     expr {[figure $figures extra_crossings] == 0 && [figure $figures errors] == 0}
 }
+near "vdd_ramp pin_ref_max" {figure $figures pin_ref_max} 0.02 1e-6
 
 # hold_b of pin 1 dips again on the way down, and sb of pin 2 pulses once.
 set path [folder vdd_ramp_extra]
@@ -823,15 +853,17 @@ set figures [post::run vdd_ramp $path]
 check "vdd_ramp counts extra crossings" {expr {[figure $figures extra_crossings] == 4}}
 check "vdd_ramp extra crossings are no pin error" {expr {[figure $figures errors] == 0}}
 
-# Pin 1 stays high after the ramp down and pin 2 rises to 1.0 V.
+# Pin 1 dips once while released (two moves), and pin 2 rises to 2.0 V
+# after 16 us while its reference stays low (two moves and the distance).
 set path [folder vdd_ramp_pins]
 write_waves [file join $path vdd_ramp.dat] [ramp_columns \
-    pad1 {0 0 3.1e-6 0 3.101e-6 3.3} \
-    pad2 {0 0 6e-6 0 6.5e-6 1.0 7e-6 0}] 100e-9
+    pad1  {0 3.3 17e-6 3.3 17.1e-6 0 17.2e-6 3.3} \
+    pad2  {0 0 17e-6 0 17.5e-6 2.0 18e-6 0} \
+    dist2 {0 0.02 17e-6 0.02 17.5e-6 2.0 18e-6 0.02}] 100e-9
 write_params [file join $path vdd_ramp.par] $ramp_params
 set figures [post::run vdd_ramp $path]
-check "vdd_ramp pin errors" {expr {[figure $figures errors] == 2}}
-near  "vdd_ramp pin_max_low" {figure $figures pin_max_low} 1.0 1e-9
+check "vdd_ramp pin errors" {expr {[figure $figures errors] == 5}}
+near  "vdd_ramp pin_ref_max" {figure $figures pin_ref_max} 2.0 1e-6
 
 write_params [file join $path vdd_ramp.par] {vdd 1.2 vddio 3.3 ramps 1 start_1_ns 1000 up_1_ns 10000}
 fails "vdd_ramp needs its times" {post::run vdd_ramp $path} "*no parameter 'down_1_ns'"
