@@ -22,8 +22,8 @@ vret    ret   0 0
 * ----------------------------------------------------------------------------
 * Input buffer, core and output stage as in gpio_out
 * ----------------------------------------------------------------------------
-xin     a ring_en ret vdd_low hold dn dp vdd 0 in_buf
-xcore   dn dp vdd 0 vdd pg ng vdd_low vddio 0 ls_core
+xin     a ring_en ret vdd_ok hold dn dp vdd 0 in_buf
+xcore   dn dp vdd 0 vdd pg ng vdd_low vdd_ok vddio 0 ls_core
 xout    pg ng pad vddio 0 out_stage
 
 * Estimated wire loads between the blocks

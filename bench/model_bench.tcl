@@ -92,8 +92,8 @@ wrdata $name.dat $signals
 # drive it.
 set chain_template {
 cwa@    a@ 0 2f
-xin@    a@ ring_en ret@ vl@ hold@ dn@ dp@ vdd 0 in_buf
-xcore@  dn@ dp@ vdd 0 vdd pg@ ng@ vl@ vddio 0 ls_core
+xin@    a@ ring_en ret@ vk@ hold@ dn@ dp@ vdd 0 in_buf
+xcore@  dn@ dp@ vdd 0 vdd pg@ ng@ vl@ vk@ vddio 0 ls_core
 xout@   pg@ ng@ pad@ vddio 0 out_stage
 cwdn@   dn@ 0 2f
 cwdp@   dp@ 0 2f
@@ -220,8 +220,8 @@ cd $folder
 set wave [run_deck inbuf [subst -nocommands {
 vsrc1   src1 0 pwl(0 0 2n 0 2.1n {$vdd} 12n {$vdd} 12.1n 0)
 rsrc1   src1 a1 50
-xin1    a1 ring_en ret1 vl1 hold1 dn1 dp1 vdd 0 in_buf
-xcore1  dn1 dp1 vdd 0 vdd pg1 ng1 vl1 vddio 0 ls_core
+xin1    a1 ring_en ret1 vk1 hold1 dn1 dp1 vdd 0 in_buf
+xcore1  dn1 dp1 vdd 0 vdd pg1 ng1 vl1 vk1 vddio 0 ls_core
 xout1   pg1 ng1 pad1 vddio 0 out_stage
 cwdn1   dn1 0 2f
 cwdp1   dp1 0 2f
@@ -232,8 +232,8 @@ vpad4   spad4 0 pwl(0 0 2n 0 2.3n {$vddio} 12n {$vddio} 12.3n 0)
 rpad4   spad4 pad4 50
 xret4   pad4 ret4 vdd vddio 0 ret_stage
 ven4    ring_en4 0 {$vdd}
-xin4    a4 ring_en4 ret4 vl4 hold4 dn4 dp4 vdd 0 in_buf
-vvl4    vl4 0 0
+xin4    a4 ring_en4 ret4 vk4 hold4 dn4 dp4 vdd 0 in_buf
+vvk4    vk4 0 {$vddio}
 va4     a4 0 0
 xflop4  half4 ret4 0 vdd vdd 0 sg13g2_dfrbpq_1
 cwret4  ret4 0 10f
@@ -258,7 +258,7 @@ set dn_pwl "0 {$vdd} [ramp $dn_at_rise $dn_fall_edge $vdd 0] [ramp $dn_at_fall $
 set wave [run_deck core [subst -nocommands {
 vdp2    dp2 0 pwl($dp_pwl)
 vdn2    dn2 0 pwl($dn_pwl)
-xcore2  dn2 dp2 vdd 0 vdd pg2 ng2 vl2 vddio 0 ls_core
+xcore2  dn2 dp2 vdd 0 vdd pg2 ng2 vl2 vk2 vddio 0 ls_core
 xout2   pg2 ng2 pad2 vddio 0 out_stage
 cwpg2   pg2 0 30f
 cwng2   ng2 0 30f

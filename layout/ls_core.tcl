@@ -25,6 +25,8 @@ set detector_plan {
     {stage {{device xst_n1} {device xst_n2} {device xst_pf}}   {{device xst_nf}}}
     {stage {{device xinv_n}}                  {{device xinv_p}}}
     {stage {{device xfix_b}}                  {{device xfix_a flip}}}
+    {tie}
+    {stage {{device xokd_n} {device xokd_c}}  {{device xokd_p}}}
 }
 
 # The pull-down drains undershoot to about -0.5 V on every edge, so the
@@ -79,6 +81,7 @@ set port_edges {
     vdd_low left
     oe_p    left
     oe_n    left
+    vdd_ok  left
     dp  {bottom left}
     dn  {bottom right}
     vdd top

@@ -8,9 +8,9 @@
 .include ret_stage.sp
 
 .subckt gpio_out a oe ring_en pad ret vdd vddio vss
-xin   a ring_en ret vdd_low hold dn dp vdd vss in_buf
+xin   a ring_en ret vdd_ok hold dn dp vdd vss in_buf
 xoe   oe hold oe_p oe_n vdd vss oe_buf
-xcore dn dp oe_p oe_n vdd pg ng vdd_low vddio vss ls_core
+xcore dn dp oe_p oe_n vdd pg ng vdd_low vdd_ok vddio vss ls_core
 xout  pg ng pad vddio vss out_stage
 xret  pad ret vdd vddio vss ret_stage
 

@@ -4,24 +4,15 @@
 * dn is the AOI22 output, antiphase to the selected input, and pulls sb down.
 * dp follows one inverter later, in phase, and pulls sa down.
 
-.subckt in_buf a ring_en ret vdd_low hold dn dp vdd vss
+.subckt in_buf a ring_en ret vdd_ok hold dn dp vdd vss
 
 * ----------------------------------------------------------------------------
 * vdd seen by the pin domain
 * ----------------------------------------------------------------------------
-* Thick oxide, because vdd_low swings to vddio. vdd_ok moves tens of
-* nanoseconds after vdd_low both ways, so the shifter's forcing devices take
-* hold before in_buf does and let go before it, in that order at every
-* corner. With vdd_ok fast, a falling vdd at ff, 105 C flipped the shifter
-* through in_buf before the NOR took hold, and hold_b pulsed. The delay
-* comes from a thin-oxide gate capacitor, since the kit's MIM capacitor
-* carries a 55 mohm series resistor whose femtosecond time constant stopped
-* the start-up bench on a timestep too small.
-xok_p   vdd_ok vdd_low vdd vdd sg13_hv_pmos w=1.00u l=0.40u  ng=1   $ weak at low vdd
-xok_n   vdd_ok vdd_low vss vss sg13_hv_nmos w=0.30u l=10.00u ng=1
-xok_c   vss    vdd_ok  vss vss sg13_lv_nmos w=4.00u l=4.00u  ng=1   $ about 0.1 pF above its threshold
-xhold_p hold   vdd_ok  vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
-xhold_n hold   vdd_ok  vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+* Thick oxide, because vdd_ok swings to vddio. hold is high while vdd_ok is
+* low, and holds the state of a low input.
+xhold_p hold   vdd_ok  vdd vdd sg13_hv_pmos w=1.00u l=0.40u ng=1
+xhold_n hold   vdd_ok  vss vss sg13_hv_nmos w=0.50u l=0.45u ng=1
 
 * ----------------------------------------------------------------------------
 * Ring select, off the signal path

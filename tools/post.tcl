@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval post {
     variable benches {delay glitch dcd func ring startup brownout_ramp brownout_loss static power
-        vdd_trip vdd_ramp vdd_held oe_timing oe_off oe_skew}
+        vdd_trip vdd_ramp vdd_held oe_timing oe_off oe_skew brownout_fast}
 }
 
 # ----------------------------------------------------------------------------
@@ -469,6 +469,23 @@ proc post::startup {wave params} {
         error "[dict get $params file]: no pin was ever released"
     }
     return [list errors $errors pin_ref_max $distance]
+}
+
+# Short vdd losses. Pin 1 has its input high and pin 2 low, each with a pull
+# toward its input. From from_ns on, the output device of the other level
+# must stay off (ng1 and pgdrop2 at most 0.3 V) and neither pin may cross
+# vddio/2. The figure is the largest gate move toward the wrong device.
+proc post::brownout_fast {wave params} {
+    set vddio [measure::param $params vddio]
+    set from  [expr {[measure::param $params from_ns] * 1e-9}]
+    set to    [lindex [dict get $wave time] end]
+    set wrong [expr {max([measure::extreme $wave ng1 max $from $to],
+                         [measure::extreme $wave pgdrop2 max $from $to])}]
+    set errors [expr {$wrong > 0.3}]
+    foreach k {1 2} {
+        incr errors [Moves $wave pad$k [expr {$vddio / 2.0}] $from $to]
+    }
+    return [list errors $errors wrong_gate_max $wrong]
 }
 
 # ----------------------------------------------------------------------------

@@ -329,15 +329,17 @@ rsrc    src     a 50
 ven     ring_en 0 0
 vret    ret     0 0
 
-* vdd is up, so the forcing devices of lvl_up and predrv are held off.
+* vdd is up, so the forcing devices of lvl_up and predrv are held off, and
+* the pin is enabled.
 vlow    vdd_low 0 0
+vok     vdd_ok  vddio 0
 
 * ----------------------------------------------------------------------------
 * Shifter between its driver and its load
 * ----------------------------------------------------------------------------
-xin     a ring_en ret vdd_low hold dn dp vdd 0 in_buf
+xin     a ring_en ret vdd_ok hold dn dp vdd 0 in_buf
 xlvl    dp dn vdd_low vddio sa sb vddio 0 lvl_up
-xpre    sa sb vddio pg ng vddio 0 predrv
+xpre    sa sb vddio 0 vddio pg ng vddio 0 predrv
 
 * Wire loads as in gpio_out. The out_stage gates are lumped at the 0.32 pF
 * and 0.15 pF that predrv was sized for.

@@ -758,6 +758,31 @@ write_waves [file join $path brownout_loss.dat] [startup_columns \
 set figures [post::run brownout_loss $path]
 check "brownout_loss counts a pmos on 3 ns after the loss" {expr {[figure $figures errors] == 1}}
 
+# Short vdd losses: read from 10 ns. ng1 rises to 0.2 V (allowed) before
+# that and 0.5 V after, and pad2 rises through vddio/2 and back.
+set path [folder brownout_fast]
+set fast_params {vdd 1.2 vddio 3.3 from_ns 10}
+write_waves [file join $path brownout_fast.dat] {
+    pad1    {0 3.3 40e-9 3.3}
+    ng1     {0 0 5e-9 0.2 6e-9 0 40e-9 0}
+    pad2    {0 0 40e-9 0}
+    pgdrop2 {0 0 20e-9 0.25 21e-9 0 40e-9 0}
+} 0.1e-9
+write_params [file join $path brownout_fast.par] $fast_params
+set figures [post::run brownout_fast $path]
+check "brownout_fast passes"        {expr {[figure $figures errors] == 0}}
+near  "brownout_fast wrong gate"    {figure $figures wrong_gate_max} 0.25 1e-6
+write_waves [file join $path brownout_fast.dat] {
+    pad1    {0 3.3 40e-9 3.3}
+    ng1     {0 0 15e-9 0 16e-9 0.5 17e-9 0 40e-9 0}
+    pad2    {0 0 25e-9 0 26e-9 3.3 27e-9 0 40e-9 0}
+    pgdrop2 {0 0 40e-9 0}
+} 0.1e-9
+set figures [post::run brownout_fast $path]
+check "brownout_fast counts a wrong gate and two pin moves" {expr {[figure $figures errors] == 3}}
+write_params [file join $path brownout_fast.par] {vdd 1.2 vddio 3.3}
+post_fails "brownout_fast needs from_ns" [list brownout_fast $path] "*no parameter 'from_ns'"
+
 # ----------------------------------------------------------------------------
 # vdd detector benches
 # ----------------------------------------------------------------------------
