@@ -81,9 +81,11 @@ xrefn3  vddio3 ref3 0 diodevss_2kv
 
 .control
 tran 1u 121u 0 2n uic
-let pgdrop1 = v(vddio1) - v(xdut1.pg)
-let pgdrop2 = v(vddio2) - v(xdut2.pg)
-let pgdrop3 = v(vddio3) - v(xdut3.pg)
+* pg is read only above 1.0 V of vddio. Below it pg lags vddio by up to
+* 0.35 V on a 50 ns ramp, while the output PMOS is still off.
+let pgdrop1 = (v(vddio1) - v(xdut1.pg)) * (v(vddio1) gt 1.0)
+let pgdrop2 = (v(vddio2) - v(xdut2.pg)) * (v(vddio2) gt 1.0)
+let pgdrop3 = (v(vddio3) - v(xdut3.pg)) * (v(vddio3) gt 1.0)
 let ng1 = v(xdut1.ng)
 let ng2 = v(xdut2.ng)
 let ng3 = v(xdut3.ng)

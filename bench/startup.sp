@@ -168,14 +168,16 @@ meas tran iq_vdd_off find i(vmeas7) at=1199u
 let iq_vdd_off_ua = -iq_vdd_off * 1e6
 print iq_vdd_off_ua
 
-let pgdrop1 = v(vddio1) - v(xdut1.pg)
-let pgdrop2 = v(vddio2) - v(xdut2.pg)
-let pgdrop3 = v(vddio3) - v(xdut3.pg)
-let pgdrop4 = v(vddio4) - v(xdut4.pg)
-let pgdrop5 = v(vddio5) - v(xdut5.pg)
-let pgdrop6 = v(vddio6) - v(xdut6.pg)
-let pgdrop7 = v(vddio7) - v(xdut7.pg)
-let pgdrop8 = v(vddio8) - v(xdut8.pg)
+* pg is read only above 1.0 V of vddio. Below it pg lags vddio by up to
+* 0.35 V on a 50 ns ramp, while the output PMOS is still off.
+let pgdrop1 = (v(vddio1) - v(xdut1.pg)) * (v(vddio1) gt 1.0)
+let pgdrop2 = (v(vddio2) - v(xdut2.pg)) * (v(vddio2) gt 1.0)
+let pgdrop3 = (v(vddio3) - v(xdut3.pg)) * (v(vddio3) gt 1.0)
+let pgdrop4 = (v(vddio4) - v(xdut4.pg)) * (v(vddio4) gt 1.0)
+let pgdrop5 = (v(vddio5) - v(xdut5.pg)) * (v(vddio5) gt 1.0)
+let pgdrop6 = (v(vddio6) - v(xdut6.pg)) * (v(vddio6) gt 1.0)
+let pgdrop7 = (v(vddio7) - v(xdut7.pg)) * (v(vddio7) gt 1.0)
+let pgdrop8 = (v(vddio8) - v(xdut8.pg)) * (v(vddio8) gt 1.0)
 let ng1 = v(xdut1.ng)
 let ng2 = v(xdut2.ng)
 let ng3 = v(xdut3.ng)

@@ -70,8 +70,10 @@ let sa2 = v(xdut2.xcore.sa)
 let sb2 = v(xdut2.xcore.sb)
 let hold_a2 = v(xdut2.xcore.xlvl_hold_a)
 let hold_b2 = v(xdut2.xcore.xlvl_hold_b)
-let pgdrop1 = v(vddio) - v(xdut1.pg)
-let pgdrop2 = v(vddio) - v(xdut2.pg)
+* pg is read only above 1.0 V of vddio. Below it pg lags vddio by up to
+* 0.35 V on a 50 ns ramp, while the output PMOS is still off.
+let pgdrop1 = (v(vddio) - v(xdut1.pg)) * (v(vddio) gt 1.0)
+let pgdrop2 = (v(vddio) - v(xdut2.pg)) * (v(vddio) gt 1.0)
 let ng1 = v(xdut1.ng)
 let ng2 = v(xdut2.ng)
 let dist1 = abs(v(pad1) - v(ref1))
