@@ -430,3 +430,132 @@ the band, or the corrected trigger in the whole circuit. The project's
 benches above ran the corrected trigger at the sign-off corners on the
 extracted core. The crossing corners, mismatch on the whole pin and vddio
 ramps with vdd inside the band were not run by the project either.
+
+9. Review of the detector, the band and the stretch delay
+=========================================================
+
+The landing that met the stretch delay was read by one reviewer who had not
+designed it, with runs of the reviewer's own. Its findings are numbered 46
+to 50. Finding 48 is planned for a later landing and is listed in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 25 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Action
+     - Covered by
+   * - 46
+     - moderate
+     - With vdd held within about 11 mV below either trip, `det` parks near mid-rail and the trigger draws a steady crowbar current from vddio, 27.8 uA at ff_cold 0.1 mV below the rising trip. The held bench stepped vdd by 50 mV and never landed there, so the stated 5.8 uA was wrong.
+     - The trigger's crowbar is bounded at its cause (section 12 and the failure note on the detector's crowbar).
+     - vdd_held adds levels 0.1, 1 and 3 mV below each trip that it finds on its own ramp, at every corner. vdd_held_current covers them, and a stretch row holds the current near a trip to 10 uA.
+   * - 47
+     - moderate
+     - The model's pin width was judged for a 1.0 ns pulse only. A 0.6 ns low pulse reached the pin for 0.374 ns in the model against 0.294 ns on the transistors at tt.
+     - A squared ramp fitted near the rejection width, on every width of the sweep.
+     - Rows on the model's pin width for 0.6, 0.8 and 1.0 ns pulses of both polarities, within 15 % or 50 ps, and a count of pulses that the transistors pass and the model drops, at every corner.
+   * - 48
+     - serious
+     - The production-test band is the spread of good parts and no screen for the 2.0 ns limit. The process spread (642 counts) is seven times the move of a weak pull-up (about 95 counts).
+     - Planned: a reference ring of the path's own thick-oxide devices, counted in the same window, and a screen on the ratio of the two codes.
+     - Not built. Listed in signoff/pending.
+   * - 49
+     - moderate
+     - CI took 153 CPU minutes, and each new mode adds benches at five corners.
+     - Each bench's step, length and saved nodes follow the accuracy its figures need.
+     - `time .ci/run` in the closing note and in doc/ci_time.rst.
+   * - 50
+     - serious
+     - While vdd is absent the pin was driven low, which defeats the pull-up that holds a flash's chip select at power-up and fights any other driver on a shared line. The IP had no output enable for bidirectional pins.
+     - Output enable `oe` with its own shifter, and the detector forces the pin to high impedance while vdd is absent (section 10).
+     - oe_timing, oe_off, oe_skew and the start-up, brown-out and vdd benches with 100 kohm pulls both ways. The planted fault ng_ungated.
+
+10. Review of the plan for output enable
+========================================
+
+The plan for the output enable was read by one reviewer who had not written
+it, by hand calculation and without simulation. Its findings are numbered 51
+to 55, and the design carries each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 25 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Action
+     - Covered by
+   * - 51
+     - serious
+     - Released at the detector's trip together with the data shifter, the enable of a pin whose input is high would drive the pin low for the 24 to 36 ns by which in_buf lags the detector.
+     - `oe` is forced off first and released last. The `oe` shifter's enabling pull-down is cut by a series device on `vdd_low_b`, and oe_buf releases `oe` through `oe_ok`, a second delay after in_buf's `hold`.
+     - brownout_ramp with `a` and `oe` high and a pull-up, the mirror case, and `a` low with a pull-up: the pin moves at most once, toward `a`. vdd_held holds vdd 10, 30 and 60 mV below the falling trip with `oe` high.
+   * - 52
+     - serious
+     - A released pin with a pull-up sits at vddio, so the old rule that counted a pin that is not low while vdd is absent would fail correct silicon.
+     - Below the release an error is an output device on (`pg` more than 0.3 V below vddio, or `ng` more than 0.3 V above vss) or the pin more than 0.8 V from its reference node. Above the release with `oe` high the pin follows `a` as before.
+     - startup, brownout_ramp, brownout_loss, vdd_ramp and vdd_held at every corner.
+   * - 53
+     - serious
+     - A 100 kohm pull into about 2.2 pF lags a 50 ns vddio ramp by about 3 V, so a released pin judged against its rail fails.
+     - Each pin is judged against a reference node in the same deck, with the same pull, 2 pF, 100 fF of wire and the ESD diodes and no IP.
+     - The same benches.
+   * - 54
+     - serious
+     - A dead time read from an `a` edge cannot be read where `oe` removes one gate's move, and a sweep in 50 ps steps with mismatch at every step was too costly.
+     - oe_skew judges the overlap of both output devices over the whole run, and the shortest handover from one device to the other, over skews of -1 to +1 ns in 100 ps steps. Its mismatch samples run at the worst skews of the nominal sweep.
+     - oe_skew_overlap, oe_skew_dead_time and oe_skew_errors at every corner, oe_skew_dead_time_mismatch with 20 samples at ff_cold.
+   * - 55
+     - serious
+     - The model tied `ret` to the inverted pin, so a pin at `z` made `ret` unknown, the reset test failed with `oe` low, and the model's ring never restarted.
+     - The pin is a net, `z` while disabled, and `ret` is taken from the resolved net. The logic and reset benches put a pull on it.
+     - logic_bench cases: `oe` low in ring mode gives code 0, and `oe` high again brings the code back within one count. logic_reset with `oe` low.
+
+11. Review of the output enable as built
+========================================
+
+The gating and forcing of the output enable were read before they were
+drawn by one reviewer who had not designed them, with runs of its own on the
+schematic at commit 358f4ea (oe_timing probes at ss_hot and ss_cold, vddio
+ramps with vdd absent at tt and sf, -40 C, 1.08 V, 3.6 V, vdd ramps of 50 ns
+to 10 us at tt and ss_cold, vddio ramps under vdd at ff_cold, vdd dips and
+losses at ff_cold, tt and ss_hot, a skew sweep of `oe` and `a` in the same
+direction at ff_cold, and static current with `oe` low at ff_hot). The
+opposite-direction skew sweep, the loss case at ss_cold and ff_hot, mismatch
+and the crossing corners other than sf were not run by the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 25 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Action
+     - Covered by
+   * - 56
+     - serious
+     - vdd falls to 0 V in 5 ns, stays there for 40 or 80 ns and returns, with vddio up, `a` and `oe` high and a pull-up. The detector never fires. in_buf's `vdd_ok`, then on vdd, discharged in the loss, so on the return in_buf forced its low input and flipped the shifter while the pin was still enabled. At ss_hot `ng` reached 2.48 V and the pin fell from 3.0 V to 2.16 V.
+     - `vdd_ok` is made in the pin domain, in the drawn core, where such a loss leaves it charged, and in_buf's `hold` is a thick-oxide inverter of it. A first fix that delayed `hold` inside in_buf did not help, since every vdd node starts discharged on the return (failure note "A short vdd loss pulled an enabled pin against its input").
+     - brownout_fast: losses of 40 and 80 ns at every corner, `a` high with a pull-up and `a` low with a pull-down. The output device of the other level must stay off and neither pin may move.
+
+Lower notes of this reading, and what was done with them:
+
+- The detector does not see a vdd at 0 V for 80 ns, so the output device of
+  the last `a` stays on through such a loss. A 400 ns loss is caught at
+  ss_hot. The datasheet states this.
+- The rule of finding 52 counted `pg` lagging a 50 ns vddio ramp by 0.32 to
+  0.39 V near 0.9 V of vddio, where both output devices are off. The benches
+  read `pg` only above 1.0 V of vddio.
+- With vdd up and vddio ramping, `hold` never rises, so `oe` is released
+  with the data shifter. No pin error was seen, because in_buf holds nothing
+  then. The datasheet states it.
+- The enable and disable times miss the 1.5 ns stretch at ss_hot. This is
+  listed in signoff/pending.
+- No row covers the static current with `oe` low. The reviewer measured 0.37
+  to 0.69 uA at ff_hot without the counter.
