@@ -205,7 +205,7 @@ proc plots::datablock {name lines} {
     return "\$$name << EOD\n[join $lines "\n"]\nEOD"
 }
 
-# Gnuplot draws into OUTPUT.part, which main renames once all three are
+# Gnuplot draws into OUTPUT.part, which main renames once all of them are
 # drawn, because gnuplot leaves a half-drawn file behind when a plot command
 # fails. Any text on stderr, warnings included, counts as failure.
 proc plots::draw {terminal output body} {
@@ -265,6 +265,64 @@ proc plots::pin_waveforms {terminal output waves kind} {
                 set column [dict get $wave index $signal]
                 lappend curves "'[dict get $wave file]' skip 1 using (\$1*1e9):$column\
                     with lines lt [incr type] title '$corner'"
+            }
+            lappend lines "plot [join $curves {, }]"
+        }
+    }
+    lappend lines "unset multiplot"
+    draw $terminal $output [join $lines "\n"]
+}
+
+# Enable and disable of the oe_timing bench at tt and ss_hot: pin 1 driven
+# high with 1 kohm to vss, pin 2 driven low with 1 kohm to vddio.
+proc plots::oe_waveforms {terminal output waves kind} {
+    variable colours
+    set first [dict get $waves tt]
+    set mid   [expr {[dict get $first vdd] / 2.0}]
+    set on    [measure::cross $first oe $mid rise]
+    set off   [measure::cross $first oe $mid fall $on]
+
+    set lines [list \
+        "set multiplot title \"oe_timing bench: pins into 2 pF and 1 kohm, tt and ss_hot\\n$kind\"" \
+        "set ytics nomirror"]
+    set panels {
+        on  0.11 0.535 "enable"
+        off 0.555 0.98 "disable"
+    }
+    foreach {edge left right label} $panels {
+        set start [expr {([set $edge] - 0.5e-9) * 1e9}]
+        set stop  [expr {$start + 4.0}]
+        foreach {signal top bottom} {pins 0.80 0.38 oe 0.31 0.12} {
+            lappend lines \
+                "set lmargin at screen $left" "set rmargin at screen $right" \
+                "set tmargin at screen $top"  "set bmargin at screen $bottom" \
+                "set xrange \[$start:$stop\]"
+            if {$signal eq "pins"} {
+                lappend lines "set format x ''" "unset xlabel" "set ylabel 'pad (V)'" \
+                    "set yrange \[-0.2:3.8\]" "set ytics 1" "set title '$label'" \
+                    [expr {$edge eq "on" ? "set key center right" : "unset key"}]
+            } else {
+                lappend lines "set format x '%g'" "set xlabel 'time (ns)'" "set ylabel 'oe (V)'" \
+                    "set yrange \[-0.15:1.45\]" "set ytics 0.5" "unset title" "unset key"
+            }
+            if {$edge eq "off"} {
+                lappend lines "unset ylabel" "set format y ''"
+            } else {
+                lappend lines "set format y '%g'"
+            }
+            set curves {}
+            foreach corner {tt ss_hot} {
+                set wave [dict get $waves $corner]
+                set colour [dict get $colours $corner]
+                set names [expr {$signal eq "pins" ? {pad1 pad2} : {oe}}]
+                set dash 0
+                foreach name $names {
+                    incr dash
+                    set column [dict get $wave index $name]
+                    set title [expr {$signal eq "pins" ? "$corner $name" : $corner}]
+                    lappend curves "'[dict get $wave file]' skip 1 using (\$1*1e9):$column\
+                        with lines lc rgb '$colour' lw 1.5 dt $dash title '$title'"
+                }
             }
             lappend lines "plot [join $curves {, }]"
         }
@@ -417,11 +475,12 @@ proc plots::main {arguments} {
     set points   [dcd_points $run $rows]
     set trips    [bench_waves $run vdd_trip {vdd vdd_low} vddio]
     set held     [held_points $run]
+    set enable   [bench_waves $run oe_timing {oe pad1 pad2} vdd]
     set terminal [terminal]
 
     # pictures
     file mkdir $out
-    set paths [lmap name {pin_waveforms delay_corners dcd_bitrate vdd_detector vdd_held} {
+    set paths [lmap name {pin_waveforms delay_corners dcd_bitrate vdd_detector vdd_held oe_waveforms} {
         file join $out $name.png
     }]
     try {
@@ -430,6 +489,7 @@ proc plots::main {arguments} {
         dcd_bitrate   $terminal [lindex $paths 2] $points $kind
         vdd_detector  $terminal [lindex $paths 3] $trips  $kind
         vdd_held      $terminal [lindex $paths 4] $held   $kind
+        oe_waveforms  $terminal [lindex $paths 5] $enable $kind
     } on error {message} {
         foreach path $paths {
             file delete -force $path.part
