@@ -141,7 +141,7 @@ let pg2 = v(xdut2.pg)
 let ng2 = v(xdut2.ng)
 set wr_singlescale
 set wr_vecnames
-wrdata oe_skew.dat pad1 pad2 pg1 ng1 pg2 ng2
+wrdata oe_skew.dat a1 oe1 pad1 pad2 pg1 ng1 pg2 ng2 a2 oe2
 echo "vdd $&vdd_level" > oe_skew.par
 echo "vddio $&vddio_level" >> oe_skew.par
 echo "first_ns $&first" >> oe_skew.par

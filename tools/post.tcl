@@ -757,9 +757,12 @@ proc post::oe_off {wave params} {
 # the whole run, the shortest handover from one device to the other, and the
 # pins that miss their level 3.5 ns after an event that leaves them
 # enabled. Pin 1 is enabled after its even events, pin 2 after its odd ones,
-# high and low.
+# high and low. An enable that turns on the device of the old input level
+# first is a wrong enable, and setup_ns is the largest skew (oe after a) of
+# one, or the smallest skew of the run where there is none.
 proc post::oe_skew {wave params} {
-    set vddio [measure::param $params vddio]
+    lassign [rails $params] vdd vddio
+    set mid   [expr {$vdd / 2.0}]
     set low   [expr {0.2 * $vddio}]
     set high  [expr {0.8 * $vddio}]
     set first   [expr {[measure::param $params first_ns] * 1e-9}]
@@ -783,22 +786,41 @@ proc post::oe_skew {wave params} {
     }
 
     set errors 0
+    set wrong 0
+    set skews {}
+    set late -Inf
     for {set event 0} {$event < $events} {incr event} {
-        set time [expr {$first + $event * $spacing + 3.5e-9}]
+        set start [expr {$first + ($event - 0.5) * $spacing}]
+        set check [expr {$first + $event * $spacing + 3.5e-9}]
         if {$event % 2 == 0} {
-            set ok [expr {[measure::value_at $wave pad1 $time] > 0.9 * $vddio}]
+            set ok [expr {[measure::value_at $wave pad1 $check] > 0.9 * $vddio}]
+            lassign [list a1 oe1 ng1 max $low] input enable gate sense level
         } else {
-            set ok [expr {[measure::value_at $wave pad2 $time] < 0.1 * $vddio}]
+            set ok [expr {[measure::value_at $wave pad2 $check] < 0.1 * $vddio}]
+            lassign [list a2 oe2 pg2 min $high] input enable gate sense level
         }
         if {!$ok} {
             incr errors
         }
+        set edge [expr {$event % 2 == 0 ? "rise" : "fall"}]
+        set enabled [measure::cross $wave $enable $mid rise $start]
+        set changed [measure::cross $wave $input $mid $edge $start]
+        set skew [expr {($enabled - $changed) * 1e9}]
+        lappend skews $skew
+        set peak [measure::extreme $wave $gate $sense [expr {min($enabled, $changed)}] $check]
+        if {$sense eq "max" ? $peak > $level : $peak < $level} {
+            incr wrong
+            set late [expr {max($late, $skew)}]
+        }
     }
+    set setup [expr {$wrong ? $late : [tcl::mathfunc::min {*}$skews]}]
     return [list \
-        overlap_ps  [expr {$overlap * 1e12}] \
-        dead_min_ps [expr {[tcl::mathfunc::min {*}$gaps] * 1e12}] \
-        handovers   [llength $gaps] \
-        errors      $errors]
+        overlap_ps    [expr {$overlap * 1e12}] \
+        dead_min_ps   [expr {[tcl::mathfunc::min {*}$gaps] * 1e12}] \
+        handovers     [llength $gaps] \
+        errors        $errors \
+        wrong_enables $wrong \
+        setup_ns      $setup]
 }
 
 # ----------------------------------------------------------------------------

@@ -1088,37 +1088,54 @@ near "widest pin move"                       {figure $figures pin_move}  0.04  1
 write_params [file join $path oe_off.par] {vdd 1.2 vddio 3.3 low_from_ns 20 low_to_ns 30}
 post_fails "oe_off fails without the input-high span" [list oe_off $path] "*no parameter 'high_from_ns'"
 
-# Skew bench: pin 1 turns its pmos on 140 ps after its nmos turned off and
-# is then disabled high, pin 2 hands over from pmos to nmos after 60 ps, or
-# overlaps for 140 ps. Checks fall at 9.5, 14.5 and 19.5 ns.
-proc skew_columns {pad1 pg2} {
+# Skew bench, events at 5, 10 and 15 ns with oe 0.2 ns after a. Pin 1 is
+# enabled high at 5 ns, driven low at 10 ns with its nmos on 60 ps after its
+# pmos turned off, disabled, and enabled high again at 15 ns. Pin 2 is
+# disabled at 5 ns and enabled low at 10 ns, or its pmos stays on until
+# 11.2 ns, 140 ps into its nmos. Checks fall at 8.5, 13.5 and 18.5 ns.
+proc skew_columns {pad1 pg2 {ng1 {0 0 10.97e-9 0 11.07e-9 3.3 12e-9 3.3 12.1e-9 0 20e-9 0}}} {
     return [list \
+        a1   {0 0 4.95e-9 0 5.05e-9 1.2 9.95e-9 1.2 10.05e-9 0 14.95e-9 0 15.05e-9 1.2 20e-9 1.2} \
+        oe1  {0 0 5.15e-9 0 5.25e-9 1.2 10.15e-9 1.2 10.25e-9 0 15.15e-9 0 15.25e-9 1.2 20e-9 1.2} \
+        a2   {0 0 4.95e-9 0 5.05e-9 1.2 9.95e-9 1.2 10.05e-9 0 14.95e-9 0 15.05e-9 1.2 20e-9 1.2} \
+        oe2  {0 1.2 5.15e-9 1.2 5.25e-9 0 10.15e-9 0 10.25e-9 1.2 15.15e-9 1.2 15.25e-9 0 20e-9 0} \
         pad1 $pad1 \
-        pad2 {0 3.3 11.5e-9 3.3 12.5e-9 0 20e-9 0} \
-        pg1  {0 3.3 5.9e-9 3.3 6.0e-9 0 11e-9 0 11.1e-9 3.3 20e-9 3.3} \
-        ng1  {0 3.3 5.7e-9 3.3 5.8e-9 0 20e-9 0} \
+        pad2 {0 0 20e-9 0} \
+        pg1  {0 3.3 5.9e-9 3.3 6.0e-9 0 10.85e-9 0 10.95e-9 3.3 15.9e-9 3.3 16e-9 0 20e-9 0} \
+        ng1  $ng1 \
         pg2  $pg2 \
-        ng2  {0 0 11.02e-9 0 11.12e-9 3.3 20e-9 3.3}]
+        ng2  {0 3.3 5.5e-9 3.3 5.6e-9 0 11.02e-9 0 11.12e-9 3.3 20e-9 3.3}]
 }
-set high_pin {0 0 6e-9 0 7e-9 3.3 20e-9 3.3}
+set high_pin {0 0 6e-9 0 7e-9 3.3 11e-9 3.3 12e-9 0 16e-9 0 17e-9 3.3 20e-9 3.3}
 set skew_params {vdd 1.2 vddio 3.3 first_ns 5 spacing_ns 5 events 3}
 set path [folder oe_skew]
-write_waves [file join $path oe_skew.dat] \
-    [skew_columns $high_pin {0 0 10.9e-9 0 11.0e-9 3.3 20e-9 3.3}] 10e-12
+write_waves [file join $path oe_skew.dat] [skew_columns $high_pin {0 3.3 20e-9 3.3}] 10e-12
 write_params [file join $path oe_skew.par] $skew_params
 set figures [post::run oe_skew $path]
 near "no overlap"             {figure $figures overlap_ps}  0    0.5
 near "shortest handover"      {figure $figures dead_min_ps} 60   2
 check "two handovers"         {expr {[figure $figures handovers] == 2}}
 check "pins at their levels"  {expr {[figure $figures errors] == 0}}
+check "no wrong enable"       {expr {[figure $figures wrong_enables] == 0}}
+near  "setup without a wrong enable is the smallest skew" {figure $figures setup_ns} 0.2 0.01
 set path [folder [file join oe_skew overlap]]
 write_waves [file join $path oe_skew.dat] \
-    [skew_columns {0 0 6e-9 0 7e-9 3.3 17e-9 3.3 18e-9 0 20e-9 0} \
-        {0 0 11.1e-9 0 11.2e-9 3.3 20e-9 3.3}] 10e-12
+    [skew_columns {0 0 6e-9 0 7e-9 3.3 11e-9 3.3 12e-9 0 20e-9 0} \
+        {0 3.3 10.5e-9 3.3 10.6e-9 0 11.1e-9 0 11.2e-9 3.3 20e-9 3.3}] 10e-12
 write_params [file join $path oe_skew.par] $skew_params
 set figures [post::run oe_skew $path]
 near "overlap found" {figure $figures overlap_ps} 140 3
 check "a pin off its level after an event counts" {expr {[figure $figures errors] == 1}}
+
+# Pin 1's nmos turns on for 0.3 ns as it is enabled high at 15 ns.
+set path [folder [file join oe_skew wrong]]
+write_waves [file join $path oe_skew.dat] \
+    [skew_columns $high_pin {0 3.3 20e-9 3.3} \
+        {0 0 10.97e-9 0 11.07e-9 3.3 12e-9 3.3 12.1e-9 0 15.5e-9 0 15.6e-9 1.0 15.8e-9 1.0 15.9e-9 0 20e-9 0}] 10e-12
+write_params [file join $path oe_skew.par] $skew_params
+set figures [post::run oe_skew $path]
+check "a wrong enable counts"  {expr {[figure $figures wrong_enables] == 1}}
+near  "setup is the skew of the wrong enable" {figure $figures setup_ns} 0.2 0.01
 write_params [file join $path oe_skew.par] [dict replace $skew_params events 1]
 post_fails "oe_skew fails with one event" [list oe_skew $path] "*events is 1*"
 
