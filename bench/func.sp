@@ -28,12 +28,15 @@ rsrc    src   a 50
 * ----------------------------------------------------------------------------
 * Ring test controls
 * ----------------------------------------------------------------------------
-* The ring closes at 170 ns, which also powers the counter, and reset is
-* released at 172 ns. The reset synchroniser lets go at the clk edge at
+* oe is low from 166 to 186 ns, so the ring closes at 170 ns on a released
+* pin and must stay still until oe rises. Closing the ring also powers the
+* counter, and reset is released at 172 ns. The reset synchroniser lets go at the clk edge at
 * 185 ns, start is taken by the edge at 195 ns, so the 32-cycle window runs
 * from 205 to 525 ns and done rises at 565 ns.
 ven     en_src  0 pwl(0 0 170n 0 170.1n {vdd})
 ren     en_src  ring_en 50
+voe     oe_src  0 pwl(0 {vdd} 166n {vdd} 166.1n 0 186n 0 186.1n {vdd})
+roe     oe_src  oe 50
 vclk    clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rclk    clk_src clk 50
 vrst    rst_src 0 pwl(0 0 172n 0 172.1n {vdd})
@@ -46,8 +49,10 @@ rstart  st_src  start 50
 * ----------------------------------------------------------------------------
 * The counter's logic runs in Icarus below, and ret also drives the first
 * flip-flop of the kit's cells behind the counter's supply header as its load.
-xdut    a vdd ring_en pad ret vdd vddio 0 gpio_out
+* A board pull sets the released pin.
+xdut    a oe ring_en pad ret vdd vddio 0 gpio_out
 cpin    pad 0 2p
+rpull   pad 0 100k
 xesd_p  vddio pad 0 diodevdd_2kv
 xesd_n  vddio pad 0 diodevss_2kv
 xhdr    ring_en vdd vcount 0 count_header
@@ -82,6 +87,8 @@ echo "bit_ns 5" >> func.par
 echo "t0_ns 5" >> func.par
 echo "nbits 32" >> func.par
 echo "pattern 3016073614" >> func.par
+echo "still_from_ns 172" >> func.par
+echo "still_to_ns 186" >> func.par
 echo "ring_from_ns 210" >> func.par
 echo "ring_to_ns 520" >> func.par
 echo "window_ns 320" >> func.par

@@ -330,6 +330,8 @@ proc post::func {wave params} {
     set to      [expr {[measure::param $params ring_to_ns] * 1e-9}]
     set window  [measure::param $params window_ns]
     set read    [expr {[measure::param $params read_ns] * 1e-9}]
+    set still   [expr {[measure::param $params still_from_ns] * 1e-9}]
+    set moving  [expr {[measure::param $params still_to_ns] * 1e-9}]
     if {$nbits < 1 || $pattern < 0} {
         error "[dict get $params file]: nbits must be positive and pattern unsigned"
     }
@@ -347,6 +349,9 @@ proc post::func {wave params} {
             incr errors
         }
     }
+
+    # ring closed on a released pin
+    incr errors [Moves $wave ret $mid $still $moving]
 
     # counter code
     set code [Code $wave code $mid $read]

@@ -556,7 +556,7 @@ proc bit_points {pattern count level delay} {
 
 proc func_folder {name args} {
     set options [dict merge {
-        input 178 pin 178 pattern 178 code 100 done 1.2 ring_end 200e-9
+        input 178 pin 178 pattern 178 code 100 done 1.2 ring_end 200e-9 still_from 100.15
     } $args]
     dict with options {}
     set ret {0 0}
@@ -584,7 +584,8 @@ proc func_folder {name args} {
     set path [folder $name]
     write_waves [file join $path func.dat] $columns 1e-9
     write_params [file join $path func.par] [list vdd 1.2 vddio 3.3 bit_ns 10 t0_ns 5 \
-        nbits 8 pattern $pattern ring_from_ns 100 ring_to_ns 200 window_ns 401 read_ns 250]
+        nbits 8 pattern $pattern ring_from_ns 100 ring_to_ns 200 window_ns 401 read_ns 250 \
+        still_from_ns $still_from still_to_ns 100.45]
     return $path
 }
 
@@ -613,6 +614,9 @@ check "func counts a stopped ring" {
 }
 check "func counts done low"       {
     expr {[figure [post::run func [func_folder func_done done 0.3]] errors] == 1}
+}
+check "func counts ret moving while the ring should stand still" {
+    expr {[figure [post::run func [func_folder func_still still_from 99.2]] errors] == 2}
 }
 check "func gives no share for a stopped ring" {
     expr {![dict exists [post::run func [func_folder func_stopped ring_end 104e-9]] ret_share_pct]}
