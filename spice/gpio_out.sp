@@ -9,7 +9,7 @@
 
 .subckt gpio_out a oe ring_en pad ret vdd vddio vss
 xin   a ring_en ret vdd_ok hold dn dp vdd vss in_buf
-xoe   oe hold oe_p oe_n vdd vss oe_buf
+xoe   oe hold vdd_low oe_p oe_n vdd vss oe_buf
 xcore dn dp oe_p oe_n vdd pg ng vdd_low vdd_ok vddio vss ls_core
 xout  pg ng pad vddio vss out_stage
 xret  pad ret vdd vddio vss ret_stage

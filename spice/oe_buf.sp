@@ -5,7 +5,7 @@
 * its complement. Both hold the disabled state until oe_ok, a second delay
 * after in_buf's hold, has risen.
 
-.subckt oe_buf oe hold oe_p oe_n vdd vss
+.subckt oe_buf oe hold vdd_low oe_p oe_n vdd vss
 
 * ----------------------------------------------------------------------------
 * Release delay
@@ -18,6 +18,13 @@
 xrel_p  oe_ok hold vdd vdd sg13_lv_pmos w=0.15u l=4.00u ng=1   $ slow release
 xrel_n  oe_ok hold vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1   $ fast hold
 xrel_c  vss   oe_ok vss vss sg13_lv_nmos w=2.00u l=2.00u ng=1   $ gate capacitor
+
+* The detector also empties oe_ok, so the release delay starts again after
+* every detector event. A vdd loss that ended just after the detector fired
+* brought in_buf's delayed hold as the forcing let go, while oe_ok had
+* stayed charged and the pin enabled, and the pin was pulled against its
+* input. Thick oxide, because vdd_low swings to vddio.
+xrel_d  oe_ok vdd_low vss vss sg13_hv_nmos w=0.50u l=0.45u ng=1
 
 * ----------------------------------------------------------------------------
 * Gate and drivers

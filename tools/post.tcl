@@ -476,21 +476,30 @@ proc post::startup {wave params} {
     return [list errors $errors pin_ref_max $distance]
 }
 
-# Short vdd losses. Pin 1 has its input high and pin 2 low, each with a pull
-# toward its input. From from_ns on, the output device of the other level
-# must stay off (ng1 and pgdrop2 at most 0.3 V) and neither pin may cross
-# vddio/2. The figure is the largest gate move toward the wrong device.
+# vdd losses with both pins pulled up. From from_ns on, pin 1 (input high)
+# must never cross vddio/2 nor turn its NMOS on (ng1 at most 0.3 V), and
+# pin 2 (input low) must never turn its PMOS on (pgdrop2 at most 0.3 V).
+# In the long loss, from lost_ns to back_ns, the detector must fire and pin
+# 2's NMOS must be off from 2 ns after it fired until vdd is back. detect_ns
+# is the time from lost_ns to vdd_low crossing vddio/2.
 proc post::brownout_fast {wave params} {
     set vddio [measure::param $params vddio]
+    set mid   [expr {$vddio / 2.0}]
     set from  [expr {[measure::param $params from_ns] * 1e-9}]
+    set lost  [expr {[measure::param $params lost_ns] * 1e-9}]
+    set back  [expr {[measure::param $params back_ns] * 1e-9}]
     set to    [lindex [dict get $wave time] end]
     set wrong [expr {max([measure::extreme $wave ng1 max $from $to],
                          [measure::extreme $wave pgdrop2 max $from $to])}]
-    set errors [expr {$wrong > 0.3}]
-    foreach k {1 2} {
-        incr errors [Moves $wave pad$k [expr {$vddio / 2.0}] $from $to]
+    set errors [expr {($wrong > 0.3) + [Moves $wave pad1 $mid $from $to]}]
+    set fired [measure::cross $wave vdd_low $mid rise $lost]
+    if {$fired > $back} {
+        error "vdd_low rose [format %.0f [expr {($fired - $lost) * 1e9}]] ns into the long loss, after vdd was back"
     }
-    return [list errors $errors wrong_gate_max $wrong]
+    if {[measure::extreme $wave ng2 max [expr {$fired + 2e-9}] $back] > 0.3} {
+        incr errors
+    }
+    return [list errors $errors wrong_gate_max $wrong detect_ns [expr {($fired - $lost) * 1e9}]]
 }
 
 # ----------------------------------------------------------------------------

@@ -762,30 +762,40 @@ write_waves [file join $path brownout_loss.dat] [startup_columns \
 set figures [post::run brownout_loss $path]
 check "brownout_loss counts a pmos on 3 ns after the loss" {expr {[figure $figures errors] == 1}}
 
-# Short vdd losses: read from 10 ns. ng1 rises to 0.2 V (allowed) before
-# that and 0.5 V after, and pad2 rises through vddio/2 and back.
+# vdd losses read from 10 ns, the long one from 20 to 60 ns. The detector
+# fires at 45 ns, 25 ns into it. ng1 reaches 0.2 V before 10 ns (not read)
+# and pin 2's NMOS lets go at 46 ns.
+proc fast_columns {args} {
+    return [dict merge {
+        vdd     {0 1.2 20e-9 1.2 21e-9 0 60e-9 0 61e-9 1.2 80e-9 1.2}
+        vdd_low {0 0 44.5e-9 0 45.5e-9 3.3 70e-9 3.3 71e-9 0 80e-9 0}
+        pad1    {0 3.3 80e-9 3.3}
+        ng1     {0 0 5e-9 0.2 6e-9 0 80e-9 0}
+        pad2    {0 0 80e-9 0}
+        ng2     {0 3.3 45.9e-9 3.3 46e-9 0 62e-9 0 63e-9 3.3 80e-9 3.3}
+        pgdrop2 {0 0 30e-9 0.25 31e-9 0 80e-9 0}
+    } $args]
+}
 set path [folder brownout_fast]
-set fast_params {vdd 1.2 vddio 3.3 from_ns 10}
-write_waves [file join $path brownout_fast.dat] {
-    pad1    {0 3.3 40e-9 3.3}
-    ng1     {0 0 5e-9 0.2 6e-9 0 40e-9 0}
-    pad2    {0 0 40e-9 0}
-    pgdrop2 {0 0 20e-9 0.25 21e-9 0 40e-9 0}
-} 0.1e-9
+set fast_params {vdd 1.2 vddio 3.3 from_ns 10 lost_ns 20 back_ns 60}
+write_waves [file join $path brownout_fast.dat] [fast_columns] 0.1e-9
 write_params [file join $path brownout_fast.par] $fast_params
 set figures [post::run brownout_fast $path]
-check "brownout_fast passes"        {expr {[figure $figures errors] == 0}}
-near  "brownout_fast wrong gate"    {figure $figures wrong_gate_max} 0.25 1e-6
-write_waves [file join $path brownout_fast.dat] {
-    pad1    {0 3.3 40e-9 3.3}
-    ng1     {0 0 15e-9 0 16e-9 0.5 17e-9 0 40e-9 0}
-    pad2    {0 0 25e-9 0 26e-9 3.3 27e-9 0 40e-9 0}
-    pgdrop2 {0 0 40e-9 0}
-} 0.1e-9
+check "brownout_fast passes"     {expr {[figure $figures errors] == 0}}
+near  "brownout_fast wrong gate" {figure $figures wrong_gate_max} 0.25 1e-6
+near  "brownout_fast detect_ns"  {figure $figures detect_ns} 25 0.1
+write_waves [file join $path brownout_fast.dat] [fast_columns \
+    ng1  {0 0 15e-9 0 16e-9 0.5 17e-9 0 80e-9 0} \
+    pad1 {0 3.3 25e-9 3.3 26e-9 0 27e-9 3.3 80e-9 3.3} \
+    ng2  {0 3.3 50e-9 3.3 50.1e-9 0 62e-9 0 63e-9 3.3 80e-9 3.3}] 0.1e-9
 set figures [post::run brownout_fast $path]
-check "brownout_fast counts a wrong gate and two pin moves" {expr {[figure $figures errors] == 3}}
-write_params [file join $path brownout_fast.par] {vdd 1.2 vddio 3.3}
-post_fails "brownout_fast needs from_ns" [list brownout_fast $path] "*no parameter 'from_ns'"
+check "brownout_fast counts a wrong gate, two pin moves and a late release" {
+    expr {[figure $figures errors] == 4}
+}
+write_waves [file join $path brownout_fast.dat] [fast_columns vdd_low {0 0 80e-9 0}] 0.1e-9
+post_fails "brownout_fast needs the detector to fire" [list brownout_fast $path] "vdd_low: no rise*"
+write_params [file join $path brownout_fast.par] {vdd 1.2 vddio 3.3 from_ns 10}
+post_fails "brownout_fast needs lost_ns" [list brownout_fast $path] "*no parameter 'lost_ns'"
 
 # ----------------------------------------------------------------------------
 # vdd detector benches
