@@ -451,7 +451,7 @@ signoff/pending.
    * - 46
      - moderate
      - With vdd held within about 11 mV below either trip, `det` parks near mid-rail and the trigger draws a steady crowbar current from vddio, 27.8 uA at ff_cold 0.1 mV below the rising trip. The held bench stepped vdd by 50 mV and never landed there, so the stated 5.8 uA was wrong.
-     - The trigger's crowbar is bounded at its cause (section 12 and the failure note on the detector's crowbar).
+     - The trigger's crowbar is bounded at its cause (section 13).
      - vdd_held adds levels 0.1, 1 and 3 mV below each trip that it finds on its own ramp, at every corner. vdd_held_current covers them, and a stretch row holds the current near a trip to 10 uA.
    * - 47
      - moderate
@@ -559,3 +559,48 @@ Lower notes of this reading, and what was done with them:
   listed in signoff/pending.
 - No row covers the static current with `oe` low. The reviewer measured 0.37
   to 0.69 uA at ff_hot without the counter.
+
+12. Review of the pin-domain vdd_ok
+===================================
+
+The fix of finding 56 was read by one reviewer who had not designed it, with
+runs of its own on the schematic at commit 8e789c1: losses of 5, 40, 200 and
+1000 ns with the input low and a pull-up at tt and ss_hot, eight loss
+lengths around the detector's firing time at tt (120 to 165 ns) and at
+ss_hot (200 to 245 ns) with the input high and a pull-up, and a 40 us fall
+of vdd at ss_cold and ff_cold. The core's floorplan already held the three
+devices of vdd_ok when it was read. The project's benches, ff_hot, losses to
+0.5 V or to just below the falling trip, and vddio losses were not run by
+the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 25 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Action
+     - Covered by
+   * - 57
+     - serious
+     - A loss that ends just after the detector fires. At ss_hot with a 216 ns loss `vdd_low` rose at 522 ns, vdd was back at 526 ns and `vdd_low` fell at 570 ns. `hold`, delayed through `vdd_ok`, rose only at 568 ns, so `oe_ok` had stayed charged and the pin was enabled as the forcing let go, while in_buf forced its low input. `ng` reached 2.98 V and the pin fell from 3.06 V to 0.34 V. At tt losses of 142 and 146 ns took the pin to 2.31 and 2.66 V.
+     - A thick-oxide nmos in oe_buf, gated by `vdd_low`, empties `oe_ok`, so the enable's release delay restarts after every detector event (failure note "A short vdd loss pulled an enabled pin against its input").
+     - The reviewer's decks of eight loss lengths around the firing time were run again on the fixed schematic at tt and ss_hot: `ng` stayed at or below 0.08 V and the pin above 2.97 V. brownout_fast runs a 40 ns loss and a 400 ns loss in which the detector fires, at every corner. A sweep of the loss end around the firing time at every corner is not built (signoff/pending).
+   * - 58
+     - moderate
+     - The pin stays driven while vdd is absent until the detector fires, 140 ns into a loss to 0 V at tt and about 218 ns at ss_hot. A 200 ns loss at ss_hot with the input low and a pull-up leaves the pin at 0.01 V, 3 V from its reference node.
+     - The datasheet states the detector's firing time at each corner as the longest absence for which the pin stays driven.
+     - brownout_fast prints the firing time (detect_ns) at every corner and fails if the NMOS of a low input is still on 2 ns after it.
+
+Lower notes of this reading, and what was done with them:
+
+- The commit of the fix said that a short loss disables the pin for a while
+  on the return. It does not: after a 40 ns loss `oe_ok` falls only to
+  0.54 V and `en` stays high. The failure note says what the runs show.
+- `vdd_ok` is pushed to -0.71 V and to 3.66 V by the coupling of `vdd_low`'s
+  edges, which forward-biases the block's drain junctions at every detector
+  edge. Not changed.
+- At ss_hot `vdd_ok` reaches 3.0 V only about 1.6 us after power-up, so a
+  detector event within about 1 us of a release brings in_buf's hold sooner
+  than 17 to 31 ns. Not run.

@@ -18,7 +18,12 @@ pin crossed vddio/2 at the losses.
 `vdd_ok` is now made in the pin domain by the vdd_ok block in the core, an
 inverter of `vdd_low` with long devices and a gate capacitor, and in_buf's
 `hold` is a thick-oxide inverter of it on vdd. A loss that the detector does
-not see leaves `vdd_ok` high, so in_buf comes back driving `a`. oe_buf's
-own delay is still on vdd and disables the pin for some nanoseconds on the
-return, which a released pin allows. brownout_fast then shows at most
-0.065 V on the wrong output gate at ss_hot and no pin move (schematic).
+not see leaves `vdd_ok` high, so in_buf comes back driving `a`, and the pin
+stays enabled through the loss. brownout_fast then showed at most 0.065 V
+on the wrong output gate at ss_hot and no pin move (schematic).
+
+A second reading found the same fault for a loss that ends just after the
+detector fires: `vdd_ok`'s delay then brought in_buf's hold as the forcing
+let go, while oe_buf's `oe_ok` had stayed charged. A thick-oxide nmos gated
+by `vdd_low` now empties `oe_ok`, so the enable's release delay restarts
+after every detector event.
