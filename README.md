@@ -8,16 +8,19 @@ strong restore assist behind a cut device. The cut device follows its own
 node through two inverters, so a pull-down starts against the latch pmos
 alone, and a node that has fallen is restored strongly as soon as the
 opposite node falls, even after an aborted transition. A break-before-make
-pre-driver (`ng = AND(sa, pg)`, `pg = OR(sb_b, ng)`) drives the separate
-gates of a plain thick-oxide output inverter into the pin. A vdd detector in
-the vddio domain, with hysteresis, holds the shifter in the pin-low state and
-in_buf in the state of a low input while vdd is too low for the shifter to
-work, so the pin stays low through any vddio ramp and draws little while vdd
-rises, falls or stands still below its range. For production test a
-thick-oxide inverter on the core supply returns the inverted pin level as
-`ret` through a series resistor and clamps, `ring_en` closes the path into a
-ring oscillator, and a SystemVerilog counter reports the ring period as a
-delay code.
+pre-driver (`ng = AND(sa, pg, en)`, `pg = OR(sb_b, ng, en_b)`) drives the
+separate gates of a plain thick-oxide output inverter into the pin.
+
+An output enable `oe` reaches the pin domain through a shifter of its own
+and gates both output devices, so the pin can be released, as quad-SPI data
+lines and general-purpose pins need. A vdd detector in the vddio domain,
+with hysteresis, forces the enable off while vdd is too low for the shifter
+to work, so the pin is released through any vddio ramp and a board pull
+sets it. The enable is taken away first on a falling vdd and given back last
+on a rising one. For production test a thick-oxide inverter on the core
+supply returns the inverted pin level as `ret` through a series resistor and
+clamps, `ring_en` closes the path into a ring oscillator, and a
+SystemVerilog counter reports the ring period as a delay code.
 
 The pin is expected to carry the pad cell's ESD protection, modelled in
 every bench by the kit's diodevdd_2kv and diodevss_2kv between the pin and
@@ -32,16 +35,21 @@ The signal path is shown below.
               ring_en
                  |
  a --50 ohm--> in_buf --dn,dp--> lvl_up --sa,sb--> predrv --pg,ng--> out_stage --> pad --+-- 2 pF
- (1.2 V)       (vdd)     vdd --> vdd_sense --^       (vddio)          (vddio)    |         +-- ESD diodes
-                 ^  ^ vdd_low       |                                            |         |
-                 |  +---------------+                                            |         |
-                 |               |<------------ ls_core ------------>|           |         |
-                 |                                                               |         |
+ (1.2 V)       (vdd)  ^ hold       (vddio) ^         ^ en,en_b        (vddio)    |         +-- ESD diodes
+                 ^    |                    |         |                           |         |
+ oe ----------> oe_buf --oe_p,oe_n--> oe_shift ------+                           |         |
+                (vdd)                 (vddio)  ^                                 |         |
+                      vdd --> vdd_sense --vdd_low--> vdd_ok (delay) --vdd_ok--> in_buf     |
+                 |               |<------------------- ls_core ---------------->|         |
                 ret <---------------- ret_stage (thick oxide, on vdd) <-- rppd --+---------+
                  |                         (clamps to vddio, vss)
                  +--> ring_counter (SystemVerilog, supply switched by count_header)
                         --> code[11:0], done        clk, rst_n, start
 ```
+
+ls_core holds lvl_up, oe_shift, predrv, vdd_sense and vdd_ok, and is drawn.
+in_buf, oe_buf, out_stage and ret_stage are schematics with estimated wire
+loads.
 
 ## 2 Ports
 
@@ -50,8 +58,9 @@ The IP has the ports below, with one ground `vss` for both supplies.
 | Port | Direction | Domain | Function |
 |---|---|---|---|
 | a | input | vdd | Data from the core |
+| oe | input | vdd | Output enable. High drives the pin from `a`, low releases it |
 | ring_en | input | vdd | High closes the ring and powers the counter |
-| pad | output | vddio | Pin, 2 pF load |
+| pad | output | vddio | Pin, 2 pF load, at high impedance while `oe` is low or vdd is absent |
 | ret | output | vdd | Inverted pin level at core levels |
 | vdd | supply | | Core supply, 1.08 to 1.32 V |
 | vddio | supply | | Pin supply, 3.0 to 3.6 V |
