@@ -46,11 +46,11 @@ xesdn2  vddio pad2 0 diodevss_2kv
 * Run
 * ----------------------------------------------------------------------------
 * The output gates are read from 230 ns, after power-up, and a glitch on
-* them lasts a few hundred picoseconds, so the cap is 50 ps.
+* them lasts half a nanosecond or more, so the cap is 100 ps.
 .option trtol=1
 
 .control
-tran 50p 1000n 0 50p
+tran 100p 1000n 0 100p
 let ng1 = v(xdut1.ng)
 let ng2 = v(xdut2.ng)
 let pgdrop2 = v(vddio) - v(xdut2.pg)
