@@ -43,12 +43,12 @@ xesdn   vddio pad 0 diodevss_2kv
 tran 10u 520u 0 10n uic
 let vdd_low   = v(xdut.vdd_low)
 let vdd_low_b = v(xdut.xcore.vdd_low_b)
-let vdd_ok    = v(xdut.xin.vdd_ok)
+let hold      = v(xdut.hold)
 let dn = v(xdut.dn)
 let dp = v(xdut.dp)
 set wr_singlescale
 set wr_vecnames
-wrdata vdd_trip.dat vdd vdd_low vdd_low_b vdd_ok dn dp pad
+wrdata vdd_trip.dat vdd vdd_low vdd_low_b hold dn dp pad
 echo "vdd $&vdd_level" > vdd_trip.par
 echo "vddio $&vddio_level" >> vdd_trip.par
 echo "from_ns 12000" >> vdd_trip.par

@@ -568,7 +568,7 @@ proc post::Moves {wave name level from to} {
 # up, falling on the way up to the top of the ramp and rising on the way down.
 # Crossings beyond one each way are counted. At the release vdd_low_b must
 # follow at once, in_buf's outputs must sit at a rail, and in_buf's own
-# vdd_ok rises through half of vdd only after it.
+# hold falls through half of vdd only after it.
 proc post::vdd_trip {wave params} {
     lassign [rails $params] vdd vddio
     set mid  [expr {$vddio / 2.0}]
@@ -591,7 +591,7 @@ proc post::vdd_trip {wave params} {
         set off [expr {min(abs($value), abs($rise - $value))}]
         set level_error [expr {max($level_error, 100.0 * $off / $rise)}]
     }
-    set ok [measure::cross $wave vdd_ok [expr {$rise / 2.0}] rise [expr {$release - 1e-6}]]
+    set ok [measure::cross $wave hold [expr {$rise / 2.0}] fall [expr {$release - 1e-6}]]
     return [list \
         trip_rise        $rise \
         trip_fall        $fall \
