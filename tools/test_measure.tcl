@@ -804,8 +804,8 @@ post_fails "brownout_fast needs lost_ns" [list brownout_fast $path] "*no paramet
 # vdd rises at 0.12 V/us to 1.2 V at 10 us and falls from 12 us at the same
 # rate. The detector releases at 5 us (0.60 V) and returns at 17.5 us
 # (0.54 V). vdd_low_b follows 3 ns later. At the release dn is 30 mV short of
-# vdd, and in_buf's hold falls through half of vdd 500 ns later. The 1 ns edges put
-# each crossing 0.5 ns late, so the hysteresis read is 60.12 mV.
+# vdd, and in_buf's hold falls through half of vdd 500 ns later. The 1 ns
+# edges put each crossing 0.5 ns late, so the hysteresis read is 60.12 mV.
 proc trip_columns {low} {
     return [list \
         vdd       {0 0 10e-6 1.2 12e-6 1.2 22e-6 0} \
