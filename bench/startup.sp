@@ -60,7 +60,8 @@ xdut6   a6 vdd6 0 pad6 ret6 vdd6 vddio6  0 gpio_out
 xdut7   a7 vdd7 0 pad7 ret7 vdd7 vddio7d 0 gpio_out
 xdut8   a8 vdd8 0 pad8 ret8 vdd8 vddio8  0 gpio_out
 
-* Pin 7's own vddio current, with its pull and diodes, is read here.
+* Pin 7's own vddio current, with its pull and diodes, is read here, positive
+* where the pin draws from vddio.
 vmeas7  vddio7 vddio7d 0
 
 cpin1   pad1  0 2p
@@ -165,7 +166,7 @@ tran 1u 1200u 0 80n uic
 
 * vddio current of a pin left without vdd
 meas tran iq_vdd_off find i(vmeas7) at=1199u
-let iq_vdd_off_ua = -iq_vdd_off * 1e6
+let iq_vdd_off_ua = iq_vdd_off * 1e6
 print iq_vdd_off_ua
 
 * pg is read only above 1.0 V of vddio. Below it pg lags vddio by up to
