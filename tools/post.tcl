@@ -582,54 +582,173 @@ proc post::vdd_ramp {wave params} {
     return [list extra_crossings $extra errors $errors pin_max_low $highest]
 }
 
-# The settled current of each pin is its mean vddio current over the last
-# part of each vdd level. Pin 1 has its input high and pin 2 low, and pin 2
-# must stay under 0.8 V at every level.
-proc post::vdd_held {wave params} {
-    set worst -Inf
-    set worst_vdd 0.0
-    set errors 0
-    set highest -Inf
-    foreach level [held_levels $wave $params] {
-        dict with level {}
-        foreach current [list $current1 $current2] {
-            if {$current > $worst} {
-                set worst $current
-                set worst_vdd $vdd
-            }
-        }
-        set peak [measure::extreme $wave pad2 max $start $end]
-        set highest [expr {max($highest, $peak)}]
-        if {$peak > 0.8} {
-            incr errors
+# Largest distance between two columns from from to to, over the samples
+# inside the span and the interpolated values at its ends.
+proc post::Apart {wave first second from to} {
+    measure::CheckSpan $wave $from $to
+    set distance [expr {abs([measure::value_at $wave $first $from] - [measure::value_at $wave $second $from])}]
+    set distance [expr {max($distance, abs([measure::value_at $wave $first $to] - [measure::value_at $wave $second $to]))}]
+    foreach time [dict get $wave time] one [measure::column $wave $first] other [measure::column $wave $second] {
+        if {$time > $from && $time < $to} {
+            set distance [expr {max($distance, abs($one - $other))}]
         }
     }
-    return [list iddio_max $worst iddio_max_vdd $worst_vdd errors $errors pin_max_low $highest]
+    return $distance
 }
 
-# Each level of the held bench as a dict of its span (start, end), its vdd
-# at the end, and the mean vddio current of pins 1 and 2 in uA over its
-# settled part. The datasheet's plot reads the same levels.
-proc post::held_levels {wave params} {
-    set first   [expr {[measure::param $params start_ns] * 1e-9}]
-    set step    [expr {[measure::param $params step_ns] * 1e-9}]
-    set settled [expr {[measure::param $params settled_ns] * 1e-9}]
-    set steps   [integer $params steps]
-    if {$steps < 1 || !($settled > 0) || !($settled < $step)} {
-        error "[dict get $params file]: need steps above 0 and settled_ns inside step_ns"
+# Levels of one part of the held bench as dicts of their span (start, end),
+# their vdd at the end and the mean vddio current of pins 1 and 2 in uA over
+# the settled part at the end. Times come in ns and are divided once, so an
+# end lands on the time ngspice printed for it.
+proc post::HeldPart {wave params first step count settled} {
+    if {$count < 1 || !($step > 0) || !($settled > 0) || !($settled < $step)} {
+        error "[dict get $params file]: need levels above 0 and a settled span inside each level"
     }
     set levels {}
-    for {set j 0} {$j < $steps} {incr j} {
-        set end [expr {$first + ($j + 1) * $step}]
-        set level [dict create start [expr {$end - $step}] end $end \
+    for {set j 0} {$j < $count} {incr j} {
+        set end   [expr {($first + ($j + 1) * $step) / 1e9}]
+        set start [expr {($first + $j * $step) / 1e9}]
+        set calm  [expr {($first + ($j + 1) * $step - $settled) / 1e9}]
+        set level [dict create start $start end $end calm $calm \
             vdd [measure::value_at $wave vdd $end]]
         foreach k {1 2} {
-            dict set level current$k \
-                [expr {-1e6 * [measure::average $wave ivddio$k [expr {$end - $settled}] $end]}]
+            dict set level current$k [expr {-1e6 * [measure::average $wave ivddio$k $calm $end]}]
         }
         lappend levels $level
     }
     return $levels
+}
+
+# Levels of the held bench's 50 mV staircase, up and then down. The
+# datasheet's plot reads the same levels.
+proc post::held_levels {wave params} {
+    return [HeldPart $wave $params \
+        [measure::param $params start_ns] [measure::param $params step_ns] \
+        [integer $params steps] [measure::param $params settled_ns]]
+}
+
+# Levels of the held bench beside the detector's trips, each placed by the
+# trip it names (1 rising, 2 falling, 0 none) and its offset in mV. A level
+# whose vdd is not where its trip and offset put it fails, since the deck
+# then did not move vtrip to the trips it measured. A level within 3 mV of
+# its trip is near it.
+proc post::held_tail {wave params} {
+    set trips [list 0 0.0 1 [measure::param $params trip_rise] 2 [measure::param $params trip_fall]]
+    set levels {}
+    set k 0
+    foreach level [HeldPart $wave $params \
+            [measure::param $params tail_start_ns] [measure::param $params tail_step_ns] \
+            [integer $params tail_steps] [measure::param $params tail_settled_ns]] {
+        incr k
+        set trip [integer $params tail_${k}_trip]
+        if {$trip ni {0 1 2}} {
+            error "[dict get $params file]: tail_${k}_trip is $trip, not 0, 1 or 2"
+        }
+        set offset [measure::param $params tail_${k}_offset_mv]
+        set want [expr {[dict get $trips $trip] + $offset / 1000.0}]
+        if {abs([dict get $level vdd] - $want) > 1e-6} {
+            error "[dict get $params file]: tail level $k holds vdd at [format %.6f [dict get $level vdd]] V, not at [format %.6f $want] V"
+        }
+        dict set level near [expr {$trip != 0 && abs($offset) <= 3.0}]
+        lappend levels $level
+    }
+    return $levels
+}
+
+# The settled current of each pin is its mean vddio current over the last
+# part of each level. Pin 1 has its input high and a pull to vddio, pin 2
+# its input low and a pull to vss, and each must stay within 0.8 V of its
+# reference node, the same load without the IP, at every instant. While vdd
+# is below the detector's release neither output device may be on at the end
+# of a level (pg more than 0.3 V under vddio or ng more than 0.3 V over vss).
+# The release follows the trips of the deck: it comes at a level above the
+# rising trip and goes at one below the falling trip. Levels within 5 mV of
+# a trip are left out of that check, because the detector takes longer to
+# decide the closer vdd stands to a trip.
+proc post::vdd_held {wave params} {
+    set vddio [measure::param $params vddio]
+    set rise  [measure::param $params trip_rise]
+    set fall  [measure::param $params trip_fall]
+    if {!($fall < $rise)} {
+        error "[dict get $params file]: falling trip $fall V is not below rising trip $rise V"
+    }
+    if {!([measure::param $params trip_rise_low] <= $rise && $rise < [measure::param $params trip_rise_high])} {
+        error "[dict get $params file]: no rising trip inside its fine sweep, last vdd held $rise V"
+    }
+    if {!([measure::param $params trip_fall_low] < $fall && $fall <= [measure::param $params trip_fall_high])} {
+        error "[dict get $params file]: no falling trip inside its fine sweep, last vdd held $fall V"
+    }
+    set stair [held_levels $wave $params]
+    set tail  [held_tail $wave $params]
+
+    # current
+    set worst -Inf
+    set worst_vdd 0.0
+    set near -Inf
+    set near_vdd 0.0
+    foreach level [concat $stair $tail] {
+        foreach current [list [dict get $level current1] [dict get $level current2]] {
+            if {$current > $worst} {
+                set worst $current
+                set worst_vdd [dict get $level vdd]
+            }
+            if {[dict exists $level near] && [dict get $level near] && $current > $near} {
+                set near $current
+                set near_vdd [dict get $level vdd]
+            }
+        }
+    }
+    if {$near == -Inf} {
+        error "[dict get $params file]: no level within 3 mV of a trip"
+    }
+
+    # pins against their reference nodes
+    set errors 0
+    set apart 0.0
+    set from [lindex [dict get $wave time] 0]
+    foreach level [concat $stair $tail] {
+        set to [dict get $level end]
+        foreach k {1 2} {
+            set distance [Apart $wave pad$k ref$k $from $to]
+            set apart [expr {max($apart, $distance)}]
+            if {$distance > 0.8} {
+                incr errors
+            }
+        }
+        set from $to
+    }
+
+    # output devices below the release
+    set forced 1
+    foreach level [concat $stair $tail] {
+        set vdd [dict get $level vdd]
+        if {$vdd > $rise} {
+            set forced 0
+        } elseif {$vdd < $fall} {
+            set forced 1
+        }
+        if {!$forced || abs($vdd - $rise) < 5e-3 || abs($vdd - $fall) < 5e-3} {
+            continue
+        }
+        set start [dict get $level calm]
+        set end   [dict get $level end]
+        foreach k {1 2} {
+            if {[measure::extreme $wave pg$k min $start $end] < $vddio - 0.3
+                    || [measure::extreme $wave ng$k max $start $end] > 0.3} {
+                incr errors
+            }
+        }
+    }
+
+    return [list \
+        iddio_max      $worst \
+        iddio_max_vdd  $worst_vdd \
+        iddio_near_max $near \
+        iddio_near_vdd $near_vdd \
+        errors         $errors \
+        pin_ref_max    $apart \
+        trip_rise      $rise \
+        trip_fall      $fall]
 }
 
 # ----------------------------------------------------------------------------

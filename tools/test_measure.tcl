@@ -836,30 +836,123 @@ near  "vdd_ramp pin_max_low" {figure $figures pin_max_low} 1.0 1e-9
 write_params [file join $path vdd_ramp.par] {vdd 1.2 vddio 3.3 ramps 1 start_1_ns 1000 up_1_ns 10000}
 fails "vdd_ramp needs its times" {post::run vdd_ramp $path} "*no parameter 'down_1_ns'"
 
-# Levels of 1 us from 0. Pin 1 draws 10 uA on the first level and 50 uA on
-# the second after a 1 mA spike at its start, and pin 2 draws 80 uA on the
-# third, whose vdd is 0.1 V. Pin 2 rises to 1.0 V on the second level.
-set path [folder vdd_held]
+# The staircase alone: levels of 1 us from 0. Pin 1 draws 10 uA on the
+# first level and 50 uA on the second after a 1 mA spike at its start, and
+# pin 2 draws 80 uA on the third, whose vdd is 0.1 V.
+set path [folder held_levels]
 write_waves [file join $path vdd_held.dat] {
     vdd     {0 0 1e-6 0 1.01e-6 0.05 2e-6 0.05 2.01e-6 0.1 3.1e-6 0.1}
     ivddio1 {0 -10e-6 1e-6 -10e-6 1.01e-6 -1e-3 1.2e-6 -1e-3 1.21e-6 -50e-6 2e-6 -50e-6 2.01e-6 0}
     ivddio2 {0 0 2e-6 0 2.01e-6 -80e-6 3.1e-6 -80e-6}
-    pad1    {0 0}
-    pad2    {0 0 1.4e-6 0 1.5e-6 1.0 1.6e-6 0}
 } 20e-9
-write_params [file join $path vdd_held.par] {vdd 1.2 vddio 3.3 start_ns 0 step_ns 1000 steps 3 settled_ns 200}
-set figures [post::run vdd_held $path]
-near  "vdd_held iddio_max"     {figure $figures iddio_max}     80.0 1e-6
-near  "vdd_held iddio_max_vdd" {figure $figures iddio_max_vdd} 0.1  1e-9
-check "vdd_held pin errors"    {expr {[figure $figures errors] == 1}}
-
-write_params [file join $path vdd_held.par] {vdd 1.2 vddio 3.3 start_ns 0 step_ns 1000 steps 2 settled_ns 200}
-near  "vdd_held spike at a level's start is no settled current" {
-    figure [post::run vdd_held $path] iddio_max
+proc stair_levels {path params} {
+    set wave [measure::read_waves [file join $path vdd_held.dat]]
+    return [post::held_levels $wave [dict create file vdd_held.par values $params]]
+}
+set levels [stair_levels $path {start_ns 0 step_ns 1000 steps 3 settled_ns 200}]
+near  "held_levels pin 1, first level"  {dict get [lindex $levels 0] current1} 10.0 1e-6
+near  "held_levels spike at a level's start is no settled current" {
+    dict get [lindex $levels 1] current1
 } 50.0 1e-6
+near  "held_levels pin 2, third level"  {dict get [lindex $levels 2] current2} 80.0 1e-6
+near  "held_levels vdd at a level's end" {dict get [lindex $levels 2] vdd} 0.1 1e-9
+fails "held_levels settled span inside a level" {
+    stair_levels $path {start_ns 0 step_ns 1000 steps 3 settled_ns 1000}
+} "*settled span inside each level"
+fails "held_levels needs its step" {
+    stair_levels $path {start_ns 0 steps 3 settled_ns 200}
+} "*no parameter 'step_ns'"
 
-write_params [file join $path vdd_held.par] {vdd 1.2 vddio 3.3 start_ns 0 step_ns 1000 steps 3 settled_ns 1000}
-fails "vdd_held settled span inside a level" {post::run vdd_held $path} "*settled_ns inside step_ns"
+# Whole held bench with trips at 0.8 V (rising) and 0.7 V (falling). The
+# staircase holds 0.9 V, above the release, then 0 V. Beside the trips come
+# 0.1 mV under the rising trip, 1.0 V, 0.1 mV over the falling trip and
+# 10 mV under it. Pin 1 draws 20 uA at 0.9 V, 30 uA at 1.0 V and 9 uA over
+# the falling trip, pin 2 5 uA at 0.9 V and 7 uA under the rising trip.
+# Pad 1 leaves its reference by 1.0 V for 10 ns on the first level, and pg1
+# falls 1.0 V under vddio at the end of the first level (released) and at
+# the end of the last (forced). ng2 rises to 1.0 V at the end of the level
+# under the rising trip (within 5 mV of it) and of the 1.0 V level.
+set held_params {
+    vdd 1.2 vddio 3.3 trip_rise 0.8 trip_rise_low 0.795 trip_rise_high 0.803
+    trip_fall 0.7 trip_fall_low 0.697 trip_fall_high 0.705
+    start_ns 0 step_ns 1000 steps 2 settled_ns 200
+    tail_start_ns 2000 tail_step_ns 1000 tail_steps 4 tail_settled_ns 200
+    tail_1_trip 1 tail_1_offset_mv -0.1 tail_2_trip 0 tail_2_offset_mv 1000
+    tail_3_trip 2 tail_3_offset_mv 0.1  tail_4_trip 2 tail_4_offset_mv -10
+}
+proc held_columns {args} {
+    return [dict merge {
+        vdd     {0 0.9 1e-6 0.9 1.001e-6 0 2e-6 0 2.001e-6 0.7999 3e-6 0.7999 3.001e-6 1.0
+                 4e-6 1.0 4.001e-6 0.7001 5e-6 0.7001 5.001e-6 0.69 6e-6 0.69}
+        ivddio1 {0 -20e-6 1e-6 -20e-6 1.001e-6 0 3e-6 0 3.001e-6 -30e-6 4e-6 -30e-6
+                 4.001e-6 -9e-6 5e-6 -9e-6 5.001e-6 0}
+        ivddio2 {0 -5e-6 1e-6 -5e-6 1.001e-6 0 2e-6 0 2.001e-6 -7e-6 3e-6 -7e-6 3.001e-6 0}
+        pad1    {0 3.3 0.3e-6 3.3 0.31e-6 2.3 0.32e-6 3.3}
+        pad2    {0 0}
+        ref1    {0 3.3}
+        ref2    {0 0}
+        pg1     {0 3.3 0.85e-6 3.3 0.86e-6 2.3 0.9e-6 3.3 5.85e-6 3.3 5.86e-6 2.3 5.9e-6 3.3}
+        ng1     {0 0}
+        pg2     {0 3.3}
+        ng2     {0 0 2.85e-6 0 2.86e-6 1.0 2.9e-6 0 3.85e-6 0 3.86e-6 1.0 3.9e-6 0}
+    } $args]
+}
+proc held_run {name params args} {
+    set path [folder $name]
+    set columns [held_columns {*}$args]
+    if {[dict exists $params drop]} {
+        set columns [dict remove $columns [dict get $params drop]]
+        set params [dict remove $params drop]
+    }
+    write_waves [file join $path vdd_held.dat] $columns 10e-9
+    write_params [file join $path vdd_held.par] $params
+    return [post::run vdd_held $path]
+}
+set figures [held_run vdd_held $held_params]
+near  "vdd_held iddio_max"      {figure $figures iddio_max}      30.0   1e-6
+near  "vdd_held iddio_max_vdd"  {figure $figures iddio_max_vdd}  1.0    1e-9
+near  "vdd_held iddio_near_max" {figure $figures iddio_near_max} 9.0    1e-6
+near  "vdd_held iddio_near_vdd" {figure $figures iddio_near_vdd} 0.7001 1e-9
+near  "vdd_held pin_ref_max"    {figure $figures pin_ref_max}    1.0    1e-6
+check "vdd_held errors, pad 1 off its reference and pg1 on while forced" {
+    expr {[figure $figures errors] == 2}
+}
+
+# The near currents the other way round pick the level under the rising trip.
+set figures [held_run vdd_held_swapped $held_params \
+    ivddio1 {0 -20e-6 1e-6 -20e-6 1.001e-6 0 3e-6 0 3.001e-6 -30e-6 4e-6 -30e-6 4.001e-6 -7e-6 5e-6 -7e-6 5.001e-6 0} \
+    ivddio2 {0 -5e-6 1e-6 -5e-6 1.001e-6 0 2e-6 0 2.001e-6 -9e-6 3e-6 -9e-6 3.001e-6 0}]
+near  "vdd_held near current in the other order" {figure $figures iddio_near_max} 9.0    1e-6
+near  "vdd_held its vdd in the other order"      {figure $figures iddio_near_vdd} 0.7999 1e-9
+
+# ng2 on at the end of the 0 V level is an error; pad 2 under its reference
+# by 0.5 V is not.
+set figures [held_run vdd_held_ng $held_params \
+    ng2  {0 0 1.85e-6 0 1.86e-6 1.0 1.9e-6 0} \
+    ref2 {0 0 4.5e-6 0 4.51e-6 0.5 4.6e-6 0}]
+check "vdd_held ng on below the release" {expr {[figure $figures errors] == 3}}
+near  "vdd_held pin 2 under its reference" {figure $figures pin_ref_max} 1.0 1e-6
+
+# Broken inputs
+fails "vdd_held needs the trips" {
+    held_run vdd_held_no_trip [dict remove $held_params trip_rise]
+} "*no parameter 'trip_rise'"
+fails "vdd_held level not moved to its trip" {
+    held_run vdd_held_unmoved [dict replace $held_params trip_fall 0.71 trip_fall_high 0.715]
+} "*tail level 3 holds vdd at 0.700100 V, not at 0.710100 V"
+fails "vdd_held trip at the end of its sweep" {
+    held_run vdd_held_no_fold [dict replace $held_params trip_rise_high 0.8]
+} "*no rising trip inside its fine sweep*"
+fails "vdd_held falling trip at the end of its sweep" {
+    held_run vdd_held_no_fall [dict replace $held_params trip_fall_low 0.7]
+} "*no falling trip inside its fine sweep*"
+fails "vdd_held needs a level near a trip" {
+    held_run vdd_held_far [dict replace $held_params \
+        tail_1_trip 0 tail_1_offset_mv 799.9 tail_3_trip 0 tail_3_offset_mv 700.1]
+} "*no level within 3 mV of a trip"
+fails "vdd_held needs the reference nodes" {
+    held_run vdd_held_no_ref [dict merge $held_params {drop ref2}]
+} "*no column 'ref2'"
 
 # ----------------------------------------------------------------------------
 # Counter bench
