@@ -173,14 +173,14 @@ The same run printed the ring period `t_ret` of 2.73 ns at tt, 3.61 ns at
 ss_cold, 4.21 ns at ss_hot, 1.90 ns at ff_cold and 2.38 ns at ff_hot, with
 codes of 59, 44, 38, 84 and 67 in the bench's 32-cycle window. The return
 stage takes 21 to 23 % of the period. The production-test band, set at the
-tester's condition by `make band`, is given in the datasheet, section 7. The
+tester's condition by `make band`, is given in the datasheet, section 8. The
 crossing corners are recorded in doc/crossings.rst.
 
 The vdd detector releases the pin's forced state at 0.67 to 0.86 V of vdd
 and takes hold again 92 to 111 mV lower. Over vdd ramps of 1 to 100 us the
 shifter nodes make only the moves the design makes, and with vdd held
 anywhere from 0 to 1.0 V a pin draws at most 5.8 uA from vddio. The
-datasheet, section 6, gives its figures and plots.
+datasheet, section 7, gives its figures and plots.
 
 Two planted faults are listed misses in signoff/pending: bbm_feedback_early,
 which the dead_time_rise row does not catch (113 ps falls to 96 ps), and

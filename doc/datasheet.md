@@ -11,22 +11,26 @@ follows its own node through two inverters, so a pull-down starts against
 the latch pmos alone, and a node that has fallen is restored strongly as
 soon as the opposite node falls, even after an aborted transition.
 
-A break-before-make pre-driver (`ng = AND(sa, pg)`, `pg = OR(sb_b, ng)`)
-drives the separate gates of a plain thick-oxide output inverter into the
-pin, so no output device turns on before the other gate has crossed its
-feedback threshold. A vdd detector in the vddio domain, with hysteresis, holds
-the shifter and the pre-driver in the pin-low state, and in_buf in the state
-of a low input, while vdd is too low for the shifter to work. A thick-oxide
+A break-before-make pre-driver (`ng = AND(sa, pg, en)`,
+`pg = OR(sb_b, ng, en_b)`) drives the separate gates of a plain thick-oxide
+output inverter into the pin, so no output device turns on before the other
+gate has crossed its feedback threshold. The output enable `oe` reaches the
+pre-driver through a shifter of its own as `en` and `en_b` (section 5). A
+vdd detector in the vddio domain, with hysteresis, forces that shifter off
+and holds the data shifter in a quiet state while vdd is too low for the
+shifter to work, so the pin is released and a board pull sets it. in_buf
+presents the state of a low input meanwhile, through `vdd_ok`, a delayed
+copy of the detector's output made in the vddio domain. A thick-oxide
 inverter on vdd returns the inverted pin level as `ret` through a series
 resistor and clamps. With `ring_en` high the path closes into a ring
 oscillator, and a SystemVerilog counter reports the ring period as a delay
 code.
 
-The shifter, the pre-driver and the vdd detector form the drawn core
-ls_core, shown below. Its area is 2615 um2, and the capacitors of its
-extracted netlist in the sign-off run add up to 141.8 fF. The
-shifter's pull-downs stand in a p+ guard ring tied to vss, because their
-drains undershoot to about -0.5 V on every edge.
+The shifter, the `oe` shifter, the pre-driver, the vdd detector and the
+`vdd_ok` delay form the drawn core ls_core, shown below. Its area is
+AREA um2, and the capacitors of its extracted netlist in the sign-off run
+add up to CAPS fF. The shifter's pull-downs stand in a p+ guard ring tied
+to vss, because their drains undershoot to about -0.5 V on every edge.
 
 ![ls_core layout](ls_core_layout.png)
 
@@ -37,8 +41,9 @@ The IP has the ports below, with one ground `vss` for both supplies.
 | Port | Direction | Domain | Function |
 |---|---|---|---|
 | a | input | vdd | Data from the core |
+| oe | input | vdd | Output enable. High drives the pin from `a`, low releases it |
 | ring_en | input | vdd | High closes the ring and powers the counter |
-| pad | output | vddio | Pin, 2 pF load |
+| pad | output | vddio | Pin, 2 pF load, at high impedance while `oe` is low or vdd is absent |
 | ret | output | vdd | Inverted pin level at core levels |
 | vdd | supply | | Core supply, 1.08 to 1.32 V |
 | vddio | supply | | Pin supply, 3.0 to 3.6 V |
@@ -73,7 +78,7 @@ resistor, capacitor and bipolar corners follow the transistors.
 | ff_hot | ff | 1.32 | 3.6 | 105 | best |
 
 Every bench drives `a` from a 1.2 V source through 50 ohm with 100 ps edges
-and loads the pin with 2 pF and the pad cell's ESD diodes (section 8). `ret`
+and loads the pin with 2 pF and the pad cell's ESD diodes (section 9). `ret`
 is loaded by the counter's first flip-flop.
 
 ## 4 Results
@@ -189,7 +194,87 @@ limit of the specification, and 400 Mb/s is its stretch target.
 
 ![Duty-cycle distortion](plots/dcd_bitrate.png)
 
-## 5 Crossing corners and mismatch
+## 5 Output enable
+
+`oe` high drives the pin from `a`, and `oe` low turns both output devices
+off, with `pg` at vddio and `ng` at 0, so a board pull or another driver
+sets the pin. oe_buf on vdd gates `oe` with `oe_ok` and drives the two
+pull-downs of the `oe` shifter in the core, a cross-coupled pair with the
+data shifter's restore assists. Its outputs `en` and `en_b` are the third
+inputs of the pre-driver's NAND3 (`ng = AND(sa, pg, en)`) and NOR3
+(`pg = OR(sb_b, ng, en_b)`). An `oe` edge therefore moves one output gate
+at a time, and the feedback from `pg` and `ng` keeps break-before-make on
+every edge, `oe` edges included. Each enable device stands at the rail end
+of its stack and is three to four times as wide as the data devices, since
+it is on throughout every data edge.
+
+While vdd is absent or below the detector's release, the detector forces
+the `oe` shifter off, whatever `oe` is, and a series device on `vdd_low_b`
+cuts its enabling pull-down, so the forcing never fights it. `oe` is taken
+away first and given back last. On a rising vdd the detector releases the
+data shifter, in_buf lets go some tens of nanoseconds later, and `oe_ok`
+rises only after that, through a weak pmos into a gate capacitor. The
+detector also empties `oe_ok`, so the delay restarts after every detector
+event.
+
+The timing of the pin is shown below. The set-up time from `a` to `oe` is
+0 ns: `a` must be valid when `oe` rises. The skew bench found no enable of
+the old level with `a` arriving up to 0.2 ns after `oe`, at tt, ss_hot and
+ff_cold.
+
+```
+ oe    ______/""""""""""""""""""""""""""""\__________________
+ a     ==X=====================================================
+         |<- ts >=0 ->|
+ pad   zzzzzzzzzzzzzzzzzzz/"""""""""""""""""""""\zzzzzzzzzzzzz
+              |<-- t_en -->|          |<- t_dis ->|
+              oe at vdd/2 to pad      oe at vdd/2 to a 0.3 V move
+              at vddio/2              of pad off its driven level
+```
+
+The enable and disable times are measured into 2 pF with 1 kohm to the rail
+opposite the driven level, the load in which logic datasheets state them,
+with the pad cell's ESD diodes. The table below comes from the sign-off run
+on the extracted core. The stretch target of 1.5 ns is missed at ss_hot and
+stands in signoff/pending.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Enable time, pin high (ns) | P 2.0 (stretch 1.5) | EN_H |
+| Enable time, pin low (ns) | P 2.0 (stretch 1.5) | EN_L |
+| Disable time, pin high (ns) | P 2.0 (stretch 1.5) | DIS_H |
+| Disable time, pin low (ns) | P 2.0 (stretch 1.5) | DIS_L |
+| Leakage into the disabled pin at 0 V (nA) | P 1000 at ff_hot | LEAK_L |
+| Leakage into the disabled pin at vddio (nA) | P 1000 at ff_hot | LEAK_H |
+| Move of a disabled pin, `a` at 100 MHz, 100 kohm pulls (mV) | P 100 | MOVE |
+| Time with both output devices on, skews of -1 to +1 ns (ps) | P 0 | OVERLAP |
+| Shortest handover between the output devices over the skews (ps) | P 40 min | DEAD |
+| Enabled pins off their level after an event | P 0 | SKEWERR |
+| Enables that first drove the old level of `a` | | WRONG |
+| Latest arrival of `a` after `oe` that drove the old level (ns) | | SETUP |
+
+The plot shows the enable and disable of both pins at tt and ss_hot.
+
+![enable and disable](plots/oe_waveforms.png)
+
+The skew bench moves `oe` and `a` together on one pin and in opposite
+directions on another, at skews from -1 to +1 ns in 100 ps steps, and reads
+both output gates over the whole run. Its mismatch samples run at the
+worst skews of the nominal sweep at ff_cold (-1.0 and +0.1 ns), where the
+shortest handover was SKEWMM ps over 20 samples.
+
+With `oe` low, `ring_en` still selects `ret` as the data source, but the
+released pin holds `ret` at the level its pull gives, so the ring stops and
+the counter returns code 0. The ring restarts when `oe` rises. The func
+bench closes the ring with `oe` low and a 100 kohm pull-down on the pin,
+checks that `ret` stands still until `oe` rises, and then counts the
+window as before.
+
+With vdd up and vddio ramping, in_buf holds nothing, so `oe` is given back
+together with the data shifter as the detector's output becomes valid. No
+pin error was seen in that order (start-up bench, sequences 1 and 2).
+
+## 6 Crossing corners and mismatch
 
 The mismatch rows of the sign-off run, of 20 fixed-seed samples and of 10
 for the hysteresis, gave the worst samples below, all from the extracted
@@ -218,9 +303,9 @@ on the extracted core. The extremes are given below.
 | Time to settle after a short pulse (ns) | 3.90 | ss, 105 C, 1.08 V, 3.6 V |
 | Pin with its input low during supply ramps (mV) | 72 | ff, 105 C, 1.08 V, 3.0 V |
 
-## 6 Power-up, brown-out and short pulses
+## 7 Power-up, brown-out and short pulses
 
-### 6.1 vdd detector
+### 7.1 vdd detector
 
 The vdd detector in ls_core compares vdd with the current of a long pmos on
 vddio through stacks of the shifter pull-downs' device. While vdd is low the
@@ -274,23 +359,31 @@ each trip while `det` crosses it (detector alone, schematic, 100 us ramps),
 so a vdd held within a few millivolts of a trip can draw that much. The
 held bench's 50 mV steps do not land there.
 
-### 6.2 Supply sequences
+### 7.2 Supply sequences
 
-The pin stays low whatever the order and speed of the supplies. Once settled
-in the forced state a pin draws at most 13 nA from vddio. The figures
-below come from the sign-off run, on the extracted core, with the input high
-and low on each sequence. An error is a pin in the wrong state after both
-supplies are up, or a pin above 0.8 V at any time while its input is low.
+While vdd is absent or below the detector's release, both output devices are
+off and the pin is released, whatever `oe` and `a` are, so a board pull sets
+it. Every pin of the supply benches carries 2 pF, the ESD diodes and a board
+pull of 100 kohm, up on some pins and down on others, and a reference node in
+the same deck with the same pull, capacitance and diodes and no IP. Below the
+release an error is an output device on (`pg` more than 0.3 V below vddio,
+read above 1.0 V of vddio, or `ng` more than 0.3 V above vss) or the pin
+more than 0.8 V from its reference node at any instant. Above the release
+with `oe` high the pin must follow `a`, and at the release of a rising vdd it
+may move at most once, toward `a`. The figures below come from the sign-off
+run on the extracted core.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Start-up errors, eight supply sequences (50 ns ramps in every order, vddio over 10 us and 1 ms with vdd at 0) | P 0 | 0 | 0 | 0 | 0 | 0 |
-| Highest pin with its input low (mV) | P 800 | 50 | 48 | 49 | 51 | 65 |
-| vddio current of a pin without vdd (nA) | P 2000 | 0.7 | 0.6 | 2.5 | 0.9 | 13.4 |
-| Errors, vdd ramp over 10 us under vddio | P 0 | 0 | 0 | 0 | 0 | 0 |
-| Errors, vdd loss over 10 us under vddio | P 0 | 0 | 0 | 0 | 0 | 0 |
+SUPPLY_ROWS
 
-### 6.3 Short pulses
+A vdd loss shorter than the detector's response does not release the pin.
+The detector fires DETECT ns after vdd has reached 0 V (brownout_fast,
+sign-off run), and until then the output device of the last `a` stays on,
+so a chip select held low by `a` stays low for that long. A 40 ns loss
+leaves the pin driven throughout, and in_buf comes back driving `a`.
+
+### 7.3 Short pulses
 
 The glitch bench drives pulses of 0.1 to 1.5 ns of both polarities from
 both base states through 50 ohm with 100 ps edges. The pin returns to its
@@ -314,7 +407,7 @@ samples fixed widths. During the resize for the stretch delay one width gave
 4.72 ns at ss_hot before the latch was widened (failure note "Slow settling
 after a short pulse with wider pull-downs").
 
-## 7 Production test
+## 8 Production test
 
 The delay code is the number of periods of the divided ring clock in a
 window of 1024 clk cycles at 100 MHz (10.24 us), so a ring period T gives a
@@ -420,7 +513,7 @@ its header", section 2). That run predates the present return inverter.
 The fastest ring is now 1.901 ns at ff_cold, shorter than the 2.2 ns of that
 run, and the flow times the counter's ring input at 1.2 ns.
 
-## 8 ESD
+## 9 ESD
 
 The pin is expected to carry the pad cell's ESD protection, modelled in
 every bench by the kit's diodevdd_2kv and diodevss_2kv between the pin and
@@ -429,7 +522,7 @@ vddio and vss. gpio_out itself contains only the secondary protection of the
 thick-oxide clamps to vddio and vss. There is no clamp to vdd, which the
 3.3 V pin would forward-bias. No ESD pulse has been simulated.
 
-## 9 What was not run
+## 10 What was not run
 
 - No ESD pulse, and no human-body-model current through the rppd.
 - The extracted core with wire resistance. Only capacitance is extracted.
