@@ -23,11 +23,8 @@ set detector_plan {
     {stage {{device xhold1} {device xhold2} {device xhold3} {device xhold_s}}
            {{device xst_p1} {device xst_p2}}}
     {tie}
-    {stage {{device xst_n1} {device xst_n2} {device xst_pf} {device xst_pfoot}}
-           {{device xst_nf} {device xst_nhead}}}
+    {stage {{device xst_n1} {device xst_n2} {device xst_pf}}   {{device xst_nf}}}
     {tie}
-    {stage {{device xlag_n}}                  {{device xlag_p}}}
-    {stage {{device xdrv_n}}                  {{device xdrv_p}}}
     {stage {{device xinv_n}}                  {{device xinv_p}}}
     {stage {{device xfix_b}}                  {{device xfix_a flip}}}
     {tie}
