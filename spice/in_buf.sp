@@ -38,12 +38,12 @@ cw_ei   ring_en_i vss 2f
 * ----------------------------------------------------------------------------
 * AOI22: dn = !((a & ring_en_b) | (ret & ring_en_i))
 * ----------------------------------------------------------------------------
-xmux_pa  pmid a         vdd  vdd sg13_lv_pmos w=20.00u l=0.13u ng=4  $ two in series, drives a 40 um pull-down and xdp
+xmux_pa  pmid a         vdd  vdd sg13_lv_pmos w=28.00u l=0.13u ng=4  $ two in series, drives a 40 um pull-down and xdp, the falling pin's first stage
 xmux_pe  pmid ring_en_b vdd  vdd sg13_lv_pmos w=6.00u  l=0.13u ng=2  $ ring only, light load on ret
 xmux_pr  dn   ret       pmid vdd sg13_lv_pmos w=6.00u  l=0.13u ng=2
-xmux_pf  dn   ring_en_i pmid vdd sg13_lv_pmos w=20.00u l=0.13u ng=4
-xmux_na  dn   a         nda  vss sg13_lv_nmos w=10.00u l=0.13u ng=2  $ stack of two, half the pmos width
-xmux_ne  nda  ring_en_b vss  vss sg13_lv_nmos w=10.00u l=0.13u ng=2
+xmux_pf  dn   ring_en_i pmid vdd sg13_lv_pmos w=28.00u l=0.13u ng=4
+xmux_na  dn   a         nda  vss sg13_lv_nmos w=13.00u l=0.13u ng=2  $ stack of two, half the pmos width
+xmux_ne  nda  ring_en_b vss  vss sg13_lv_nmos w=13.00u l=0.13u ng=2
 xmux_nr  dn   ret       ndr  vss sg13_lv_nmos w=3.00u  l=0.13u ng=1
 xmux_nf  ndr  ring_en_i vss  vss sg13_lv_nmos w=3.00u  l=0.13u ng=1
 cw_pmid  pmid vss 2f
