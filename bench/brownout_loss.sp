@@ -54,18 +54,42 @@ xrefn2  vddio2 ref2 0 diodevss_2kv
 * ----------------------------------------------------------------------------
 * The shifter flips regeneratively part way up or down the vdd ramp, within
 * a nanosecond, and runs stopped there on a timestep too small in a pad
-* diode at some corners. The step is capped at 2 ns, each time point may take
-* 100 Newton iterations (ngspice's itl4, 10 by default), and the voltage
-* tolerance is 0.1 mV. With the ramp and the loss in one deck the run
-* stopped at sf, -40 C, 1.08 V and 3.6 V. A longer cap saves time but makes
-* the stops unpredictable, because a stop depends on the whole sequence of
-* steps. At fs, 1.32 V, -40 C and 3.6 V the vdd loss stopped with a 5 ns cap
-* and ran with 10 and 20 ns, the ramp stopped with 20 ns, and at ss_cold the
-* ramp stopped with 10 ns. The levels judged here are hundreds of millivolts.
-.option abstol=1e-10 vntol=1e-4 itl4=100
+* diode at some corners. Each time point may take 100 Newton iterations
+* (ngspice's itl4, 10 by default), the voltage tolerance is 0.1 mV, and
+* trtol=1 keeps the step short ahead of a flip. A stop depends on the whole
+* sequence of steps. At fs, 1.32 V, -40 C and 3.6 V the loss stopped with a
+* 5 ns cap and ran with 10 and 20 ns, and once the step was stretched where
+* the supplies stand still, the run at ss_cold stopped at 134 ns until
+* trtol=1 was set. The levels judged here are hundreds of millivolts.
+.option abstol=1e-10 vntol=1e-4 itl4=100 trtol=1
 
+* The step is capped at 2 ns while a supply moves (to 1 us, and from 39.5
+* to 51 us) and at a fiftieth of the run, 2.42 us, where both stand still.
+* Without TMAX ngspice caps the step at TSTEP, and at a fiftieth of the run
+* once nostepsizelimit is set, so the run stops at each change and resumes
+* with the other cap. The pins' 100 kohm pulls settle within 1 us.
 .control
-tran 1u 121u 0 2n uic
+* supplies up
+stop when time > 1u
+tran 2n 121u uic
+
+* vdd standing
+delete all
+set nostepsizelimit
+stop when time > 39.5u
+resume
+
+* vdd lost
+delete all
+unset nostepsizelimit
+stop when time > 51u
+resume
+
+* pins released
+delete all
+set nostepsizelimit
+resume
+
 * pg is read only above 1.0 V of vddio. Below it pg lags vddio by up to
 * 0.35 V on a 50 ns ramp, while the output PMOS is still off.
 let pgdrop1 = (v(vddio1) - v(xdut1.pg)) * (v(vddio1) gt 1.0)

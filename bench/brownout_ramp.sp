@@ -67,20 +67,42 @@ xrefn3  vddio3 ref3 0 diodevss_2kv
 * ----------------------------------------------------------------------------
 * The shifter flips regeneratively part way up or down the vdd ramp, within
 * a nanosecond, and runs stopped there on a timestep too small in a pad
-* diode at some corners. The step is capped at 2 ns, each time point may take
-* 100 Newton iterations (ngspice's itl4, 10 by default), and the voltage
-* tolerance is 0.1 mV. With the ramp and the loss in one deck the run
-* stopped at sf, -40 C, 1.08 V and 3.6 V. A longer cap saves time but makes
-* the stops unpredictable, because a stop depends on the whole sequence of
-* steps. At fs, 1.32 V, -40 C and 3.6 V the vdd loss stopped with a 5 ns cap
-* and ran with 10 and 20 ns, the ramp stopped with 20 ns, and at ss_cold the
-* ramp stopped with 10 ns. The levels judged here are hundreds of millivolts.
-* With the hysteretic detector the ramp stopped at ff_cold, and trtol=1,
-* which keeps the step short ahead of the flip, lets it run.
+* diode at some corners. Each time point may take 100 Newton iterations
+* (ngspice's itl4, 10 by default) and the voltage tolerance is 0.1 mV. A
+* stop depends on the whole sequence of steps. At fs, 1.32 V, -40 C and
+* 3.6 V the ramp stopped with a 20 ns cap, and at ss_cold with 10 ns. With
+* the hysteretic detector it stopped at ff_cold, and trtol=1, which keeps the
+* step short ahead of the flip, lets it run. The levels judged here are
+* hundreds of millivolts.
 .option abstol=1e-10 vntol=1e-4 itl4=100 trtol=1
 
+* The step is capped at 2 ns while a supply moves (to 11.5 us, and from
+* 19.5 to 31 us) and at a fiftieth of the run, 2.42 us, where both stand
+* still. Without TMAX ngspice caps the step at TSTEP, and at a fiftieth of
+* the run once nostepsizelimit is set, so the run stops at each change and
+* resumes with the other cap.
 .control
-tran 1u 121u 0 2n uic
+* vddio up
+stop when time > 11.5u
+tran 2n 121u uic
+
+* vddio standing
+delete all
+set nostepsizelimit
+stop when time > 19.5u
+resume
+
+* vdd up
+delete all
+unset nostepsizelimit
+stop when time > 31u
+resume
+
+* both standing
+delete all
+set nostepsizelimit
+resume
+
 * pg is read only above 1.0 V of vddio. Below it pg lags vddio by up to
 * 0.35 V on a 50 ns ramp, while the output PMOS is still off.
 let pgdrop1 = (v(vddio1) - v(xdut1.pg)) * (v(vddio1) gt 1.0)

@@ -31,10 +31,11 @@ xhdr    ring_en vdd vcount 0 count_header
 xring   half ret 0 0 vcount 0 sg13g2_dfrbpq_1
 
 * The core is drawn, so its inner nets carry their extracted, flattened names.
-* The step is capped at 5 ps, since dead time is read from gate crossings
-* interpolated linearly between time points.
+* The step is capped at 10 ps, since dead time is read from gate crossings
+* interpolated linearly between time points. Against 5 ps it moved the dead
+* times at ff_cold by under 0.1 ps.
 .control
-tran 5p 22n 0 5p
+tran 10p 22n 0 10p
 let pg    = v(xdut.pg)
 let ng    = v(xdut.ng)
 let dp    = v(xdut.dp)

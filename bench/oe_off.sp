@@ -53,10 +53,10 @@ xring3  half3 ret3 0 0 vcount 0 sg13g2_dfrbpq_1
 xring4  half4 ret4 0 0 vcount 0 sg13g2_dfrbpq_1
 
 * The leakage is a mean over the last 10 ns of each input level, and the
-* pin moves are coupled charge from the toggling input, so a cap of 50 ps
-* resolves both.
+* pin moves are coupled charge from the input's edges, which the step control
+* follows, so a cap of 250 ps resolves both.
 .control
-tran 50p 120n 0 50p
+tran 250p 120n 0 250p
 let ileak1 = i(vhold1)
 let ileak2 = i(vhold2)
 set wr_singlescale

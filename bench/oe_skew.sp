@@ -131,10 +131,11 @@ xring1  half1 ret1 0 0 vcount 0 sg13g2_dfrbpq_1
 xring2  half2 ret2 0 0 vcount 0 sg13g2_dfrbpq_1
 
 * The dead time is read from gate crossings interpolated between time
-* points. A cap of 20 ps gives the gate edges at ff_cold ten points each.
+* points, where the step control keeps the step short on every gate edge.
+* Against a 20 ps cap, 40 ps moved no figure at ff_cold by 0.01 ps.
 .control
 let stop = stop_ns * 1e-9
-tran 20p $&stop 0 20p
+tran 40p $&stop 0 40p
 let pg1 = v(xdut1.pg)
 let ng1 = v(xdut1.ng)
 let pg2 = v(xdut2.pg)

@@ -41,10 +41,11 @@ xhdr    ring_en vdd vcount 0 count_header
 xring1  half1 ret1 0 0 vcount 0 sg13g2_dfrbpq_1
 xring2  half2 ret2 0 0 vcount 0 sg13g2_dfrbpq_1
 
-* The disable time is read from a 0.3 V move, so the cap of 10 ps is a few
-* millivolts of pin at the fastest pull.
+* The times are read from pin crossings interpolated between time points,
+* which lie along a smooth edge. Against a 10 ps cap, 20 ps moved none of
+* them by more than 2 ps at tt.
 .control
-tran 10p 25n 0 10p
+tran 20p 25n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata oe_timing.dat oe pad1 pad2

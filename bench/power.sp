@@ -16,7 +16,7 @@
 * ----------------------------------------------------------------------------
 vvdd    vdd   0 pwl(0 0 10n {vdd})
 vvddio  vddio 0 pwl(0 0 10n {vddio})
-vsrc    src   0 pulse(0 {vdd} 11n 100p 100p 4.9n 10n)
+vsrc    src   0 pulse(0 {vdd} 251n 100p 100p 4.9n 10n)
 rsrc    src   a 50
 ven     ring_en 0 0
 
@@ -33,16 +33,27 @@ xesd_n  vddio pad 0 diodevss_2kv
 xhdr    ring_en vdd vcount 0 count_header
 xring   half ret 0 0 vcount 0 sg13g2_dfrbpq_1
 
+* The enable follows vdd by up to 160 ns at ss_hot, so the input toggles
+* from 251 ns and ten periods from 271 ns are averaged. The step is capped
+* at a fiftieth of the run, 7.4 ns, while the pin waits, and at 100 ps from
+* 245 ns, where the step control keeps it short on every edge and the cap
+* bounds only the flat parts between edges.
 .control
-tran 20p 131n 0 20p uic
+set nostepsizelimit
+stop when time > 245n
+tran 100p 372n uic
+delete all
+unset nostepsizelimit
+resume
 let ivdd   = i(vvdd)
 let ivddio = i(vvddio)
 set wr_singlescale
 set wr_vecnames
-wrdata power.dat ivdd ivddio
+wrdata power.dat ivdd ivddio pad
 echo "vdd $&vdd_level" > power.par
 echo "vddio $&vddio_level" >> power.par
-echo "from_ns 31" >> power.par
-echo "to_ns 131" >> power.par
+echo "from_ns 271" >> power.par
+echo "to_ns 371" >> power.par
+echo "periods 10" >> power.par
 .endc
 .end

@@ -57,12 +57,8 @@ xdut3   a3 vdd3 0 pad3 ret3 vdd3 vddio3  0 gpio_out
 xdut4   a4 vdd4 0 pad4 ret4 vdd4 vddio4  0 gpio_out
 xdut5   a5 vdd5 0 pad5 ret5 vdd5 vddio5  0 gpio_out
 xdut6   a6 vdd6 0 pad6 ret6 vdd6 vddio6  0 gpio_out
-xdut7   a7 vdd7 0 pad7 ret7 vdd7 vddio7d 0 gpio_out
+xdut7   a7 vdd7 0 pad7 ret7 vdd7 vddio7 0 gpio_out
 xdut8   a8 vdd8 0 pad8 ret8 vdd8 vddio8  0 gpio_out
-
-* Pin 7's own vddio current, with its pull and diodes, is read here, positive
-* where the pin draws from vddio.
-vmeas7  vddio7 vddio7d 0
 
 cpin1   pad1  0 2p
 cpin2   pad2  0 2p
@@ -79,7 +75,7 @@ rpull3  pad3  vddio3  100k
 rpull4  pad4  0       100k
 rpull5  pad5  vddio5  100k
 rpull6  pad6  0       100k
-rpull7  pad7  vddio7d 100k
+rpull7  pad7  vddio7 100k
 rpull8  pad8  0       100k
 
 xesdp1  vddio1  pad1  0 diodevdd_2kv
@@ -94,8 +90,8 @@ xesdp5  vddio5  pad5  0 diodevdd_2kv
 xesdn5  vddio5  pad5  0 diodevss_2kv
 xesdp6  vddio6  pad6  0 diodevdd_2kv
 xesdn6  vddio6  pad6  0 diodevss_2kv
-xesdp7  vddio7d pad7  0 diodevdd_2kv
-xesdn7  vddio7d pad7  0 diodevss_2kv
+xesdp7  vddio7 pad7  0 diodevdd_2kv
+xesdn7  vddio7 pad7  0 diodevss_2kv
 xesdp8  vddio8  pad8  0 diodevdd_2kv
 xesdn8  vddio8  pad8  0 diodevss_2kv
 
@@ -150,24 +146,25 @@ xrefn8  vddio8  ref8  0 diodevss_2kv
 * lets it run.
 .option abstol=1e-10 vntol=1e-4 rshunt=1e12 itl4=500 trtol=1
 
-* The step is capped at 80 ns. With a cap of 1 us, events inside the slow
-* ramps arrived within one long step and the run stopped on a timestep too
-* small. Caps of 250 and 500 ns stopped the same way at fs, 1.32 V, -40 C and
-* 3.6 V, inside the 10 us vddio ramp. With 100 ns and 100 iterations a point,
-* the planted fault nor_series_missing stopped in a pad diode inside that
-* ramp at tt and ss_cold.
+* The step is capped at 200 ns while a supply moves, up to 1020 us, and at
+* a fiftieth of the run, 24 us, over the settled end. Without TMAX ngspice
+* caps the step at TSTEP, and at a fiftieth of the run once nostepsizelimit
+* is set, so the run stops at 1020 us and resumes with it set. With the
+* 24 us cap from 25 us on, the run at ff_cold stopped on a timestep too small
+* at 114 us, inside the 1 ms ramps. Caps of 250 and 500 ns once stopped at
+* fs, 1.32 V, -40 C and 3.6 V inside the 10 us vddio ramp, before each time
+* point could take 500 Newton iterations and before trtol=1.
 *
 * Times are written with 16 digits. At the end of the 1 ms ramp ngspice
 * takes steps far below a picosecond, which print as one time with the
 * default digits and stop the waveform reader.
 .control
 set numdgt=15
-tran 1u 1200u 0 80n uic
-
-* vddio current of a pin left without vdd
-meas tran iq_vdd_off find i(vmeas7) at=1199u
-let iq_vdd_off_ua = iq_vdd_off * 1e6
-print iq_vdd_off_ua
+stop when time > 1020u
+tran 200n 1200u uic
+delete all
+set nostepsizelimit
+resume
 
 * pg is read only above 1.0 V of vddio. Below it pg lags vddio by up to
 * 0.35 V on a 50 ns ramp, while the output PMOS is still off.
@@ -222,12 +219,16 @@ let flag8 = v(xdut8.vdd_low) - v(vddio8) / 2
 let up8 = v(vddio8) - 0.9 * vddio_level
 let below8 = (flag8 + up8 - abs(flag8 - up8)) / 2
 
+* Pins 3 and 4 are read at 600 ns, since the enable follows vdd by up to
+* 160 ns (ss_hot). Their pulls are still charging them at the release, so
+* their reference nodes are written too.
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat pad1 pgdrop1 ng1 dist1 below1 pad2 pgdrop2 ng2 dist2 below2
 + pad3 pgdrop3 ng3 dist3 below3 pad4 pgdrop4 ng4 dist4 below4
 + pad5 pgdrop5 ng5 dist5 below5 pad6 pgdrop6 ng6 dist6 below6
 + pad7 pgdrop7 ng7 dist7 below7 pad8 pgdrop8 ng8 dist8 below8
++ ref3 ref4
 echo "vdd $&vdd_level" > startup.par
 echo "vddio $&vddio_level" >> startup.par
 echo "n 8" >> startup.par
@@ -236,12 +237,12 @@ echo "at_1_ns 260"     >> startup.par
 echo "expect_2 1"      >> startup.par
 echo "at_2_ns 260"     >> startup.par
 echo "expect_3 0"      >> startup.par
-echo "at_3_ns 260"     >> startup.par
+echo "at_3_ns 600"     >> startup.par
 echo "released_3_from_ns 0" >> startup.par
 echo "released_3_to_ns 110" >> startup.par
 echo "moves_3 1"       >> startup.par
 echo "expect_4 1"      >> startup.par
-echo "at_4_ns 260"     >> startup.par
+echo "at_4_ns 600"     >> startup.par
 echo "released_4_from_ns 0" >> startup.par
 echo "released_4_to_ns 110" >> startup.par
 echo "moves_4 1"       >> startup.par

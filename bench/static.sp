@@ -82,7 +82,7 @@ let ivdd_high   = i(vvdd_high)
 let ivddio_high = i(vvddio_high)
 set wr_singlescale
 set wr_vecnames
-wrdata static.dat ivdd_low ivddio_low ivdd_high ivddio_high
+wrdata static.dat ivdd_low ivddio_low ivdd_high ivddio_high pad_low pad_high
 echo "vdd $&vdd_level" > static.par
 echo "vddio $&vddio_level" >> static.par
 echo "from_ns 190" >> static.par

@@ -55,13 +55,16 @@ xrefn2  vddio ref2 0 diodevss_2kv
 * ----------------------------------------------------------------------------
 * An oscillation of the shifter nodes has a period of a few nanoseconds, and
 * the step control follows it once it starts, so the cap only bounds the step
-* on the flat parts. The tolerances are those of the brown-out benches, and
-* trtol=1 keeps the step short ahead of a flip. With the default of 7 the run
-* stopped on a timestep too small at ff_cold.
+* on the slow parts of the ramps. It is 50 ns, 60 mV of the 1 us ramp.
+* Against a 20 ns cap it left the counts unchanged and moved the pin's
+* distance from its reference by under 0.01 mV at the five corners. The
+* tolerances are those of the brown-out benches, and trtol=1 keeps the step
+* short ahead of a flip. With the default of 7 the run stopped on a timestep
+* too small at ff_cold.
 .option abstol=1e-10 vntol=1e-4 itl4=100 trtol=1
 
 .control
-tran 1u 256u 0 5n uic
+tran 1u 256u 0 50n uic
 let sa1 = v(xdut1.xcore.sa)
 let sb1 = v(xdut1.xcore.sb)
 let hold_a1 = v(xdut1.xcore.xlvl_hold_a)

@@ -34,13 +34,16 @@ xesdn   vddio pad 0 diodevss_2kv
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* The step is capped at 10 ns, 0.05 mV of vdd. With a 50 ns cap two of ten
-* mismatch samples at ff_cold stopped on a timestep too small near the
-* release. The tolerances are those of the brown-out benches.
+* The step is capped at 50 ns, 0.24 mV of vdd, which moves a trip by less
+* than a hundredth of the margin of its row. The turn of the trigger is
+* regenerative, and the step control shortens the step through it. With a
+* 50 ns cap and 100 Newton iterations a point, two of ten mismatch samples at
+* ff_cold stopped on a timestep too small near the release. With 500 they
+* run. The other tolerances are those of the brown-out benches.
 .option abstol=1e-10 vntol=1e-4 itl4=500 trtol=1
 
 .control
-tran 10u 520u 0 10n uic
+tran 10u 520u 0 50n uic
 let vdd_low   = v(xdut.vdd_low)
 let vdd_low_b = v(xdut.xcore.vdd_low_b)
 let hold      = v(xdut.hold)

@@ -429,7 +429,10 @@ proc post::Released {wave params k} {
 # Each pin is judged as released (above), and at its time at_{k}_ns, once
 # vdd is up with oe high, it must sit at its input level expect_{k}. With
 # moves_{k} set, the pin may cross vddio/2 at most once, toward its input,
-# from the last release of its vdd to that time.
+# from the last release of its vdd to that time. Where the data hold the
+# pin's reference node ref{k}, crossings that the reference makes in the
+# same span are its pull's and are taken off both counts, since a pull into
+# 2 pF may still be charging the pin at the release.
 proc post::startup {wave params} {
     set vddio [measure::param $params vddio]
     set count [integer $params n]
@@ -463,8 +466,13 @@ proc post::startup {wave params} {
                 error "pin $k: no release of vdd before [format %.0f [expr {$time * 1e9}]] ns"
             }
             set mid [expr {$vddio / 2.0}]
-            set moves [Moves $wave pad$k $mid $release $time]
-            set toward [llength [measure::crossings $wave pad$k $mid [expr {$want ? "rise" : "fall"}] $release $time]]
+            set sense  [expr {$want ? "rise" : "fall"}]
+            set moves  [Moves $wave pad$k $mid $release $time]
+            set toward [llength [measure::crossings $wave pad$k $mid $sense $release $time]]
+            if {[dict exists $wave columns ref$k]} {
+                incr moves  -[Moves $wave ref$k $mid $release $time]
+                incr toward -[llength [measure::crossings $wave ref$k $mid $sense $release $time]]
+            }
             if {$moves > 1 || $moves != $toward} {
                 incr errors
             }
@@ -538,19 +546,38 @@ proc post::brownout_loss {wave params} {
 # Supply current and power
 # ----------------------------------------------------------------------------
 
+# Both pins must be driven to their input levels through the span, so a pin
+# that is not yet enabled after power-up is never read.
 proc post::static {wave params} {
+    lassign [rails $params] vdd vddio
     set from [expr {[measure::param $params from_ns] * 1e-9}]
     set to   [expr {[measure::param $params to_ns] * 1e-9}]
     set low  [measure::average $wave {-1 ivdd_low  -1 ivddio_low}  $from $to]
     set high [measure::average $wave {-1 ivdd_high -1 ivddio_high} $from $to]
+    if {[measure::extreme $wave pad_low max $from $to] > 0.1 * $vddio} {
+        error "pad_low: above 10 % of vddio from $from to $to s"
+    }
+    if {[measure::extreme $wave pad_high min $from $to] < 0.9 * $vddio} {
+        error "pad_high: below 90 % of vddio from $from to $to s"
+    }
     return [list iq_low [expr {$low * 1e6}] iq_high [expr {$high * 1e6}]]
 }
 
+# The pin must make a whole rise and fall in each period of the span, so a
+# pin that is not yet enabled after power-up is never averaged.
 proc post::power {wave params} {
     lassign [rails $params] vdd vddio
     set from [expr {[measure::param $params from_ns] * 1e-9}]
     set to   [expr {[measure::param $params to_ns] * 1e-9}]
     set mean [measure::average $wave [list [expr {-$vdd}] ivdd [expr {-$vddio}] ivddio] $from $to]
+    set periods [integer $params periods]
+    set half [expr {$vddio / 2.0}]
+    foreach sense {rise fall} {
+        set count [llength [measure::crossings $wave pad $half $sense $from $to]]
+        if {$count < $periods} {
+            error "pad: $count ${sense}s through vddio/2 from $from to $to s, need $periods"
+        }
+    }
     return [list power_mw [expr {$mean * 1e3}]]
 }
 

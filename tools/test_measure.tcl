@@ -739,6 +739,19 @@ write_params [file join $path startup.par] [dict replace $startup_params expect_
 set figures [post::run startup $path]
 check "startup counts a move away from the input" {expr {[figure $figures errors] >= 1}}
 
+# Pin 1's pull is still charging it through vddio/2 after the release, and
+# its reference node makes the same crossing, before the pin is driven low.
+write_params [file join $path startup.par] [dict replace $startup_params expect_1 0]
+write_waves [file join $path startup.dat] [startup_columns \
+    pad1 {0 1.0 7e-9 1.5 8e-9 2.0 9e-9 2.0 10e-9 0 30e-9 0} \
+    ref1 {0 1.0 7e-9 1.5 8e-9 2.0 30e-9 3.3}] 0.1e-9
+set figures [post::run startup $path]
+check "startup takes the reference's own crossing off the moves" {expr {[figure $figures errors] == 0}}
+write_waves [file join $path startup.dat] [startup_columns \
+    pad1 {0 1.0 7e-9 1.5 8e-9 2.0 9e-9 2.0 10e-9 0 30e-9 0}] 0.1e-9
+set figures [post::run startup $path]
+check "startup counts the pull's crossing without a reference" {expr {[figure $figures errors] == 1}}
+
 write_params [file join $path startup.par] {vdd 1.2 vddio 3.3 n 1 released_1_from_ns 0}
 fails "startup needs both ends of a released span" {post::run startup $path} "*no parameter 'released_1_to_ns'"
 write_waves [file join $path startup.dat] [startup_columns below1 {0 -1 30e-9 -1}] 0.1e-9
@@ -1066,19 +1079,45 @@ write_waves [file join $path static.dat] {
     ivddio_low  {0 -0.2e-6 100e-9 -0.6e-6}
     ivdd_high   {0 -0.3e-6}
     ivddio_high {0 -0.2e-6 100e-9 -0.2e-6}
+    pad_low     {0 0 100e-9 0}
+    pad_high    {0 0 10e-9 0 15e-9 3.6 100e-9 3.6}
 } 1e-9
 write_params [file join $path static.par] {vdd 1.32 vddio 3.6 from_ns 20 to_ns 80}
 set figures [post::run static $path]
 near "iq_low"  {figure $figures iq_low}  1.4 1e-6
 near "iq_high" {figure $figures iq_high} 0.5 1e-6
 
-set path [folder power]
-write_waves [file join $path power.dat] {
-    ivdd   {0 -1e-3 100e-9 -1e-3}
-    ivddio {0 0 10e-9 0 50e-9 -4e-3 90e-9 0}
+# The high pin is enabled only at 30 ns, inside the span.
+write_waves [file join $path static.dat] {
+    ivdd_low    {0 -1e-6}
+    ivddio_low  {0 -0.2e-6}
+    ivdd_high   {0 -0.3e-6}
+    ivddio_high {0 -0.2e-6}
+    pad_low     {0 0 100e-9 0}
+    pad_high    {0 0 30e-9 0 35e-9 3.6 100e-9 3.6}
 } 1e-9
-write_params [file join $path power.par] {vdd 1.2 vddio 3.3 from_ns 10 to_ns 90}
+fails "static needs the pins driven through the span" {post::run static $path} "pad_high: below 90 %*"
+
+set path [folder power]
+proc power_columns {args} {
+    return [dict merge {
+        ivdd   {0 -1e-3 100e-9 -1e-3}
+        ivddio {0 0 10e-9 0 50e-9 -4e-3 90e-9 0}
+        pad    {0 0 15e-9 0 16e-9 3.3 25e-9 3.3 26e-9 0 35e-9 0 36e-9 3.3 45e-9 3.3
+                46e-9 0 55e-9 0 56e-9 3.3 65e-9 3.3 66e-9 0 75e-9 0 76e-9 3.3
+                85e-9 3.3 86e-9 0 100e-9 0}
+    } $args]
+}
+write_waves [file join $path power.dat] [power_columns] 1e-9
+write_params [file join $path power.par] {vdd 1.2 vddio 3.3 from_ns 10 to_ns 90 periods 4}
 near "power_mw" {figure [post::run power $path] power_mw} 7.8 1e-6
+
+# A pin that starts toggling late makes too few edges in the span.
+set late [folder power_late]
+write_waves [file join $late power.dat] [power_columns \
+    pad {0 0 55e-9 0 56e-9 3.3 65e-9 3.3 66e-9 0 75e-9 0 76e-9 3.3 85e-9 3.3 86e-9 0 100e-9 0}] 1e-9
+write_params [file join $late power.par] {vdd 1.2 vddio 3.3 from_ns 10 to_ns 90 periods 4}
+fails "power needs the pin toggling through the span" {post::run power $late} "pad: 2 rises*need 4"
 
 # ----------------------------------------------------------------------------
 # post.tcl as a command
@@ -1117,7 +1156,7 @@ proc broken_case {name columns params pattern} {
     post_fails "post.tcl fails on $name" [list power $path] $pattern
 }
 set currents {ivdd {0 -1e-3 100e-9 -1e-3} ivddio {0 -1e-3 100e-9 -1e-3}}
-set rails    {vdd 1.2 vddio 3.3 from_ns 10 to_ns 90}
+set rails    {vdd 1.2 vddio 3.3 from_ns 10 to_ns 90 periods 4}
 broken_case "a missing file"      $currents {}                              "*power.par: no such file"
 broken_case "a missing column"    {ivdd {0 -1e-3 100e-9 -1e-3}} $rails      "*no column 'ivddio'"
 broken_case "a missing parameter" $currents {vdd 1.2 vddio 3.3 from_ns 10}  "*no parameter 'to_ns'"
