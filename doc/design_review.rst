@@ -451,7 +451,7 @@ signoff/pending.
    * - 46
      - moderate
      - With vdd held within about 11 mV below either trip, `det` parks near mid-rail and the trigger draws a steady crowbar current from vddio, 27.8 uA at ff_cold 0.1 mV below the rising trip. The held bench stepped vdd by 50 mV and never landed there, so the stated 5.8 uA was wrong.
-     - The trigger's crowbar is bounded at its cause (section 13).
+     - A trigger with a long det-gated device in every path held the current to 5 uA, but chattered on a slow vdd and fired late, and was withdrawn (section 13). The rail-fed trigger stands, and the stretch row on the current near a trip stays open in signoff/pending.
      - vdd_held adds levels 0.1, 1 and 3 mV below each trip that it finds on its own ramp, at every corner. vdd_held_current covers them, and a stretch row holds the current near a trip to 10 uA.
    * - 47
      - moderate
@@ -604,3 +604,53 @@ Lower notes of this reading, and what was done with them:
 - At ss_hot `vdd_ok` reaches 3.0 V only about 1.6 us after power-up, so a
   detector event within about 1 us of a release brings in_buf's hold sooner
   than 17 to 31 ns. Not run.
+
+13. Review of the trigger with det-gated devices
+================================================
+
+The fix of finding 46 replaced the Schmitt trigger by one in which every
+path from vddio to vss passes a long device gated by `det`, with feedback
+switches gated by `vdd_low` and a long first output inverter. It was drawn
+before it was read, and was then read by one reviewer who had not designed
+it, with runs of its own on the schematic at commit 734922e: DC sweeps of
+the detector alone at the five corners and on 10 mismatch seeds at ff_cold,
+the whole pin on a 5 ns vdd loss at the five corners, a vdd ramp of 3 mV/us
+at tt, a creep of 10 uV/us through each trip at ff_cold, and vddio ramps of
+20 ns to 10 us with vdd held at 0, 0.62, 0.71 and 0.757 V at ff_cold. The
+project's benches, the extracted core, the crossing corners, mismatch in a
+transient and vdd dips were not run by the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 25 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Action
+     - Covered by
+   * - 59
+     - serious
+     - vdd falling at 10 uV/us through the falling trip at ff_cold. `seen` sat between 10 and 90 % of vddio for 13.4 us, then `vdd_low_b` crossed vddio/2 three times within 6 ns and sat near 1.4 V for several nanoseconds, half on the 40 um cut gate of the enable shifter and the forcing devices. The detector drew up to 346 uA, and 319 uA at the rising trip. The feedback ran through three inverters, one of them long, and the det-gated feet were weak near the turn.
+     - The trigger was withdrawn and the rail-fed trigger of finding 45 restored, in the netlist and the floorplan. Five redesigns that kept the current near a trip low were tried on the schematic and failed (failure note "A trigger with det-gated devices chattered on a slow vdd").
+     - A creep of 10 uV/us through each trip is not among the project's benches (signoff/pending). On that creep at ff_cold the restored trigger turns once each way, but `vdd_low_b` spends up to 73.8 us between 10 and 90 % of vddio (schematic).
+   * - 60
+     - moderate
+     - The detector fired 55 to 64 % later on a 5 ns vdd loss (tt 146 to 231 ns, ss_hot 223 to 346 ns), because the trigger put about 5.5 um2 more gate on `det`. On the extracted core brownout_fast found no detector event within its 400 ns loss at ss_hot, and vdd_held counted two errors at ss_hot.
+     - Withdrawn with 59.
+     - brownout_fast prints the firing time at every corner and fails where the detector does not fire within the loss.
+   * - 61
+     - moderate
+     - vdd held 44 mV below the falling trip at ff_cold while vddio ramps over 1 us. With vddio low the load is weak, so the detector releases, and it takes the pin back only near full vddio. `ng` stayed above 0.3 V for 193 ns and pulled the pin against its pull-up. A 10 us ramp gave 5.2 us, and the rail-fed trigger 4.9 us. Inside the band the state after a vddio ramp depends on the ramp's speed.
+     - The trips follow vddio, as the load is a pmos on vddio, so a vdd that is released at a low vddio may be taken back as vddio rises. This holds for both triggers and is stated in the datasheet. Gating the release on vddio is not built.
+     - vddio ramps with vdd held inside the band are not among the project's benches (signoff/pending).
+   * - 62
+     - minor
+     - Near the fold the det-gated trigger drew 6.6 uA at ff_cold and 10.2 uA at ff_hot 2 uV short of the falling trip, where `seen` leaves its rails.
+     - Withdrawn with 59.
+     - vdd_held_near_trip, a stretch row, at every corner.
+   * - 63
+     - minor
+     - The datasheet still said that the trigger turns over in nanoseconds, and finding 46 pointed to a section that did not exist.
+     - The datasheet and finding 46 describe the trigger that stands.
+     - This section.
