@@ -52,7 +52,10 @@ proc load {index} {
 # The operating point takes up to 1000 Newton iterations a gmin step. Since
 # the oe gating entered the pre-driver, the core deck's operating point at
 # tt failed on the pin's ESD diode with the default 100, through gmin and
-# source stepping both.
+# source stepping both. After in_buf was widened, the in_buf and path decks'
+# failed the same way at tt under the planted fault weak_pullup. A gmin of
+# 10 pS, ten times ngspice's default and 36 pA at 3.6 V, lets both converge;
+# noopiter mended one deck and broke the other.
 #
 # Each block is loaded by the stages after it. The core is driven by ramps
 # with the 20 to 80 % times that in_buf gives under the core's load, so the
@@ -63,7 +66,7 @@ proc header {title} {
 .include $::header
 .include $::netlist
 .include $::cells
-.option itl1=1000
+.option itl1=1000 gmin=1e-11
 vvdd    vdd   0 {$::vdd}
 vvddio  vddio 0 {$::vddio}
 ven     ring_en 0 0

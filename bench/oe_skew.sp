@@ -132,7 +132,7 @@ xring2  half2 ret2 0 0 vcount 0 sg13g2_dfrbpq_1
 
 * The dead time is read from gate crossings interpolated between time
 * points, where the step control keeps the step short on every gate edge.
-* Against a 20 ps cap, 40 ps moved no figure at ff_cold by 0.01 ps.
+* Against a 20 ps cap, 40 ps moved no figure at ff_cold by more than 0.01 ps.
 .control
 let stop = stop_ns * 1e-9
 tran 40p $&stop 0 40p

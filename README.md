@@ -85,118 +85,145 @@ rises.
 
 Every figure below comes from one run of `.ci/run` on a clean clone of this
 version (`signoff run signoff/gpio_out.toml`). The core ls_core is simulated
-from the extraction of its drawn layout (141.8 fF of extracted
-capacitance, 2615 um2), and in_buf, out_stage, ret_stage and the counter's cells from
-their schematics, with estimated wire loads between the blocks. Limits are
-the specification's, and rows marked with an asterisk are stated by the
+from the extraction of its drawn layout (276.8 fF of extracted capacitance,
+4919 um2), and in_buf, oe_buf, out_stage, ret_stage and the counter's cells
+from their schematics, with estimated wire loads between the blocks. Limits
+are the specification's, and rows marked with an asterisk are stated by the
 specification at one corner only and printed at the others for information.
-The glitch, power-up, brown-out, forced-state, vdd detector and return
-stage rows are the project's own, and so are the rows on the model's own
-delays and pin width.
+The glitch, power-up, brown-out, vdd detector, output enable and return
+stage rows are the project's own, and so are the rows on the model.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Function, pattern and ring errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| Return stage share of the ring period (%) | 25 | 22.0 | 21.5 | 21.3 | 22.5 | 22.3 |
-| Start-up errors, eight supply sequences | 0 | 0 | 0 | 0 | 0 | 0 |
-| Highest pin with its input low during start-up (mV) | 800 | 50 | 48 | 49 | 51 | 65 |
-| vddio current of a pin without vdd (nA) | 2000 | 0.7 | 0.6 | 2.5 | 0.9 | 13.4 |
+| Return stage share of the ring period (%) | 25 | 21.3 | 20.7 | 20.5 | 21.7 | 21.5 |
+| Start-up errors, eight supply sequences | 0 | 0 | 3 | 0 | 0 | 0 |
+| Largest distance of a pin from its reference node, start-up (mV) | 800 | 37 | 32 | 40 | 42 | 44 |
+| vddio current of a pin without vdd (nA) | 2000 | 1.1 | 1.0 | 2.6 | 1.3 | 12.3 |
 | Brown-out errors, vdd ramp / vdd loss | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| vdd detector: rising trip (V) | 0.95 | 0.780 | 0.864 | 0.763 | 0.764 | 0.672 |
-| vdd detector: falling trip (V) |  | 0.679 | 0.772 | 0.662 | 0.663 | 0.562 |
-| vdd detector: hysteresis (mV) | 50 min | 100 | 93 | 101 | 101 | 111 |
-| vdd detector: in_buf off its rails at the release (%) | 10 | 0.02 | 0.02 | 0.02 | 0.03 | 0.03 |
+| Brown-out errors, vdd losses of 40 and 400 ns | 0 | 0 | 0 | 0 | 0 | 0 |
+| Detector firing time after a vdd loss (ns) | | 162 | 156 | 251 | 107 | 175 |
+| vdd detector: rising trip (V) | 0.95 | 0.780 | 0.864 | 0.764 | 0.764 | 0.672 |
+| vdd detector: falling trip (V) |  | 0.679 | 0.771 | 0.662 | 0.662 | 0.561 |
+| vdd detector: hysteresis (mV) | 50 min | 101 | 93 | 102 | 102 | 111 |
+| vdd detector: in_buf off its rails at the release (%) | 10 | 0.01 | 0.01 | 0.01 | 0.02 | 0.02 |
 | vdd ramps: crossings beyond the expected ones | 0 | 0 | 0 | 0 | 0 | 0 |
 | vdd ramps: pin errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| vdd held: largest settled vddio current (uA) | 100 | 0.5 | 0.3 | 1.5 | 5.8 | 4.1 |
+| vdd held: largest settled vddio current (uA) | 100 | 15.4 | 13.4 | 8.3 | 27.6 | 39.1 |
 | vdd held: pin errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| Propagation delay, pin rising (ns) | 2.0 (1.5 at tt) | 0.890 | 1.163 | 1.371 | 0.618 | 0.777 |
-| Propagation delay, pin falling (ns) | 2.0 (1.5 at tt) | 0.947 | 1.198 | 1.440 | 0.671 | 0.848 |
+| Propagation delay, pin rising (ns) | 2.0 (1.5 at tt) | 0.934 | 1.219 | 1.442 | 0.645 | 0.814 |
+| Propagation delay, pin falling (ns) | 2.0 (1.5 at tt) | 0.963 | 1.216 | 1.472 | 0.682 | 0.868 |
 | Pin rise time, 20 to 80 % (ns) | 1.0 | 0.319 | 0.384 | 0.483 | 0.218 | 0.283 |
-| Pin fall time, 80 to 20 % (ns) | 1.0 | 0.318 | 0.342 | 0.446 | 0.244 | 0.316 |
-| Dead time before the PMOS turns on (ps) * | 40 min at ff_cold | 168 | 207 | 247 | 113 | 143 |
-| Dead time before the NMOS turns on (ps) * | 40 min at ff_cold | 82 | 88 | 126 | 60 | 87 |
-| Duty-cycle distortion, 200 Mb/s (%) | +-10 | 1.21 | 0.86 | 1.29 | 1.12 | 1.38 |
-| Static current, input low (uA) * | 2.0 at ff_hot | 0.263 | 0.210 | 0.160 | 0.463 | 0.862 |
-| Static current, input high (uA) * | 2.0 at ff_hot | 0.266 | 0.213 | 0.165 | 0.464 | 0.878 |
-| Power, 100 MHz into 2 pF (mW) * | 7.0 at tt | 3.51 | 2.29 | 2.31 | 4.23 | 4.25 |
+| Pin fall time, 80 to 20 % (ns) | 1.0 | 0.318 | 0.342 | 0.447 | 0.245 | 0.317 |
+| Dead time before the PMOS turns on (ps) * | 40 min at ff_cold | 201 | 248 | 298 | 136 | 172 |
+| Dead time before the NMOS turns on (ps) * | 40 min at ff_cold | 98 | 105 | 152 | 70 | 102 |
+| Duty-cycle distortion, 200 Mb/s (%) | +-10 | 0.67 | 0.10 | 0.51 | 0.79 | 1.03 |
+| Static current, input low (uA) * | 2.0 at ff_hot | 1.058 | 0.963 | 1.242 | 0.885 | 1.842 |
+| Static current, input high (uA) * | 2.0 at ff_hot | 1.065 | 0.969 | 1.251 | 0.888 | 1.880 |
+| Power, 100 MHz into 2 pF (mW) * | 7.0 at tt | 3.55 | 2.88 | 2.91 | 4.28 | 4.30 |
 | Glitch: pin errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| Glitch: longest time with both output devices off (ps) | 1000 | 430 | 488 | 755 | 291 | 418 |
-| Glitch: time to settle under 10 uA (ns) | 5 | 3.15 | 2.91 | 3.20 | 2.24 | 2.04 |
-| Stretch: propagation delay, pin rising (ns) | 1.5 | 0.890 | 1.163 | 1.371 | 0.618 | 0.777 |
-| Stretch: propagation delay, pin falling (ns) | 1.5 | 0.947 | 1.198 | 1.440 | 0.671 | 0.848 |
-| Stretch: duty-cycle distortion, 400 Mb/s (%) | +-10 | 2.44 | 1.75 | 2.62 | 2.25 | 2.78 |
-| Timed model delay, pin rising (ns), model | 2.0 | 0.875 | 1.135 | 1.345 | 0.609 | 0.768 |
-| Timed model delay, pin falling (ns), model | 2.0 | 0.912 | 1.134 | 1.382 | 0.653 | 0.829 |
-| Model against transistors, rising (%) | +-15 | -1.74 | -2.42 | -1.89 | -1.45 | -1.19 |
-| Model against transistors, falling (%) | +-15 | -3.68 | -5.34 | -4.01 | -2.75 | -2.27 |
-| Model pin width for a 1.0 ns pulse against transistors (%), model | +-15 | -2.50 | -6.92 | 1.65 | 1.26 | 1.87 |
+| Glitch: longest time with both output devices off (ps) | 1000 | 639 | 572 | 819 | 321 | 457 |
+| Glitch: time to settle under 10 uA (ns) | 5 | 3.63 | 3.13 | 3.68 | 2.42 | 2.91 |
+| Enable time, pin high (ns) | 2.0 | 1.059 | 1.407 | 1.684 | 0.724 | 0.922 |
+| Enable time, pin low (ns) | 2.0 | 0.962 | 1.259 | 1.530 | 0.670 | 0.858 |
+| Disable time, pin high (ns) | 2.0 | 1.027 | 1.367 | 1.536 | 0.757 | 0.886 |
+| Disable time, pin low (ns) | 2.0 | 1.197 | 1.557 | 1.782 | 0.877 | 1.045 |
+| Leakage into the disabled pin at 0 V (nA) * | 1000 at ff_hot | 0.024 | 0.005 | 0.431 | 0.145 | 5.40 |
+| Leakage into the disabled pin at vddio (nA) * | 1000 at ff_hot | 0.030 | 0.024 | 0.121 | 0.029 | 2.53 |
+| Move of a disabled pin, `a` at 100 MHz (mV) | 100 | 1.0 | 1.0 | 0.9 | 1.0 | 1.1 |
+| `oe` and `a` skews: time with both output devices on (ps) | 0 | 0 | 0 | 0 | 0 | 0 |
+| `oe` and `a` skews: shortest handover (ps) | 40 min | 97.4 | 104.8 | 150.7 | 69.5 | 102.1 |
+| `oe` and `a` skews: enabled pins off their level | 0 | 0 | 0 | 0 | 0 | 0 |
+| Stretch: propagation delay, pin rising (ns) | 1.5 | 0.934 | 1.219 | 1.442 | 0.645 | 0.814 |
+| Stretch: propagation delay, pin falling (ns) | 1.5 | 0.963 | 1.216 | 1.472 | 0.682 | 0.868 |
+| Stretch: duty-cycle distortion, 400 Mb/s (%) | +-10 | 1.37 | 0.25 | 1.07 | 1.59 | 2.08 |
+| Stretch: enable and disable times, worse (ns) | 1.5 | 1.197 | 1.557 | 1.782 | 0.877 | 1.045 |
+| Stretch: vdd held beside a trip, largest vddio current (uA) | 10 | 15.4 | 13.4 | 8.3 | 27.6 | 39.1 |
+| Timed model delay, pin rising (ns), model | 2.0 | 0.918 | 1.191 | 1.416 | 0.636 | 0.805 |
+| Timed model delay, pin falling (ns), model | 2.0 | 0.935 | 1.165 | 1.425 | 0.667 | 0.851 |
+| Model against transistors, rising (%) | +-15 | -1.67 | -2.31 | -1.79 | -1.13 | -1.08 |
+| Model against transistors, falling (%) | +-15 | -2.91 | -4.15 | -3.17 | -2.18 | -1.91 |
+| Model enable time against transistors, worse level (%) | +-15 | 0.05 | 0.02 | 0.02 | 0.08 | 0.06 |
+| Model disable time against transistors, worse level (%) | +-15 | 0.04 | -0.03 | 0.03 | 0.05 | 0.05 |
+| Model pin width, 0.6 ns pulses, worse level (% of tolerance) | 100 | 9.1 | 10.8 | 83.8 | 8.7 | 12.0 |
+| Model pin width, 0.8 ns pulses, worse level (% of tolerance) | 100 | 10.3 | 34.0 | 52.6 | 8.9 | 3.7 |
+| Model pin width, 1.0 ns pulses, worse level (% of tolerance) | 100 | 9.8 | 20.6 | 26.0 | 6.1 | 9.4 |
+| Pulses that the transistors pass and the model drops | 0 | 0 | 0 | 0 | 0 | 0 |
 
-The stretch target of 1.5 ns at every corner is met, on both edges, with
-1.371 ns rising and 1.440 ns falling at ss_hot. The shifter's pull-downs,
-the input buffer and the pre-driver were widened for it, with the dead time
-at ff_cold, power, edges, duty-cycle distortion, glitch, static, start-up
-and brown-out rows all held. Power at 100 MHz rose from 3.21 mW to 3.47 mW
-at tt with that resize, and is 3.51 mW in this version. The steps are
-recorded in doc/stretch_delay.rst.
+The tolerance of the model's pin width is 15 % of the transistors' pin
+width or 50 ps, whichever is larger. The start-up row is open at ss_cold:
+on the 50 ns vddio ramps with vdd absent, `pg` lags vddio by 0.42 V at
+1.06 V of vddio, over the 0.3 V that the released-pin rule allows, while the
+output PMOS has 0.42 V of gate drive at -40 C and the pins stay within
+32 mV of their reference nodes. It stands in signoff/pending.
 
-The logic bench around the timed model and the counter (Icarus) gave 0
-failures in 283 checks, and the reset test 0 unknown outputs. The counter
-with its isolation gates went through the stock OpenROAD flow with a worst
-setup slack of 0.156 ns at the slow corner, a worst hold slack of 0.069 ns
-at the fast corner and no violation after routing. Once, outside CI, the
-counter ran as the kit's cells behind count_header at ss_cold and ff_hot
-with a 2.2 ns ring (`make counter_cells`, before the resize), and returned
-code 73 at both, as its Icarus twin did. The datasheet, doc/datasheet.md,
-gives these results with its plots, the block delays and pulse figures of
-the model and the production-test codes.
+The stretch target of 1.5 ns is met on both pin edges at every corner, with
+1.442 ns rising and 1.472 ns falling at ss_hot. The output enable's gating
+had taken the falling pin to 1.503 ns there, and in_buf's AOI22 was widened
+to win it back. The enable and disable times miss the same 1.5 ns stretch
+at ss_hot (up to 1.782 ns), and at ss_cold the disable time of a low pin
+(1.557 ns). The current of a pin with vdd held just short of a detector
+trip misses its 10 uA stretch at four corners, up to 39.1 uA at ff_hot. A
+trigger that met it chattered on a slow vdd and was withdrawn (doc/failures
+and doc/design_review.rst, section 13). Both stand in signoff/pending.
+
+The logic bench around the timed model and the counter (Icarus) gave 0 failures in 356 checks,
+and the reset test 0 unknown outputs over 74 samples. The counter with its isolation gates went through
+the stock OpenROAD flow with a worst setup slack of 0.156 ns at the
+slow corner, a worst hold slack of 0.069 ns at the fast corner and
+no violation after routing. The datasheet, doc/datasheet.md, gives
+these results with its plots, the block delays and pulse figures of the
+model and the production-test codes.
 
 The timed model passes pulses as the transistors do. Its pin follows the
 input through transport delays, a pulse shorter than the rejection width of
 its level is dropped, and a pulse a little longer is shortened along a
-fitted ramp. The model bench takes the rejection widths at each corner from
-a sweep of pulses on the transistor path, 0.31 to 0.86 ns over the corners.
+fitted squared ramp. The pin is a net, `z` while `oe` is low, and `ret` is
+taken from the resolved net.
 
 The mismatch rows, of 20 fixed-seed samples and of 10 for the hysteresis,
 gave the figures below.
 
 | Row | Limit | Corner | Worst sample |
 |---|---|---|---|
-| Dead time before the PMOS turns on (ps) | 40 min | ff_cold | 110.8 |
-| Dead time before the NMOS turns on (ps) | 40 min | ff_cold | 59.4 |
-| Propagation delay, pin rising (ns) | 2.0, stretch 1.5 | ss_hot | 1.379 |
-| Propagation delay, pin falling (ns) | 2.0, stretch 1.5 | ss_hot | 1.453 |
-| Duty-cycle distortion, 200 Mb/s, 3 sigma (%) | +-10 | every corner | 1.63 at ss_hot |
-| vdd detector hysteresis (mV) | 50 min | ff_cold | 90.5 |
+| Dead time before the PMOS turns on (ps) | 40 min | ff_cold | 133.4 |
+| Dead time before the NMOS turns on (ps) | 40 min | ff_cold | 69.4 |
+| Propagation delay, pin rising (ns) | 2.0, stretch 1.5 | ss_hot | 1.452 |
+| Propagation delay, pin falling (ns) | 2.0, stretch 1.5 | ss_hot | 1.479 |
+| Duty-cycle distortion, 200 Mb/s, 3 sigma (%) | +-10 | every corner | 1.23 at ff_hot |
+| vdd detector hysteresis (mV) | 50 min | ff_cold | 96.4 |
+| `oe` and `a` skews, shortest handover (ps) | 40 min | ff_cold | 69.3 |
 
-The same run printed the ring period `t_ret` of 2.73 ns at tt, 3.61 ns at
-ss_cold, 4.21 ns at ss_hot, 1.90 ns at ff_cold and 2.38 ns at ff_hot, with
-codes of 59, 44, 38, 84 and 67 in the bench's 32-cycle window. The return
-stage takes 21 to 23 % of the period. The production-test band, set at the
-tester's condition by `make band`, is given in the datasheet, section 8. The
-crossing corners are recorded in doc/crossings.rst.
+The same run printed the ring period `t_ret` of 2.835 ns at tt, 3.751 ns at
+ss_cold, 4.379 ns at ss_hot, 1.964 ns at ff_cold and 2.469 ns at ff_hot,
+with codes of 57, 42, 37, 81 and 65 in the bench's 32-cycle window. The
+production-test band, set at the tester's condition by `make band`, is given
+in the datasheet, section 8. It and the crossing corners
+(doc/crossings.rst) were recorded before the output enable and were not run
+again.
 
-The vdd detector releases the pin's forced state at 0.67 to 0.86 V of vdd
-and takes hold again 92 to 111 mV lower. Over vdd ramps of 1 to 100 us the
-shifter nodes make only the moves the design makes, and with vdd held
-anywhere from 0 to 1.0 V a pin draws at most 5.8 uA from vddio. The
-datasheet, section 7, gives its figures and plots.
+The vdd detector releases the pin at 0.67 to 0.86 V of vdd and takes it
+back 93 to 111 mV lower. While vdd is below the release, both output
+devices are off whatever `oe` is, so a board pull sets the pin. Over vdd
+ramps of 1 to 100 us the shifter nodes make only the moves the design makes.
+With vdd held anywhere from 0 to 1.0 V, and 0.1 to 3 mV short of each trip,
+a pin draws at most 39.1 uA from vddio (ff_hot, 0.1 mV short of the falling
+trip). A vdd loss shorter than the detector's firing time, 107 to 251 ns,
+leaves the pin driven. The datasheet, section 7, gives these figures.
 
 Two planted faults are listed misses in signoff/pending: bbm_feedback_early,
-which the dead_time_rise row does not catch (113 ps falls to 96 ps), and
-weak_pullup, under which the model's own tpd_rise at ss_hot reaches only
-1.692 ns against 2.0 ns while the transistor path gives 1.718 ns. The
-circuit fault pullup_width_per_finger, the output PMOS typed with the width
-of one finger, moves the model's tpd_rise to 2.5 to 5.5 ns and is caught by
-that row. hysteresis_open, the detector's holding stack switched from vdd
-instead of vdd_low_b, leaves 9 to 17 mV of hysteresis and is caught by the
-vdd_hysteresis row. The other faults (bbm_feedback_from_sb_b,
-nor_series_missing, window_off_by_one and the layout fault missing_tie) are
-caught too. The
-last line of the gpio_out run was `SIGNOFF OPEN`, and that of ls_core
-`SIGNOFF PASS`. The whole `.ci/run` took 29 min 56 s of wall time and
-145.1 CPU minutes (user and system) on 8 cores. doc/ci_time.rst gives the step of each bench and
-the cost of each.
+which the dead_time_rise row does not catch (136 ps falls to 119 ps at
+ff_cold), and weak_pullup, under which the model's own tpd_rise at ss_hot
+reaches only 1.762 ns against 2.0 ns. The other faults are caught: bbm_feedback_from_sb_b by
+dead_time_fall, nor_series_missing by iq_vdd_off, hysteresis_open by
+vdd_hysteresis, ng_ungated (the NAND's enable device on whenever vdd is up)
+by hiz_leak_high, window_off_by_one by the logic bench,
+pullup_width_per_finger by model_tpd_rise, and the layout fault missing_tie
+by the core's latch-up rule. The last line of the gpio_out run was
+`SIGNOFF OPEN`, and that of ls_core `SIGNOFF PASS`. The whole `.ci/run` took
+27 min 56 s of wall time and 169.2 CPU minutes (user and system) on 8
+cores, over the aim of 150, which stands in signoff/pending. doc/ci_time.rst gives the step of each bench and the
+cost of each.
 
 ## 4 Tools and use
 

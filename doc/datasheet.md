@@ -28,8 +28,8 @@ code.
 
 The shifter, the `oe` shifter, the pre-driver, the vdd detector and the
 `vdd_ok` delay form the drawn core ls_core, shown below. Its area is
-AREA um2, and the capacitors of its extracted netlist in the sign-off run
-add up to CAPS fF. The shifter's pull-downs stand in a p+ guard ring tied
+4919 um2, and the capacitors of its extracted netlist in the sign-off run
+add up to 276.8 fF. The shifter's pull-downs stand in a p+ guard ring tied
 to vss, because their drains undershoot to about -0.5 V on every edge.
 
 ![ls_core layout](ls_core_layout.png)
@@ -86,67 +86,78 @@ is loaded by the counter's first flip-flop.
 Every figure in this section comes from the sign-off run of this version
 (`signoff run signoff/gpio_out.toml` inside `.ci/run`). Transistor figures
 are from the extracted layout of ls_core with the schematics of in_buf,
-out_stage, ret_stage and the counter cells and estimated wire loads between
+oe_buf, out_stage, ret_stage and the counter cells and estimated wire loads between
 the blocks. Model figures come from the timed model with delays that the
 model bench measured at the same corner. Limits are the specification's,
 except on the rows marked P, which are the project's own.
 
 | Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Propagation delay, pin rising (ns) | extracted | 2.0 (1.5 at tt) | 0.890 | 1.163 | 1.371 | 0.618 | 0.777 |
-| Propagation delay, pin falling (ns) | extracted | 2.0 (1.5 at tt) | 0.947 | 1.198 | 1.440 | 0.671 | 0.848 |
+| Propagation delay, pin rising (ns) | extracted | 2.0 (1.5 at tt) | 0.934 | 1.219 | 1.442 | 0.645 | 0.814 |
+| Propagation delay, pin falling (ns) | extracted | 2.0 (1.5 at tt) | 0.963 | 1.216 | 1.472 | 0.682 | 0.868 |
 | Pin rise time, 20 to 80 % (ns) | extracted | 1.0 | 0.319 | 0.384 | 0.483 | 0.218 | 0.283 |
-| Pin fall time, 80 to 20 % (ns) | extracted | 1.0 | 0.318 | 0.342 | 0.446 | 0.244 | 0.316 |
-| Dead time before the PMOS turns on (ps) | extracted | 40 min at ff_cold | 168 | 207 | 247 | 113 | 143 |
-| Dead time before the NMOS turns on (ps) | extracted | 40 min at ff_cold | 82 | 88 | 126 | 60 | 87 |
-| Duty-cycle distortion, 200 Mb/s (%) | extracted | +-10 | 1.21 | 0.86 | 1.29 | 1.12 | 1.38 |
-| Duty-cycle distortion, 400 Mb/s (%) | extracted | stretch +-10 | 2.44 | 1.75 | 2.62 | 2.25 | 2.78 |
-| Static current, input low (uA) | extracted | 2.0 at ff_hot | 0.263 | 0.210 | 0.160 | 0.463 | 0.862 |
-| Static current, input high (uA) | extracted | 2.0 at ff_hot | 0.266 | 0.213 | 0.165 | 0.464 | 0.878 |
-| Power, 100 MHz into 2 pF (mW) | extracted | 7.0 at tt | 3.51 | 2.29 | 2.31 | 4.23 | 4.25 |
+| Pin fall time, 80 to 20 % (ns) | extracted | 1.0 | 0.318 | 0.342 | 0.447 | 0.245 | 0.317 |
+| Dead time before the PMOS turns on (ps) | extracted | 40 min at ff_cold | 201 | 248 | 298 | 136 | 172 |
+| Dead time before the NMOS turns on (ps) | extracted | 40 min at ff_cold | 98 | 105 | 152 | 70 | 102 |
+| Duty-cycle distortion, 200 Mb/s (%) | extracted | +-10 | 0.67 | 0.10 | 0.51 | 0.79 | 1.03 |
+| Duty-cycle distortion, 400 Mb/s (%) | extracted | stretch +-10 | 1.37 | 0.25 | 1.07 | 1.59 | 2.08 |
+| Static current, input low (uA) | extracted | 2.0 at ff_hot | 1.058 | 0.963 | 1.242 | 0.885 | 1.842 |
+| Static current, input high (uA) | extracted | 2.0 at ff_hot | 1.065 | 0.969 | 1.251 | 0.888 | 1.880 |
+| Power, 100 MHz into 2 pF (mW) | extracted | 7.0 at tt | 3.55 | 2.88 | 2.91 | 4.28 | 4.30 |
 | Function, pattern and ring errors | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
-| Model delay, pin rising (ns) | model | P 2.0 | 0.875 | 1.135 | 1.345 | 0.609 | 0.768 |
-| Model delay, pin falling (ns) | model | P 2.0 | 0.912 | 1.134 | 1.382 | 0.653 | 0.829 |
-| Model against transistors, rising (%) | model | +-15 | -1.74 | -2.42 | -1.89 | -1.45 | -1.19 |
-| Model against transistors, falling (%) | model | +-15 | -3.68 | -5.34 | -4.01 | -2.75 | -2.27 |
-| Model pin width against transistors, 1.0 ns pulse (%) | model | P +-15 | -2.50 | -6.92 | 1.65 | 1.26 | 1.87 |
+| Model delay, pin rising (ns) | model | P 2.0 | 0.918 | 1.191 | 1.416 | 0.636 | 0.805 |
+| Model delay, pin falling (ns) | model | P 2.0 | 0.935 | 1.165 | 1.425 | 0.667 | 0.851 |
+| Model against transistors, rising (%) | model | +-15 | -1.67 | -2.31 | -1.79 | -1.13 | -1.08 |
+| Model against transistors, falling (%) | model | +-15 | -2.91 | -4.15 | -3.17 | -2.18 | -1.91 |
+| Model enable time against transistors, worse level (%) | model | P +-15 | 0.05 | 0.02 | 0.02 | 0.08 | 0.06 |
+| Model disable time against transistors, worse level (%) | model | P +-15 | 0.04 | -0.03 | 0.03 | 0.05 | 0.05 |
+| Model pin width, 0.6 ns pulses, worse level (% of tolerance) | model | P 100 | 9.1 | 10.8 | 83.8 | 8.7 | 12.0 |
+| Model pin width, 0.8 ns pulses, worse level (% of tolerance) | model | P 100 | 10.3 | 34.0 | 52.6 | 8.9 | 3.7 |
+| Model pin width, 1.0 ns pulses, worse level (% of tolerance) | model | P 100 | 9.8 | 20.6 | 26.0 | 6.1 | 9.4 |
+| Pulses that the transistors pass and the model drops | model | P 0 | 0 | 0 | 0 | 0 | 0 |
+
+The static current is drawn almost entirely from vddio (1.06 uA at tt and
+1.25 uA at ff_hot, against 0.003 and 0.60 uA from vdd). It was 0.26 uA at tt
+before the output enable was added. The source of the rise in the vddio
+domain was not traced.
 
 The timed model (model/gpio_out_model.sv) delays each pin edge by the sum
 of the in_buf, core turn-on and out_stage delays, and `ret` by the ret_stage
 delay. The pin delays are transport delays. A pulse shorter than the
 rejection width of its level is dropped, and the trailing edge of a pulse a
-little longer is advanced by a deficit that falls along a straight ramp from
-its value at the rejection width to zero one recovery width later. The
-model's source gives the law and where it departs from the transistors.
-The model bench measured the block delays below in the same run, each block
-loaded by its next stage, with the core driven by edges of the in_buf's own
-20 to 80 % time and out_stage measured behind its pre-driver.
+little longer is advanced by a deficit that falls along a squared ramp from
+its value at the rejection width to zero one recovery width later. The pin
+is a net, `z` while `oe` is low, and is enabled and disabled with the
+delays that the model bench measures on the transistors. The model's source
+gives the law and where it departs from the transistors. The model bench
+measured the block delays below in the same run, each block loaded by its
+next stage, with the core driven by edges of the in_buf's own 20 to 80 %
+time and out_stage measured behind its pre-driver.
 
 | Block delay (ns) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| in_buf, rising | 0.109 | 0.151 | 0.156 | 0.084 | 0.091 |
-| in_buf, falling | 0.070 | 0.099 | 0.101 | 0.050 | 0.052 |
-| Core turn-off, pin rising | 0.253 | 0.379 | 0.439 | 0.166 | 0.215 |
-| Core turn-on, pin rising | 0.506 | 0.675 | 0.801 | 0.345 | 0.443 |
-| Core turn-off, pin falling | 0.340 | 0.474 | 0.555 | 0.231 | 0.296 |
-| Core turn-on, pin falling | 0.539 | 0.694 | 0.849 | 0.375 | 0.491 |
-| out_stage into 2 pF, rising | 0.260 | 0.308 | 0.388 | 0.180 | 0.234 |
-| out_stage into 2 pF, falling | 0.302 | 0.341 | 0.432 | 0.227 | 0.286 |
-| ret_stage, ret rising | 0.265 | 0.387 | 0.334 | 0.219 | 0.220 |
+| in_buf, rising | 0.099 | 0.136 | 0.141 | 0.077 | 0.083 |
+| in_buf, falling | 0.063 | 0.089 | 0.090 | 0.045 | 0.046 |
+| Core turn-off, pin rising | 0.267 | 0.401 | 0.465 | 0.174 | 0.226 |
+| Core turn-on, pin rising | 0.558 | 0.744 | 0.885 | 0.378 | 0.487 |
+| Core turn-off, pin falling | 0.351 | 0.495 | 0.578 | 0.238 | 0.305 |
+| Core turn-on, pin falling | 0.569 | 0.733 | 0.902 | 0.394 | 0.519 |
+| out_stage into 2 pF, rising | 0.262 | 0.311 | 0.391 | 0.181 | 0.235 |
+| out_stage into 2 pF, falling | 0.302 | 0.342 | 0.433 | 0.228 | 0.286 |
+| ret_stage, ret rising | 0.265 | 0.387 | 0.335 | 0.219 | 0.220 |
 | ret_stage, ret falling | 0.156 | 0.162 | 0.209 | 0.114 | 0.159 |
 
 The model bench also drives high pulses from low and low pulses from high,
 0.3 to 1.3 ns wide in 0.1 ns steps, through the transistor path. The
 rejection width of each level is the input width at which the pin's peak
 reaches vddio/2, interpolated between the two widths of the sweep that
-bracket it. The deficit and recovery width are a least-squares line through
-the amount by which the pin pulse falls short of the path's own transport
-width, over the widths above the rejection width. The check widths of 0.7
-and 1.0 ns take no part in the fit. The project's row holds the model's pin
-width for a 1.0 ns pulse within +-15 % of the transistors' at every corner,
-the worse level counting. Where the transistors drop the pulse, a model that
-drops it too scores 0 and one that passes it is scored in percent of the
-input width.
+bracket it. The deficit and recovery width are a least-squares fit of the
+squared ramp to the amount by which the pin pulse falls short of the
+model's own transport width, over the widths above the rejection width. The
+project's rows hold the model's pin width for 0.6, 0.8 and 1.0 ns pulses of
+both levels within 15 % of the transistors' or 50 ps, whichever is larger,
+at every corner, the worse level counting, and count the pulses of the
+sweep that the transistors pass and the model drops.
 
 The table below gives the pulse figures of the same sign-off run.
 Transistor widths are from the extracted ls_core with the schematics of the
@@ -155,24 +166,22 @@ of 0 means the pin did not reach vddio/2.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Rejection width, high pulse (ns) | 0.399 | 0.387 | 0.513 | 0.308 | 0.400 |
-| Rejection width, low pulse (ns) | 0.589 | 0.657 | 0.855 | 0.425 | 0.553 |
-| Deficit at rejection, high / low (ns) | 0.270 / 0.193 | 0.071 / 0.154 | 0.167 / 0.314 | 0.161 / 0.105 | 0.350 / 0.179 |
-| Recovery width, high / low (ns) | 0.383 / 0.523 | 0.956 / 0.597 | 0.895 / 0.458 | 0.247 / 0.373 | 0.348 / 0.362 |
-| Pin width, 0.7 ns high pulse, model / transistors (ns) | 0.679 / 0.709 | 0.651 / 0.646 | 0.604 / 0.615 | 0.744 / 0.757 | 0.713 / 0.739 |
-| Pin width, 1.0 ns high pulse, model / transistors (ns) | 1.037 / 1.064 | 0.974 / 1.046 | 0.960 / 0.974 | 1.044 / 1.056 | 1.061 / 1.069 |
-| Pin width, 0.7 ns low pulse, model / transistors (ns) | 0.511 / 0.514 | 0.558 / 0.413 | 0.000 / 0.000 | 0.629 / 0.634 | 0.533 / 0.543 |
-| Pin width, 1.0 ns low pulse, model / transistors (ns) | 0.922 / 0.929 | 0.935 / 0.935 | 0.749 / 0.737 | 0.956 / 0.944 | 0.939 / 0.922 |
-| Model against transistors, 1.0 ns pulse, worse level (%) | -2.50 | -6.92 | 1.65 | 1.26 | 1.87 |
+| Rejection width, high pulse (ns) | 0.463 | 0.468 | 0.583 | 0.349 | 0.451 |
+| Rejection width, low pulse (ns) | 0.603 | 0.667 | 0.878 | 0.436 | 0.571 |
+| Deficit at rejection, high / low (ns) | 0.229 / 0.204 | 0.050 / 0.312 | 0.127 / 0.387 | 0.181 / 0.151 | 0.232 / 0.209 |
+| Recovery width, high / low (ns) | 0.495 / 0.615 | 1.380 / 0.605 | 2.065 / 0.640 | 0.315 / 0.410 | 0.440 / 0.485 |
+| Pin width, 0.6 ns high pulse, model / transistors (ns) | 0.497 / 0.490 | 0.532 / 0.524 | 0.484 / 0.554 | 0.623 / 0.623 | 0.545 / 0.546 |
+| Pin width, 0.6 ns low pulse, model / transistors (ns) | 0 / 0 | 0 / 0 | 0 / 0 | 0.515 / 0.522 | 0.369 / 0.362 |
+| Pin width, 0.8 ns high pulse, model / transistors (ns) | 0.793 / 0.798 | 0.745 / 0.709 | 0.707 / 0.655 | 0.831 / 0.839 | 0.836 / 0.834 |
+| Pin width, 0.8 ns low pulse, model / transistors (ns) | 0.689 / 0.700 | 0.636 / 0.646 | 0 / 0 | 0.767 / 0.757 | 0.696 / 0.700 |
+| Pin width, 1.0 ns high pulse, model / transistors (ns) | 1.017 / 1.032 | 0.955 / 0.985 | 0.928 / 0.893 | 1.031 / 1.040 | 1.046 / 1.050 |
+| Pin width, 1.0 ns low pulse, model / transistors (ns) | 0.957 / 0.955 | 0.963 / 0.970 | 0.738 / 0.754 | 0.969 / 0.960 | 0.951 / 0.938 |
 
-On the core before its resize for the stretch delay, transport delays and
-rejection alone gave the model 1.0 ns pin widths of 0.933 ns high and
-1.067 ns low at ss_hot, 16 % and 32 % over the transistors'
-(`signoff sim signoff/gpio_out.toml model --corner ss_hot
---samples 0`), and the ramp was added for that
-corner. Near the rejection width the model's pin width can be off by 0.1 ns
-or more, as for the 0.7 ns high pulse at ss_hot (0.594 ns against 0.696 ns)
-and the 0.7 ns low pulse at ss_cold (0.566 ns against 0.422 ns).
+The largest miss is the 0.6 ns high pulse at ss_hot, 0.484 ns in the model
+against 0.554 ns on the transistors, 84 % of the tolerance. Near the
+rejection width a pulse within a few tens of picoseconds of it can be
+passed by one and dropped by the other, since the rejection width is
+interpolated between widths 0.1 ns apart.
 
 The plots of this section are drawn by `make plots` (tools/plots.tcl) from
 the waveforms and figures of the same run, and the layout plot of section 1
@@ -182,9 +191,12 @@ below, from the delay bench.
 ![Pin waveforms](plots/pin_waveforms.png)
 
 The propagation delay over the corners is plotted below. The stretch target
-of 1.5 ns at every corner is met, with 1.371 ns rising and 1.440 ns falling
-at ss_hot, the slowest corner. The sizes that reach it are recorded in
-"gpio_out stretch delay".
+of 1.5 ns at every corner is met, with 1.442 ns rising and 1.472 ns falling
+at ss_hot, the slowest corner, and 1.452 and 1.479 ns over 20 mismatch
+samples there. The sizes that first reached it are recorded in "gpio_out
+stretch delay". The output enable's gating then took the falling pin to
+1.503 ns at ss_hot, and in_buf's AOI22 pull-up stack (20 to 28 um) and data
+pull-downs (10 to 13 um) were widened to win it back.
 
 ![Delay over corners](plots/delay_corners.png)
 
@@ -215,12 +227,14 @@ away first and given back last. On a rising vdd the detector releases the
 data shifter, in_buf lets go some tens of nanoseconds later, and `oe_ok`
 rises only after that, through a weak pmos into a gate capacitor. The
 detector also empties `oe_ok`, so the delay restarts after every detector
-event.
+event. On a 50 ns vdd ramp under a standing vddio the pin follows `a`
+88 ns after vdd has reached its level at tt, 119 ns at ss_cold, 156 ns at
+ss_hot, 51 ns at ff_cold and 83 ns at ff_hot (start-up bench, sequences 3
+and 4, sign-off run).
 
 The timing of the pin is shown below. The set-up time from `a` to `oe` is
 0 ns: `a` must be valid when `oe` rises. The skew bench found no enable of
-the old level with `a` arriving up to 0.2 ns after `oe`, at tt, ss_hot and
-ff_cold.
+the old level with `a` arriving up to 0.2 ns after `oe`, at every corner.
 
 ```
  oe    ______/""""""""""""""""""""""""""""\__________________
@@ -235,23 +249,25 @@ ff_cold.
 The enable and disable times are measured into 2 pF with 1 kohm to the rail
 opposite the driven level, the load in which logic datasheets state them,
 with the pad cell's ESD diodes. The table below comes from the sign-off run
-on the extracted core. The stretch target of 1.5 ns is missed at ss_hot and
-stands in signoff/pending.
+on the extracted core. The stretch target of 1.5 ns is missed at ss_hot,
+by up to 0.28 ns, and by the disable time of a low pin at ss_cold. It
+stands in signoff/pending. A negative arrival in the last row is `a`
+arriving after `oe`.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Enable time, pin high (ns) | P 2.0 (stretch 1.5) | EN_H |
-| Enable time, pin low (ns) | P 2.0 (stretch 1.5) | EN_L |
-| Disable time, pin high (ns) | P 2.0 (stretch 1.5) | DIS_H |
-| Disable time, pin low (ns) | P 2.0 (stretch 1.5) | DIS_L |
-| Leakage into the disabled pin at 0 V (nA) | P 1000 at ff_hot | LEAK_L |
-| Leakage into the disabled pin at vddio (nA) | P 1000 at ff_hot | LEAK_H |
-| Move of a disabled pin, `a` at 100 MHz, 100 kohm pulls (mV) | P 100 | MOVE |
-| Time with both output devices on, skews of -1 to +1 ns (ps) | P 0 | OVERLAP |
-| Shortest handover between the output devices over the skews (ps) | P 40 min | DEAD |
-| Enabled pins off their level after an event | P 0 | SKEWERR |
-| Enables that first drove the old level of `a` | | WRONG |
-| Latest arrival of `a` after `oe` that drove the old level (ns) | | SETUP |
+| Enable time, pin high (ns) | P 2.0 (stretch 1.5) | 1.059 | 1.407 | 1.684 | 0.724 | 0.922 |
+| Enable time, pin low (ns) | P 2.0 (stretch 1.5) | 0.962 | 1.259 | 1.530 | 0.670 | 0.858 |
+| Disable time, pin high (ns) | P 2.0 (stretch 1.5) | 1.027 | 1.367 | 1.536 | 0.757 | 0.886 |
+| Disable time, pin low (ns) | P 2.0 (stretch 1.5) | 1.197 | 1.557 | 1.782 | 0.877 | 1.045 |
+| Leakage into the disabled pin at 0 V (nA) | P 1000 at ff_hot | 0.024 | 0.005 | 0.431 | 0.145 | 5.40 |
+| Leakage into the disabled pin at vddio (nA) | P 1000 at ff_hot | 0.030 | 0.024 | 0.121 | 0.029 | 2.53 |
+| Move of a disabled pin, `a` at 100 MHz, 100 kohm pulls (mV) | P 100 | 1.0 | 1.0 | 0.9 | 1.0 | 1.1 |
+| Time with both output devices on, skews of -1 to +1 ns (ps) | P 0 | 0 | 0 | 0 | 0 | 0 |
+| Shortest handover between the output devices over the skews (ps) | P 40 min | 97.4 | 104.8 | 150.7 | 69.5 | 102.1 |
+| Enabled pins off their level after an event | P 0 | 0 | 0 | 0 | 0 | 0 |
+| Enables that first drove the old level of `a` | | 13 | 10 | 8 | 15 | 13 |
+| Latest arrival of `a` after `oe` that drove the old level (ns) | | -0.40 | -0.60 | -0.70 | -0.30 | -0.40 |
 
 The plot shows the enable and disable of both pins at tt and ss_hot.
 
@@ -261,7 +277,7 @@ The skew bench moves `oe` and `a` together on one pin and in opposite
 directions on another, at skews from -1 to +1 ns in 100 ps steps, and reads
 both output gates over the whole run. Its mismatch samples run at the
 worst skews of the nominal sweep at ff_cold (-1.0 and +0.1 ns), where the
-shortest handover was SKEWMM ps over 20 samples.
+shortest handover was 69.3 ps over 20 samples.
 
 With `oe` low, `ring_en` still selects `ret` as the data source, but the
 released pin holds `ret` at the level its pull gives, so the ring stops and
@@ -282,18 +298,21 @@ core.
 
 | Figure | Limit | Corner | Worst sample |
 |---|---|---|---|
-| Dead time before the PMOS turns on (ps) | 40 min | ff_cold | 110.8 |
-| Dead time before the NMOS turns on (ps) | 40 min | ff_cold | 59.4 |
-| Propagation delay, pin rising (ns) | 2.0, stretch 1.5 | ss_hot | 1.379 |
-| Propagation delay, pin falling (ns) | 2.0, stretch 1.5 | ss_hot | 1.453 |
-| Duty-cycle distortion, 200 Mb/s, 3 sigma (%) | +-10 | every corner | 1.63 at ss_hot |
-| vdd detector hysteresis (mV) | P 50 min | ff_cold | 90.5 |
+| Dead time before the PMOS turns on (ps) | 40 min | ff_cold | 133.4 |
+| Dead time before the NMOS turns on (ps) | 40 min | ff_cold | 69.4 |
+| Propagation delay, pin rising (ns) | 2.0, stretch 1.5 | ss_hot | 1.452 |
+| Propagation delay, pin falling (ns) | 2.0, stretch 1.5 | ss_hot | 1.479 |
+| Duty-cycle distortion, 200 Mb/s, 3 sigma (%) | +-10 | every corner | 1.23 at ff_hot |
+| vdd detector hysteresis (mV) | P 50 min | ff_cold | 96.4 |
+| Shortest handover, `oe` and `a` at the worst skews (ps) | P 40 min | ff_cold | 69.3 |
 
 The delay, glitch, start-up and brown-out benches were also run once at
 eight corners that cross process, temperature and both supplies, and put
 slow passives against fast transistors and the reverse (`make crossings`,
 recorded in "gpio_out crossing runs", section 2). Every row was met there,
-on the extracted core. The extremes are given below.
+on the extracted core. Those runs predate the output enable, the pins' board
+pulls and the present in_buf, and were not run again on this version. Their
+extremes are given below.
 
 | Figure | Worst | Corner |
 |---|---|---|
@@ -310,12 +329,13 @@ on the extracted core. The extremes are given below.
 The vdd detector in ls_core compares vdd with the current of a long pmos on
 vddio through stacks of the shifter pull-downs' device. While vdd is low the
 stacks lose and `vdd_low` is high. The shifter is then held with `sa` high
-and `sb` low, `sb`'s restore assist is cut, `pg` is held at vddio, and in_buf
-presents the state of a low input, so the output PMOS is off, the NMOS pulls
-the pin low and no pull-down fights a forcing device. Rising, the detector
-lets go once the rising stack alone carries the load current. A second stack
-then joins, and vdd must fall until both together carry it. A Schmitt trigger
-turns each trip over in nanoseconds, and the forcing devices and the NOR on
+and `sb` low, `sb`'s restore assist is cut, the enable shifter is forced
+off, `pg` is held at vddio and `ng` at 0, and in_buf presents the state of
+a low input, so both output devices are off and no pull-down fights a
+forcing device. Rising, the detector lets go once the rising stack alone
+carries the load current. A second stack then joins, and vdd must fall until
+both together carry it. A Schmitt trigger of long devices with its feedback
+from the rails turns each trip over, and the forcing devices and the NOR on
 `sb_n` are released together from it. in_buf lets go some tens of
 nanoseconds later and takes hold again after the core. Both trips lie 40 to
 120 mV above the vdd at which a pull-down flips the shifter's latch (the
@@ -330,22 +350,25 @@ and `hold_b` over ramps of 1, 10 and 100 us up and down, with the input high
 and low, against the moves the design makes (`hold_b` is held high while vdd
 is absent, so it moves once more at the release). The held current is the
 mean vddio current of a pin over the last 400 ns of each of 41 levels of vdd,
-0 to 1.0 V and back in 50 mV steps, 2 us each.
+0 to 1.0 V and back in 50 mV steps, 2 us each, and of levels of 5 us at 3, 1
+and 0.1 mV short of each trip (which the bench first finds by sweeps of
+operating points) and 10, 30 and 60 mV under the falling trip.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Rising trip (V) | P 0.95 max | 0.780 | 0.864 | 0.763 | 0.764 | 0.672 |
-| Falling trip (V) |  | 0.679 | 0.772 | 0.662 | 0.663 | 0.562 |
-| Hysteresis (mV) | P 50 min | 100.3 | 92.5 | 101.4 | 101.3 | 110.6 |
-| in_buf outputs off their rails at the release (%) | P 10 | 0.021 | 0.015 | 0.017 | 0.030 | 0.027 |
-| vdd_low_b after vdd_low at the release (ns) |  | 1.22 | 1.24 | 2.15 | 0.82 | 1.33 |
-| in_buf lets go after the release (ns) |  | 28.3 | 35.8 | 33.7 | 24.2 | 24.9 |
+| Rising trip (V) | P 0.95 max | 0.780 | 0.864 | 0.764 | 0.764 | 0.672 |
+| Falling trip (V) |  | 0.679 | 0.771 | 0.662 | 0.662 | 0.561 |
+| Hysteresis (mV) | P 50 min | 100.8 | 93.0 | 102.0 | 101.7 | 111.1 |
+| in_buf outputs off their rails at the release (%) | P 10 | 0.013 | 0.011 | 0.011 | 0.016 | 0.016 |
+| vdd_low_b after vdd_low at the release (ns) |  | 1.96 | 1.93 | 3.67 | 1.29 | 2.19 |
+| in_buf lets go after the release (ns) |  | 39.1 | 41.0 | 63.2 | 25.1 | 39.0 |
 | Crossings of vdd_low beyond one each way |  | 0 | 0 | 0 | 0 | 0 |
 | vdd ramps of 1, 10 and 100 us: crossings beyond the expected ones | P 0 | 0 | 0 | 0 | 0 | 0 |
 | vdd ramps: pin errors | P 0 | 0 | 0 | 0 | 0 | 0 |
-| vdd held: largest settled vddio current (uA) | P 100 | 0.54 | 0.34 | 1.53 | 5.77 | 4.06 |
-| vdd held: vdd of that current (V) |  | 0.75 | 0.85 | 0.75 | 0.75 | 0.65 |
-| vdd held: levels with the pin above 0.8 V, input low | P 0 | 0 | 0 | 0 | 0 | 0 |
+| vdd held: largest settled vddio current (uA) | P 100 | 15.4 | 13.4 | 8.3 | 27.6 | 39.1 |
+| vdd held: vdd of that current (V) |  | 0.7735 | 0.8578 | 0.7546 | 0.7595 | 0.5675 |
+| vdd held beside a trip: largest current (uA) | P stretch 10 | 15.4 | 13.4 | 8.3 | 27.6 | 39.1 |
+| vdd held: pin errors | P 0 | 0 | 0 | 0 | 0 | 0 |
 
 The plots below show `vdd_low` over the trip bench's ramp and the settled
 vddio current of the pin with its input high against the held vdd.
@@ -354,10 +377,19 @@ vddio current of the pin with its input high against the held vdd.
 
 ![vddio current with vdd held](plots/vdd_held.png)
 
-The trigger draws 40 to 130 uA from vddio for a few hundred nanoseconds at
-each trip while `det` crosses it (detector alone, schematic, 100 us ramps),
-so a vdd held within a few millivolts of a trip can draw that much. The
-held bench's 50 mV steps do not land there.
+The largest current comes with vdd held just short of a trip, 0.1 mV short
+of the rising trip at every corner but ff_hot, where it is 0.1 mV above the
+falling trip. `det` then parks between the rails and both sides of the
+trigger conduct. A
+trigger with a long device gated by `det` in every path held this current
+to 5 uA, but chattered on a vdd creeping through a trip at 10 uV/us and
+fired 60 % later after a vdd loss, and was withdrawn (design review,
+section 13). On that creep at ff_cold the present trigger turns once each
+way, but `vdd_low_b` spends up to 74 us between 10 and 90 % of vddio
+(schematic). The trips follow vddio, since the load is a pmos on vddio. A
+vdd held inside the band can therefore be released at a low vddio and taken
+back as vddio rises, with the pin driven from `a` meanwhile (193 ns on a
+1 us vddio ramp with vdd at 0.62 V at ff_cold, schematic).
 
 ### 7.2 Supply sequences
 
@@ -375,11 +407,26 @@ run on the extracted core.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-SUPPLY_ROWS
+| Start-up errors, eight supply sequences | P 0 | 0 | 3 | 0 | 0 | 0 |
+| Start-up: largest distance of a pin from its reference node (mV) | P 800 | 37 | 32 | 40 | 42 | 44 |
+| vddio current of a pin without vdd (nA) | P 2000 | 1.1 | 1.0 | 2.6 | 1.3 | 12.3 |
+| vdd ramp under vddio: errors | P 0 | 0 | 0 | 0 | 0 | 0 |
+| vdd ramp under vddio: largest distance from the reference (mV) |  | 2.3 | 2.0 | 2.0 | 2.6 | 2.6 |
+| vdd loss under vddio: errors | P 0 | 0 | 0 | 0 | 0 | 0 |
+| vdd loss under vddio: largest distance from the reference (mV) |  | 73 | 62 | 63 | 85 | 84 |
+| vdd losses of 40 and 400 ns: errors | P 0 | 0 | 0 | 0 | 0 | 0 |
+| Detector firing time after vdd reaches 0 V (ns) |  | 162 | 156 | 251 | 107 | 175 |
+| Gate of the other level's output device in those losses, largest (V) |  | 0.065 | 0.049 | 0.001 | 0.079 | 0.084 |
+
+The start-up row is open at ss_cold. On the 50 ns vddio ramps with vdd
+absent, `pg` lags vddio by 0.42 V at 1.06 V of vddio, over the rule's 0.3 V,
+while the output PMOS has 0.42 V of gate drive at -40 C and the pins stay
+within 32 mV of their reference nodes (failure note "The released-pin rule
+counted pins that were off").
 
 A vdd loss shorter than the detector's response does not release the pin.
-The detector fires DETECT ns after vdd has reached 0 V (brownout_fast,
-sign-off run), and until then the output device of the last `a` stays on,
+The detector fires 107 ns (ff_cold) to 251 ns (ss_hot) after vdd has
+reached 0 V (brownout_fast, sign-off run), and until then the output device of the last `a` stays on,
 so a chip select held low by `a` stays low for that long. A 40 ns loss
 leaves the pin driven throughout, and in_buf comes back driving `a`.
 
@@ -393,8 +440,8 @@ both output devices off and the time until both supplies draw under 10 uA.
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Pin errors | P 0 | 0 | 0 | 0 | 0 | 0 |
-| Longest time with both output devices off (ps) | P 1000 | 430 | 488 | 755 | 291 | 418 |
-| Time to settle (ns) | P 5 | 3.15 | 2.91 | 3.20 | 2.24 | 2.04 |
+| Longest time with both output devices off (ps) | P 1000 | 639 | 572 | 819 | 321 | 457 |
+| Time to settle (ns) | P 5 | 3.63 | 3.13 | 3.68 | 2.42 | 2.91 |
 
 A pulse shorter than about 0.6 ns can leave a runt on the pin. A reviewer's
 run on the schematic gave 1.76 V for a 0.5 ns pulse at sf, -40 C, 1.08 V and
@@ -420,22 +467,22 @@ the extracted ls_core and the schematics of the other blocks.
 
 | Corner | Ring period, model (ns) | Code, model | Ring period, transistors (ns) | Code, transistors | ret_stage share (%) |
 |---|---|---|---|---|---|
-| tt | 2.208 | 2318 | 2.735 | 1872 | 22.0 |
-| ss_cold | 2.818 | 1817 | 3.612 | 1417 | 21.5 |
-| ss_hot | 3.270 | 1565 | 4.211 | 1215 | 21.3 |
-| ff_cold | 1.595 | 3209 | 1.900 | 2695 | 22.5 |
-| ff_hot | 1.976 | 2591 | 2.383 | 2148 | 22.3 |
+| tt | 2.275 | 2250 | 2.835 | 1806 | 21.3 |
+| ss_cold | 2.905 | 1762 | 3.751 | 1365 | 20.7 |
+| ss_hot | 3.384 | 1512 | 4.379 | 1169 | 20.5 |
+| ff_cold | 1.636 | 3128 | 1.964 | 2607 | 21.7 |
+| ff_hot | 2.035 | 2515 | 2.469 | 2074 | 21.5 |
 
-The model's ring period is the sum of its rise, fall and two return delays,
-since every pulse in the ring is longer than the rejection and recovery
-widths together (closest at tt, a 1.178 ns low pulse against 1.110 ns). It
-is 16 % to 22 % shorter than the transistors' ring, because in ring mode
+The model's ring period in the table is the sum of its rise, fall and two
+return delays as the model bench measured them, and the codes are derived
+from the periods. The transistors' period is the func bench's `t_ret`. The
+model's ring is 17 % to 23 % shorter than the transistors', because in ring mode
 in_buf is driven by the edges of `ret` rather than by a 50 ohm source,
 through the AOI22 devices that conduct in ring mode alone, which keep their
 first sizes. The model's delay agreement holds for the data path only, so
 the band is taken from the transistors. The func bench checks the code
-against the period with its own 32-cycle window, where the codes were 59,
-44, 38, 84 and 67 at the five corners in the same runs.
+against the period with its own 32-cycle window, where the codes were 57,
+42, 37, 81 and 65 at the five corners in the same runs.
 
 ret_stage's share is the sum of its two delays in the ring, each from the
 pin's midpoint to that of `ret`, over the ring period (the func bench's
@@ -457,7 +504,10 @@ mismatch and with 14 fixed-seed mismatch samples by `make band`
 bench/ring.sp, runs the ring alone and measures the period over at least 20
 periods, and the code is derived from the period as floor(10.24 us / (2 T)).
 The figures come from the extracted ls_core with the schematics of the
-other blocks and typical passives, and are given below.
+other blocks and typical passives, and are given below. The band was
+recorded before the output enable and the present in_buf, and was not run
+again on this version, whose transistor ring at tt is 2.835 ns against
+2.735 ns then. The rest of this section describes that record.
 
 | Process | Code | Code over 14 samples |
 |---|---|---|
@@ -473,8 +523,8 @@ counter's own uncertainty.
 
 The band's edges come from the spread of good parts, not from the 2.0 ns
 limit, and the mapping between the two is loose. A part at the low edge by
-process alone is an ss part, whose delays at ss_hot are 1.371 ns rising and
-1.440 ns falling (the sign-off run, extracted core). The planted fault
+process alone is an ss part, whose delays at ss_hot were 1.371 ns rising
+and 1.440 ns falling in the sign-off run of that version. The planted fault
 weak_pullup, the output PMOS with 7 of its 15 fingers, raises the path's
 tpd_rise at ss_hot to 1.718 ns (the model bench in the sign-off run's fault
 check). At the tester's condition it lowers the code from 1574 to 1483 on an
@@ -510,7 +560,7 @@ at ss_cold and ff_hot with the ring at 2.2 ns and a 32-cycle window (`make
 counter_cells`, on the cells' schematics). At both corners it returned code
 73, the same as the Icarus counter ("Ring counter on the kit's cells behind
 its header", section 2). That run predates the present return inverter.
-The fastest ring is now 1.901 ns at ff_cold, shorter than the 2.2 ns of that
+The fastest ring is now 1.964 ns at ff_cold, shorter than the 2.2 ns of that
 run, and the flow times the counter's ring input at 1.2 ns.
 
 ## 9 ESD
@@ -526,16 +576,20 @@ thick-oxide clamps to vddio and vss. There is no clamp to vdd, which the
 
 - No ESD pulse, and no human-body-model current through the rppd.
 - The extracted core with wire resistance. Only capacitance is extracted.
-- Layouts of in_buf, out_stage, ret_stage and the counter. These blocks are
-  schematics with estimated wire loads.
+- Layouts of in_buf, oe_buf, out_stage, ret_stage and the counter. These
+  blocks are schematics with estimated wire loads.
 - A vddio loss with vdd up, and vddio ramps with vdd held inside the
-  detector's hysteresis band.
-- vdd held within a few millivolts of a detector trip, where the Schmitt
-  trigger draws up to 130 uA. The held bench steps vdd by 50 mV.
+  detector's hysteresis band (one schematic run at ff_cold, section 7.1).
+- vdd creeping through a trip slower than the trip bench's 250 us ramp, other
+  than one schematic run at ff_cold (section 7.1).
+- A sweep of vdd losses that end around the detector's firing time.
+- The crossing corners, the band and the kit-cell counter on this version.
+  Their records predate the output enable and the present in_buf.
 - The vdd benches at the crossing corners, and mismatch on them other than
   the hysteresis at ff_cold.
 - Noise, and slew-rate control.
-- The kit-cell counter with the present fastest ring (1.901 ns at ff_cold),
+- The kit-cell counter with the present fastest ring (1.964 ns at ff_cold),
   and the band at any condition other than the tester's.
-- The timed model's agreement on any figure other than the delay and the
-  pin width of 0.7 and 1.0 ns pulses, and short pulses through ret_stage.
+- The timed model's agreement on any figure other than the delays, the
+  enable and disable times and the pin width of 0.6, 0.8 and 1.0 ns pulses,
+  and short pulses through ret_stage.
