@@ -49,32 +49,51 @@ proc load {index} {
 # ----------------------------------------------------------------------------
 # Block decks
 # ----------------------------------------------------------------------------
-# The operating point takes up to 1000 Newton iterations a gmin step. Since
-# the oe gating entered the pre-driver, the core deck's operating point at
-# tt failed on the pin's ESD diode with the default 100, through gmin and
-# source stepping both. After in_buf was widened, the in_buf and path decks'
-# failed the same way at tt under the planted fault weak_pullup. A gmin of
-# 10 pS, ten times ngspice's default and 36 pA at 3.6 V, lets both converge;
-# noopiter mended one deck and broke the other.
-#
+# The operating point of a deck with several pins and their ESD diodes is
+# marginal. Since the oe gating entered the pre-driver, the core deck's
+# failed at tt with ngspice's default of 100 Newton iterations a gmin step,
+# through gmin and source stepping both. After in_buf was widened, decks
+# failed at tt under the planted faults weak_pullup and
+# pullup_width_per_finger, each on one option set and not on another. Each
+# deck therefore tries the option sets below in turn, keeps the first whose
+# operating point converges, and leaves the logs of the others beside it.
+# Any other failure ends the bench. A gmin of 100 pS is 0.36 nA a junction
+# at 3.6 V.
+set op_options {
+    {itl1=1000}
+    {itl1=1000 gmin=1e-11}
+    {itl1=1000 gmin=1e-10}
+    {itl1=1000 noopiter}
+}
+
 # Each block is loaded by the stages after it. The core is driven by ramps
 # with the 20 to 80 % times that in_buf gives under the core's load, so the
 # decks run in signal order. With ideal 100 ps edges at every block input
 # the sum of the blocks fell 10 % short of the path at ss, 105 C.
-proc header {title} {
+proc header {title {options itl1=1000}} {
     return [subst -nocommands {* model bench $title at $::corner
 .include $::header
 .include $::netlist
 .include $::cells
-.option itl1=1000 gmin=1e-11
+.option $options
 vvdd    vdd   0 {$::vdd}
 vvddio  vddio 0 {$::vddio}
 ven     ring_en 0 0
 }]
 }
 
+proc op_failed {log} {
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    return [regexp {Transient op failed|initial timepoint} $text]
+}
+
 proc run_deck {name body signals {step 5p} {stop 22n}} {
-    set text "[header $name]$body
+    set log [file join $::folder $name.log]
+    set attempt 0
+    foreach options $::op_options {
+        set text "[header $name $options]$body
 .control
 tran $step $stop 0 $step
 set wr_singlescale
@@ -83,11 +102,19 @@ wrdata $name.dat $signals
 .endc
 .end
 "
-    foreach index {1 2 3 4 5 6} {
-        set text [string map [list "@load$index" [string trim [load $index]]] $text]
+        foreach index {1 2 3 4 5 6} {
+            set text [string map [list "@load$index" [string trim [load $index]]] $text]
+        }
+        write_file [file join $::folder $name.sp] $text
+        if {![catch {simulate $::folder $name.sp $name.dat} result]} {
+            return $result
+        }
+        if {![file exists $log] || ![op_failed $log]} {
+            error $result
+        }
+        file rename -force $log [file join $::folder $name.op[incr attempt].log]
     }
-    write_file [file join $::folder $name.sp] $text
-    return [simulate $::folder $name.sp $name.dat]
+    error "$name: no operating point with any option set: $result"
 }
 
 # The whole path from the input pin a@ to the pin pad@, with the wire loads

@@ -66,6 +66,12 @@ The IP has the ports below, with one ground `vss` for both supplies.
 | vddio | supply | | Pin supply, 3.0 to 3.6 V |
 | vss | ground | | Common ground |
 
+`a` must be valid when `oe` rises, a set-up time of 0 ns. The skew bench
+found no enable that drove the old level of `a` with `a` arriving up to
+0.2 ns after `oe`, at every corner. With `oe` low and `ring_en` high the
+released pin holds `ret` at the level of its board pull, so the ring stops
+and the counter returns code 0. The ring restarts when `oe` rises.
+
 The ring counter has the ports below, all in the vdd domain. Its supply is
 switched by count_header and is on only while `ring_en` is high. `code` and
 `done` pass through AND gates on the always-on vdd (count_iso), which hold
