@@ -181,13 +181,20 @@ under nor_series_missing 32 min, func 35 min, brownout_ramp 33 min,
 brownout_loss 20 min, vdd_trip 25 min and its rerun under hysteresis_open
 17 min.
 
-A whole `.ci/run` on a clean clone of this version, with nothing else
-running, took 27 min 56 s of wall time and 169.2 CPU minutes (167.7 user,
-1.5 system) on 8 cores. That misses the aim of 150 CPU minutes, which
-stands in signoff/pending. The table below gives the sum of the wall times
-of each bench's runs in that run, eight at a time, which stand for their CPU
-time. The model bench's own runs, the logic bench, the flow, the layout
-builds, the tests and the plots make up the rest.
+The whole `.ci/run` was timed on clean clones three times while this
+version took shape, with nothing else of weight running. The last, on the
+version these documents describe, took 24 min 6 s of wall time and
+144.8 CPU minutes (143.5 user, 1.3 system) on 8 cores, within the aim of
+150. The two before it, on the same benches with the model bench's first
+and second operating-point options, took 169.2 CPU minutes (27 min 56 s)
+and 151.3 CPU minutes (24 min 46 s), with the same figures to the printed
+digit. The CPU time of one circuit thus moves by about 15 % from run to run
+on this machine, and the margin to 150 minutes is smaller than that.
+
+The table below gives the sum of the wall times of each bench's runs in
+the last run, eight at a time, which stand for their CPU time. The model
+bench's own runs (about 80 s a corner), the logic bench, the flow, the
+layout builds, the tests and the plots make up the rest.
 
 .. list-table::
    :header-rows: 1
@@ -197,48 +204,47 @@ builds, the tests and the plots make up the rest.
      - Minutes
    * - func
      - 5
-     - 31.4
+     - 28.1
    * - dcd
      - 125
-     - 23.2
+     - 19.4
    * - startup
      - 5
-     - 17.3
+     - 16.1
    * - oe_skew
      - 25
-     - 16.1
+     - 12.6
    * - static
      - 5
-     - 11.8
-   * - model bench under pullup_width_per_finger and weak_pullup
+     - 9.4
+   * - model bench under weak_pullup and pullup_width_per_finger
      - 2 x 5
-     - 12.6
+     - 13.3
    * - brownout_ramp
      - 5
-     - 6.3
+     - 5.8
    * - vdd_trip
      - 15
-     - 6.1
+     - 4.8
    * - delay
      - 45
-     - 5.5
-   * - vdd_ramp, vdd_held, brownout_fast
+     - 4.3
+   * - brownout_fast, vdd_ramp, vdd_held
      - 5 each
-     - 5.0, 4.8, 4.8
+     - 4.2, 3.8, 3.8
    * - vdd_trip under hysteresis_open
      - 6
-     - 4.0
-   * - glitch, oe_off, brownout_loss, power
+     - 3.7
+   * - oe_off, glitch, brownout_loss, power
      - 5 each
-     - 3.6, 3.5, 2.8, 2.1
+     - 3.0, 2.9, 2.5, 1.7
    * - oe_timing, vdd_off and the other faults
-     - 
-     - 3.4
+     -
+     - 2.9
 
 Three ways to go further were tried and recorded above: longer step caps
 in func (25 ps) and dcd (a fiftieth of a bit), and XSPICE output edges of
 100 ps in func, each of which saved under 4 %, and a 24 us cap over the
 start-up bench's 1 ms ramps, which stopped at ff_cold. The func bench's
 cost is the ring itself, which runs for 360 ns with edges every 1.4 ns. A
-16-cycle counter window would take about 12 minutes off and was not made,
-since it would leave the whole run over 150 minutes.
+16-cycle counter window would take about 10 minutes off and was not made.

@@ -371,7 +371,10 @@ operating points) and 10, 30 and 60 mV under the falling trip.
 | vdd held: pin errors | P 0 | 0 | 0 | 0 | 0 | 0 |
 
 The plots below show `vdd_low` over the trip bench's ramp and the settled
-vddio current of the pin with its input high against the held vdd.
+vddio current of the pin with its input high against the held vdd, on the
+50 mV steps only. There the current stays under 6 uA (ff_cold at 0.75 V,
+about 10 mV short of the rising trip). The levels beside the trips are in
+the table.
 
 ![vdd detector](plots/vdd_detector.png)
 
