@@ -173,7 +173,7 @@ apart from the glitch bench's settling time (3.573 to 3.625 ns against
 
 A whole `.ci/run` on a clean clone before these changes took 73 min 18 s of
 wall time and 303.1 CPU minutes (user and system) on 8 cores, with two
-helper simulations beside it. That run was on the detector with det-gated
+other simulations beside it. That run was on the detector with det-gated
 devices, whose spec rows failed, and three fault patches that no longer
 applied, so some runs were cut short. Its largest parts, as the sum of the
 run times of each bench's runs, were dcd 38 min, startup 37 min, its rerun
