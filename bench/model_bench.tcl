@@ -90,10 +90,7 @@ proc op_failed {log} {
 }
 
 proc run_deck {name body signals {step 5p} {stop 22n}} {
-    set log [file join $::folder $name.log]
-    set attempt 0
-    foreach options $::op_options {
-        set text "[header $name $options]$body
+    set deck "$body
 .control
 tran $step $stop 0 $step
 set wr_singlescale
@@ -102,10 +99,13 @@ wrdata $name.dat $signals
 .endc
 .end
 "
-        foreach index {1 2 3 4 5 6} {
-            set text [string map [list "@load$index" [string trim [load $index]]] $text]
-        }
-        write_file [file join $::folder $name.sp] $text
+    foreach index {1 2 3 4 5 6} {
+        set deck [string map [list "@load$index" [string trim [load $index]]] $deck]
+    }
+    set log [file join $::folder $name.log]
+    set attempt 0
+    foreach options $::op_options {
+        write_file [file join $::folder $name.sp] "[header $name $options]$deck"
         if {![catch {simulate $::folder $name.sp $name.dat} result]} {
             return $result
         }

@@ -784,15 +784,14 @@ proc post::vdd_held {wave params} {
     if {!([measure::param $params trip_fall_low] < $fall && $fall <= [measure::param $params trip_fall_high])} {
         error "[dict get $params file]: no falling trip inside its fine sweep, last vdd held $fall V"
     }
-    set stair [held_levels $wave $params]
-    set tail  [held_tail $wave $params]
+    set levels [concat [held_levels $wave $params] [held_tail $wave $params]]
 
     # current
     set worst -Inf
     set worst_vdd 0.0
     set near -Inf
     set near_vdd 0.0
-    foreach level [concat $stair $tail] {
+    foreach level $levels {
         foreach current [list [dict get $level current1] [dict get $level current2]] {
             if {$current > $worst} {
                 set worst $current
@@ -812,7 +811,7 @@ proc post::vdd_held {wave params} {
     set errors 0
     set apart 0.0
     set from [lindex [dict get $wave time] 0]
-    foreach level [concat $stair $tail] {
+    foreach level $levels {
         set to [dict get $level end]
         foreach k {1 2} {
             set distance [Apart $wave pad$k ref$k $from $to]
@@ -826,7 +825,7 @@ proc post::vdd_held {wave params} {
 
     # output devices below the release
     set forced 1
-    foreach level [concat $stair $tail] {
+    foreach level $levels {
         set vdd [dict get $level vdd]
         if {$vdd > $rise} {
             set forced 0
