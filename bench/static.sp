@@ -1,10 +1,15 @@
 * static bench: quiescent current of both supplies, input low and high
 * ============================================================================
-* static.sp  200 ns hold, counter on the kit's cells, switched off
+* static.sp  settled currents 2 us after power-up, counter on the kit's
+*            cells, switched off
 * ============================================================================
 * The run starts from zero with the supplies ramping over 10 ns. With the
 * counter switched off its nodes float on leakage alone, and at -40 C the
-* operating point failed and fell back to a transient one.
+* operating point failed and fell back to a transient one. After power-up
+* vdd_ok charges through its 20 um long pmos (xokd_p) into its gate capacitor
+* for over a microsecond at ss_hot ("gpio_out plan review findings", section
+* 12). That charging current is not a static draw, so the currents are
+* averaged from 2.0 to 2.4 us.
 .include ../spice/gpio_out.sp
 .include ../spice/count_header.sp
 .include ../spice/count_iso.sp
@@ -74,8 +79,17 @@ xrcv_high   hc0 hc1 hc2 hc3 hc4 hc5 hc6 hc7 hc8 hc9 hc10 hc11 hdone vdd_high 0 r
 * small at 28 ns, and trtol=1 keeps the step short ahead of the turn.
 .option trtol=1
 
+* The step is capped at 1 ns through the supply ramps and the enable's
+* release delay, to 220 ns, and at a fiftieth of the run, 48 ns, from there
+* on, where nothing switches. Without TMAX ngspice caps the step at TSTEP,
+* and at a fiftieth of the run once nostepsizelimit is set, so the run stops
+* at 220 ns and resumes with the other cap.
 .control
-tran 1n 211n 0 2n uic
+stop when time > 220n
+tran 1n 2.41u uic
+delete all
+set nostepsizelimit
+resume
 let ivdd_low    = i(vvdd_low)
 let ivddio_low  = i(vvddio_low)
 let ivdd_high   = i(vvdd_high)
@@ -85,7 +99,7 @@ set wr_vecnames
 wrdata static.dat ivdd_low ivddio_low ivdd_high ivddio_high pad_low pad_high
 echo "vdd $&vdd_level" > static.par
 echo "vddio $&vddio_level" >> static.par
-echo "from_ns 190" >> static.par
-echo "to_ns 210" >> static.par
+echo "from_ns 2000" >> static.par
+echo "to_ns 2400" >> static.par
 .endc
 .end
