@@ -39,8 +39,8 @@ each cap.
      - 2 ns and ten bits, a hundredth of a bit
      - Pin crossings at vddio/2. Ten bits leave two high and low pairs after the first four bits. Over sixteen bits the pairs of one run spread by under 0.005 percentage points, and a fiftieth of a bit saved no time.
    * - static
-     - 211 ns, 2 ns cap
-     - Nothing switches in the hold, which the 10 ns supply ramp and the enable's release delay precede. Both pins must be driven to their input levels through the averaged span.
+     - 2.41 us, 1 ns cap to 220 ns, a fiftieth of the run (48 ns) after
+     - The 10 ns supply ramp and the enable's release delay end before 220 ns, and nothing switches after. The currents are averaged from 2.0 to 2.4 us, once `vdd_ok` has charged, and the total moved by under 0.05 % across that span at every corner in the sign-off run. Both pins must be driven to their input levels through the span.
    * - power
      - 372 ns, a fiftieth of the run (7.4 ns) to 245 ns, then 100 ps
      - The pin waits for the enable's release delay after power-up, up to 160 ns at ss_hot, then toggles from 251 ns, and ten periods from 271 ns are averaged. The pin must rise and fall in each period.
@@ -181,19 +181,21 @@ under nor_series_missing 32 min, func 35 min, brownout_ramp 33 min,
 brownout_loss 20 min, vdd_trip 25 min and its rerun under hysteresis_open
 17 min.
 
-The whole `.ci/run` was timed on clean clones three times while this
-version took shape, with nothing else of weight running. The last, on the
-version these documents describe, took 24 min 6 s of wall time and
-144.8 CPU minutes (143.5 user, 1.3 system) on 8 cores, within the aim of
-150. The two before it, on the same benches with the model bench's first
-and second operating-point options, took 169.2 CPU minutes (27 min 56 s)
-and 151.3 CPU minutes (24 min 46 s), with the same figures to the printed
-digit. The CPU time of one circuit thus moves by about 15 % from run to run
-on this machine, and the margin to 150 minutes is smaller than that.
+The whole `.ci/run` was timed on clean clones four times on this machine,
+with nothing else of weight running. The last, on the version these
+documents describe, took 29 min 2 s of wall time and 173.9 CPU minutes
+(172.3 user, 1.6 system) on 8 cores, over the aim of 150 (signoff/pending).
+The three before it, with the static bench's former 211 ns run, took
+144.8, 151.3 and 169.2 CPU minutes (24 min 6 s, 24 min 46 s and
+27 min 56 s), with the same figures to the printed digit. The static
+bench's new run took 135 s at tt against 139 s for the former one, each
+alone. Against the 144.8-minute run, every bench below took 4 to 29 %
+longer, the unchanged ones too, so the whole run's CPU time moves by up to
+about 20 % from run to run here.
 
 The table below gives the sum of the wall times of each bench's runs in
 the last run, eight at a time, which stand for their CPU time. The model
-bench's own runs (about 80 s a corner), the logic bench, the flow, the
+bench's own runs (87 to 113 s a corner), the logic bench, the flow, the
 layout builds, the tests and the plots make up the rest.
 
 .. list-table::
@@ -204,43 +206,43 @@ layout builds, the tests and the plots make up the rest.
      - Minutes
    * - func
      - 5
-     - 28.1
+     - 31.9
    * - dcd
      - 125
-     - 19.4
+     - 22.7
    * - startup
      - 5
-     - 16.1
+     - 16.7
    * - oe_skew
      - 25
-     - 12.6
+     - 14.1
    * - static
      - 5
-     - 9.4
+     - 11.8
    * - model bench under weak_pullup and pullup_width_per_finger
      - 2 x 5
-     - 13.3
+     - 16.7
    * - brownout_ramp
      - 5
-     - 5.8
+     - 7.2
    * - vdd_trip
      - 15
-     - 4.8
+     - 5.8
    * - delay
      - 45
-     - 4.3
+     - 4.6
    * - brownout_fast, vdd_ramp, vdd_held
      - 5 each
-     - 4.2, 3.8, 3.8
+     - 5.4, 4.8, 4.6
    * - vdd_trip under hysteresis_open
      - 6
-     - 3.7
+     - 4.5
    * - oe_off, glitch, brownout_loss, power
      - 5 each
-     - 3.0, 2.9, 2.5, 1.7
+     - 3.5, 3.5, 3.0, 1.9
    * - oe_timing, vdd_off and the other faults
      -
-     - 2.9
+     - 3.6
 
 Three ways to go further were tried and recorded above: longer step caps
 in func (25 ps) and dcd (a fiftieth of a bit), and XSPICE output edges of

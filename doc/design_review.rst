@@ -604,6 +604,9 @@ Lower notes of this reading, and what was done with them:
 - At ss_hot `vdd_ok` reaches 3.0 V only about 1.6 us after power-up, so a
   detector event within about 1 us of a release brings in_buf's hold sooner
   than 17 to 31 ns. Not run.
+- Found after this reading: the static bench averaged its currents 190 to
+  210 ns after power-up, while `vdd_ok` was still charging, and gave two to
+  eight times the settled current. It now averages from 2.0 to 2.4 us.
 
 13. Review of the trigger with det-gated devices
 ================================================

@@ -13,5 +13,5 @@ only has a maximum.
 The input now toggles from 251 ns and ten periods from 271 ns are averaged,
 and the post-processing fails unless the pin rises and falls through
 vddio/2 in each period of the span. The static bench reads its currents
-from 190 ns and now fails unless both pins sit at their input levels
-through the span.
+from 2.0 us and fails unless both pins sit at their input levels through
+the span.

@@ -124,8 +124,8 @@ stage rows are the project's own, and so are the rows on the model.
 | Dead time before the PMOS turns on (ps) * | 40 min at ff_cold | 201 | 248 | 298 | 136 | 172 |
 | Dead time before the NMOS turns on (ps) * | 40 min at ff_cold | 98 | 105 | 152 | 70 | 102 |
 | Duty-cycle distortion, 200 Mb/s (%) | +-10 | 0.67 | 0.10 | 0.51 | 0.79 | 1.03 |
-| Static current, input low (uA) * | 2.0 at ff_hot | 1.058 | 0.963 | 1.242 | 0.885 | 1.842 |
-| Static current, input high (uA) * | 2.0 at ff_hot | 1.065 | 0.969 | 1.251 | 0.888 | 1.880 |
+| Static current, input low (uA) * | 2.0 at ff_hot | 0.256 | 0.209 | 0.156 | 0.445 | 0.887 |
+| Static current, input high (uA) * | 2.0 at ff_hot | 0.256 | 0.209 | 0.158 | 0.443 | 0.921 |
 | Power, 100 MHz into 2 pF (mW) * | 7.0 at tt | 3.55 | 2.88 | 2.91 | 4.28 | 4.30 |
 | Glitch: pin errors | 0 | 0 | 0 | 0 | 0 | 0 |
 | Glitch: longest time with both output devices off (ps) | 1000 | 639 | 572 | 819 | 321 | 457 |
@@ -228,10 +228,11 @@ by hiz_leak_high, window_off_by_one by the logic bench,
 pullup_width_per_finger by model_tpd_rise, and the layout fault missing_tie
 by the core's latch-up rule. The last line of the gpio_out run was
 `SIGNOFF OPEN`, and that of ls_core `SIGNOFF PASS`. The whole `.ci/run` took
-24 min 6 s of wall time and 144.8 CPU minutes (user and system) on 8 cores.
-Two earlier runs on the same benches took 169.2 and 151.3 CPU minutes, so
-the run-to-run spread on this machine is about 15 %. doc/ci_time.rst gives
-the step of each bench and the cost of each.
+29 min 2 s of wall time and 173.9 CPU minutes (user and system) on 8 cores,
+over the aim of 150 (signoff/pending). Three earlier runs, with the static
+bench's former shorter run, took 144.8 to 169.2 CPU minutes, and the same
+benches moved by up to 29 % between runs on this machine. doc/ci_time.rst
+gives the step of each bench and the cost of each.
 
 ## 4 Tools and use
 

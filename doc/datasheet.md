@@ -101,8 +101,8 @@ except on the rows marked P, which are the project's own.
 | Dead time before the NMOS turns on (ps) | extracted | 40 min at ff_cold | 98 | 105 | 152 | 70 | 102 |
 | Duty-cycle distortion, 200 Mb/s (%) | extracted | +-10 | 0.67 | 0.10 | 0.51 | 0.79 | 1.03 |
 | Duty-cycle distortion, 400 Mb/s (%) | extracted | stretch +-10 | 1.37 | 0.25 | 1.07 | 1.59 | 2.08 |
-| Static current, input low (uA) | extracted | 2.0 at ff_hot | 1.058 | 0.963 | 1.242 | 0.885 | 1.842 |
-| Static current, input high (uA) | extracted | 2.0 at ff_hot | 1.065 | 0.969 | 1.251 | 0.888 | 1.880 |
+| Static current, input low (uA) | extracted | 2.0 at ff_hot | 0.256 | 0.209 | 0.156 | 0.445 | 0.887 |
+| Static current, input high (uA) | extracted | 2.0 at ff_hot | 0.256 | 0.209 | 0.158 | 0.443 | 0.921 |
 | Power, 100 MHz into 2 pF (mW) | extracted | 7.0 at tt | 3.55 | 2.88 | 2.91 | 4.28 | 4.30 |
 | Function, pattern and ring errors | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
 | Model delay, pin rising (ns) | model | P 2.0 | 0.918 | 1.191 | 1.416 | 0.636 | 0.805 |
@@ -116,10 +116,12 @@ except on the rows marked P, which are the project's own.
 | Model pin width, 1.0 ns pulses, worse level (% of tolerance) | model | P 100 | 9.8 | 20.6 | 26.0 | 6.1 | 9.4 |
 | Pulses that the transistors pass and the model drops | model | P 0 | 0 | 0 | 0 | 0 | 0 |
 
-The static current is drawn almost entirely from vddio (1.06 uA at tt and
-1.25 uA at ff_hot, against 0.003 and 0.60 uA from vdd). It was 0.26 uA at tt
-before the output enable was added. The source of the rise in the vddio
-domain was not traced.
+The static current is averaged from 2.0 to 2.4 us after a 10 ns power-up,
+and moves by under 0.05 % across that span at every corner. At tt it is
+drawn almost entirely from vddio (0.247 of 0.256 uA with the input low), and
+at ff_hot about two thirds of it from vdd (0.600 of 0.887 uA with the input
+low, 0.636 of 0.921 uA with it high). Shortly after power-up the supplies
+draw more while `vdd_ok` charges through its long pmos.
 
 The timed model (model/gpio_out_model.sv) delays each pin edge by the sum
 of the in_buf, core turn-on and out_stage delays, and `ret` by the ret_stage
