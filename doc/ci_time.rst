@@ -188,8 +188,8 @@ documents describe, took 29 min 2 s of wall time and 173.9 CPU minutes
 The three before it, with the static bench's former 211 ns run, took
 144.8, 151.3 and 169.2 CPU minutes (24 min 6 s, 24 min 46 s and
 27 min 56 s), with the same figures to the printed digit. The static
-bench's new run took 135 s at tt against 139 s for the former one, each
-alone. Against the 144.8-minute run, every bench below took 4 to 29 %
+bench's new run took 135 s of user time at tt against 139 s for the former
+one, each `signoff sim` run alone and timed with /usr/bin/time. Against the 144.8-minute run, every bench below took 4 to 29 %
 longer, the unchanged ones too, so the whole run's CPU time moves by up to
 about 20 % from run to run here.
 

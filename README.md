@@ -230,7 +230,7 @@ by the core's latch-up rule. The last line of the gpio_out run was
 `SIGNOFF OPEN`, and that of ls_core `SIGNOFF PASS`. The whole `.ci/run` took
 29 min 2 s of wall time and 173.9 CPU minutes (user and system) on 8 cores,
 over the aim of 150 (signoff/pending). Three earlier runs, with the static
-bench's former shorter run, took 144.8 to 169.2 CPU minutes, and the same
+bench's former shorter run, took 144.8 to 169.2 CPU minutes, and unchanged
 benches moved by up to 29 % between runs on this machine. doc/ci_time.rst
 gives the step of each bench and the cost of each.
 
